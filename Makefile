@@ -1,0 +1,63 @@
+export PDK := ihp-sg13g2
+export PDK_ROOT ?= /opt/pdk
+export TMPDIR ?= /tmp
+PYTHON ?= python3
+
+KIT_CELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+CELLS := ptat_core front_end opamp sc_network switch_driver comparator
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all build netlists logic conversion check tests signoff pending clean
+
+all: conversion
+
+build: netlists logic
+
+# NETLISTS
+netlists: $(NETLISTS)
+
+# xschem exits 1 without a netlist when HOME has no .xschem folder
+build/xschem/%.spice: xschem/%.sch xschem/xschemrc $(wildcard xschem/devices/*.sym)
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem --rcfile xschem/xschemrc -n -s -q -x -o build/xschem -N $*.spice $<
+	@test -s $@
+
+# LOGIC
+logic: build/logic/conversion_control_128.vvp build/logic/conversion_control.spice build/rtl/conversion_control_tb.vvp
+
+build/logic/conversion_control_128.vvp: rtl/conversion_control.sv rtl/conversion_control_128.sv
+	@mkdir -p build/logic
+	iverilog -g2012 -o $@ $^
+
+build/logic/conversion_control_gates.json: rtl/conversion_control.sv flow/synth_stdcell.tcl
+	@mkdir -p build/logic
+	yosys -q -l build/logic/synth.log -c flow/synth_stdcell.tcl
+
+build/logic/conversion_control.spice: build/logic/conversion_control_gates.json flow/gates_to_spice.py
+	$(PYTHON) flow/gates_to_spice.py $< $(KIT_CELLS) --top conversion_control -o $@
+
+build/rtl/conversion_control_tb.vvp: rtl/conversion_control.sv tests/rtl/conversion_control_tb.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -o $@ $^
+
+# MAIN JOB
+conversion: build
+	signoff sim signoff/gostherm.toml conversion_fast --corner tt | tee build/conversion_tt.log
+	$(PYTHON) model/nominal_line.py build/conversion_tt.log
+
+# CHECKS
+check: tests signoff pending
+
+tests: build
+	$(PYTHON) -m pytest -q tests
+
+signoff: build
+	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+pending:
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,44 @@
+* Supplies, host drivers and pin loads around the Gostherm macro
+* The including deck sets fclk, duty, mode (1 fast, 0 low power) and tstart.
+
+.include spice/integrator.spice
+.include spice/gostherm.spice
+.include spice/conversion_logic_cosim.spice
+
+.param tclk={1/fclk} edge=2n ramp=5u trst=2u rhost=200 rsupply=1
+
+* SUPPLIES
+vdda_source vdda_in 0 pwl(0 0 {ramp} {vdd})
+rdda vdda_in vdda {rsupply}
+vddd_source vddd_in 0 pwl(0 0 {ramp} {vddd})
+rddd vddd_in vddd {rsupply}
+
+* HOST DRIVERS
+vclk clk_in 0 pulse(0 {vddd} {tclk/2} {edge} {edge} {duty*tclk-edge} {tclk})
+rclk clk_in clk {rhost}
+vrst rst_in 0 pwl(0 0 {trst} 0 {trst+edge} {vddd})
+rrst rst_in rst_n {rhost}
+vstart start_in 0 pwl(0 0 {tstart} 0 {tstart+edge} {vddd})
+rstart start_in start {rhost}
+vmode mode_in 0 {mode*vddd}
+rmode mode_in fast_mode {rhost}
+
+* MACRO
+xmacro vdda vddd 0 clk rst_n start fast_mode
++ code_0 code_1 code_2 code_3 code_4 code_5 code_6 code_7 code_8 code_9 code_10 code_11 done busy gostherm
+
+* HOST INPUT LOADS
+xload_done done 0 cparasitic c=20f
+xload_busy busy 0 cparasitic c=20f
+xload_code_0 code_0 0 cparasitic c=20f
+xload_code_1 code_1 0 cparasitic c=20f
+xload_code_2 code_2 0 cparasitic c=20f
+xload_code_3 code_3 0 cparasitic c=20f
+xload_code_4 code_4 0 cparasitic c=20f
+xload_code_5 code_5 0 cparasitic c=20f
+xload_code_6 code_6 0 cparasitic c=20f
+xload_code_7 code_7 0 cparasitic c=20f
+xload_code_8 code_8 0 cparasitic c=20f
+xload_code_9 code_9 0 cparasitic c=20f
+xload_code_10 code_10 0 cparasitic c=20f
+xload_code_11 code_11 0 cparasitic c=20f

@@ -1,0 +1,156 @@
+#!/usr/bin/env python3
+"""Supply current of the macro in each mode, both supplies summed."""
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path.cwd()
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+STDCELLS = KIT / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+MODES = {"fast": {"fclk": 1e6, "mode": 1}, "lowpower": {"fclk": 1e5, "mode": 0}}
+
+# The average is taken over integration cycles 5 to 15 after run rises
+WINDOW_DELAY_CYCLES = 5
+WINDOW_CYCLES = 10
+
+# Cycles simulated: bias start-up (macro only), 35 of bias wait, 5 of clear, the window
+MACRO_CYCLES = {"fast": 90, "lowpower": 60}
+LOGIC_CYCLES = 60
+
+
+class BenchError(Exception):
+    pass
+
+
+def window(fclk, probe):
+    return f"""meas tran run_start when v({probe})=0.6 rise=1
+let window_from = run_start + {WINDOW_DELAY_CYCLES / fclk}
+let window_to = window_from + {WINDOW_CYCLES / fclk}
+echo "run_start = $&run_start"
+echo "window_to = $&window_to"
+"""
+
+
+def macro_deck(fclk, mode, cycles):
+    stop = cycles / fclk
+    return f"""Gostherm supply current, macro with compiled logic
+.include {os.environ['SIGNOFF_HEADER']}
+.include {os.environ['SIGNOFF_NETLIST']}
+.include {STDCELLS}
+.option method=gear reltol=1e-4
+.param fclk={fclk} duty=0.5 mode={mode} tstart=3u
+.include {ROOT}/benches/macro_fixture.spice
+.model conversion_control_model d_cosim simulation="ivlng" sim_args=["{ROOT}/build/logic/conversion_control_128.vvp"]
+.control
+save i(vdda_source) i(vddd_source) v(xmacro.run)
+tran {0.02 / fclk} {stop}
+{window(fclk, "xmacro.run")}meas tran idda avg i(vdda_source) from=$&window_from to=$&window_to
+meas tran iddd avg i(vddd_source) from=$&window_from to=$&window_to
+let analog_ua = -1e6 * idda
+let interface_ua = -1e6 * iddd
+echo "analog_ua = $&analog_ua"
+echo "interface_ua = $&interface_ua"
+.endc
+.end
+"""
+
+
+def logic_deck(fclk, mode, cycles):
+    stop = cycles / fclk
+    period = 1 / fclk
+    # cmp is high on one decision in three, near the middle of the code range.
+    # vddd comes straight from the source: with any series resistance ngspice
+    # stops with 'timestep too small' on vddd within a few clock edges.
+    return f"""Gostherm supply current, conversion control as kit standard cells
+.include {os.environ['SIGNOFF_HEADER']}
+.include {STDCELLS}
+.include {ROOT}/build/logic/conversion_control.spice
+.option method=gear reltol=1e-4 klu
+vddd_source vddd 0 {{vddd}}
+vclk clk_in 0 pulse(0 {{vddd}} {period / 2} 2n 2n {period / 2 - 2e-9} {period})
+rclk clk_in clk 200
+vrst rst_in 0 pwl(0 0 {2 * period} 0 {2 * period + 2e-9} {{vddd}})
+rrst rst_in rst_n 200
+vstart start_in 0 {{vddd}}
+rstart start_in start 200
+vmode mode_in 0 {{{mode}*vddd}}
+rmode mode_in fast_mode 200
+vbias bias_in 0 {{vddd}}
+rbias bias_in bias_ok 200
+vcmp cmp_in 0 pulse(0 {{vddd}} {period * 0.1} 2n 2n {period - 2e-9} {3 * period})
+rcmp cmp_in cmp 200
+xlogic clk rst_n start fast_mode bias_ok cmp
++ code_0 code_1 code_2 code_3 code_4 code_5 code_6 code_7 code_8 code_9 code_10 code_11 done busy
++ run int_rst fast vddd 0 conversion_control
+xload_run run 0 cparasitic c=10f
+xload_int_rst int_rst 0 cparasitic c=10f
+xload_fast fast 0 cparasitic c=10f
+.control
+save i(vddd_source) run
+tran {0.02 / fclk} {stop}
+{window(fclk, "run")}meas tran iddd avg i(vddd_source) from=$&window_from to=$&window_to
+let logic_ua = -1e6 * iddd
+echo "logic_ua = $&logic_ua"
+.endc
+.end
+"""
+
+
+def spiceinit(folder):
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10",
+             f"setcs sourcepath = ( $sourcepath '{ROOT}' )"]
+    for model in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"):
+        lines.append(f"osdi {KIT / 'libs.tech/ngspice/osdi' / model}")
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def simulate(folder, name, deck, stop, wanted):
+    (folder / f"{name}.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True,
+                            text=True, timeout=1700)
+    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
+    values = {}
+    for key in wanted:
+        found = re.findall(rf"^{key}\s*=\s*({NUMBER})\s*$", result.stdout, re.M)
+        if not found:
+            raise BenchError(f"{name}: {key} not measured, see {name}.log")
+        values[key] = float(found[-1])
+    if values["window_to"] > stop:
+        raise BenchError(f"{name}: the averaging window ends after the simulation")
+    return values
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    spiceinit(folder)
+    runs = {}
+    with ThreadPoolExecutor(max_workers=4) as pool:
+        for mode, setting in MODES.items():
+            cycles = MACRO_CYCLES[mode]
+            runs[mode, "macro"] = pool.submit(simulate, folder, f"{mode}_macro", macro_deck(**setting, cycles=cycles),
+                                             cycles / setting["fclk"], ["window_to", "analog_ua", "interface_ua"])
+            runs[mode, "logic"] = pool.submit(simulate, folder, f"{mode}_logic",
+                                             logic_deck(**setting, cycles=LOGIC_CYCLES),
+                                             LOGIC_CYCLES / setting["fclk"], ["window_to", "logic_ua"])
+    try:
+        for mode in MODES:
+            macro = runs[mode, "macro"].result()
+            logic = runs[mode, "logic"].result()
+            total = macro["analog_ua"] + macro["interface_ua"] + logic["logic_ua"]
+            print(f"{mode}_vdda_ua = {macro['analog_ua']:.3f}")
+            print(f"{mode}_vddd_interface_ua = {macro['interface_ua']:.3f}")
+            print(f"{mode}_vddd_logic_ua = {logic['logic_ua']:.3f}")
+            print(f"{mode}_ua = {total:.3f}")
+    except (BenchError, subprocess.TimeoutExpired) as error:
+        print(f"supply: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
