@@ -12,7 +12,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 all: conversion
 
-build: netlists logic
+build: netlists logic sizing
 
 # NETLISTS
 netlists: $(NETLISTS)
@@ -40,6 +40,8 @@ build/logic/conversion_control.spice: build/logic/conversion_control_gates.json 
 build/rtl/conversion_control_tb.vvp: rtl/conversion_control.sv tests/rtl/conversion_control_tb.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ $^
+
+include sizing/sizing.mk
 
 # MAIN JOB
 conversion: build

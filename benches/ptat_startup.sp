@@ -1,0 +1,86 @@
+PTAT core start-up from a supply ramp, loaded by the front end and the op-amp bias
+
+* SUPPLIES
+vramp ramp 0 pwl(0 0 1u 0 6u {vdd})
+rramp ramp vdda 5
+vlogic logic 0 {vddd}
+rlogic logic vddd 5
+vcore vdda vdda_core 0
+vfront vdda vdda_front 0
+
+* BLOCKS
+xcore vdda_core vddd 0 pbias iref_op vcm bias_ok ptat_core
+xfront vdda_front 0 pbias vbe_hi vbe_lo gnd_bjt front_end
+vkelvin gnd_bjt 0 0
+
+* LOADS
+* An NMOS diode stands in for the op-amp bias input until the op-amp cell exists.
+viref iref_op iref_diode 0
+xdiode iref_diode iref_diode 0 0 sg13_hv_nmos w=4u l=2u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xsample_hi vbe_hi vcm cap_cmim w=31.6e-6 l=31.6e-6 m=1
+xsample_lo vbe_lo vcm cap_cmim w=31.6e-6 l=31.6e-6 m=1
+xlogic_in bias_ok 0 cparasitic C=5f
+
+.control
+save v(vbe_lo) v(vbe_hi) v(vcm) v(bias_ok) v(vddd) i(viref) i(vkelvin) i(vcore) i(vfront)
+tran 10n 60u
+
+* FINAL VALUES
+let last = length(time) - 1
+let ramp_end = 6u
+let low = v(vbe_lo)
+let high = v(vbe_hi)
+let common = v(vcm)
+let iref = i(viref)
+let ibjt = i(vkelvin)
+let flag = v(bias_ok)
+let threshold = v(vddd)[last] / 2
+
+* LAST EXCURSION OUTSIDE EACH BAND
+let t_low = vecmax(time * (abs(low - low[last]) gt 1m))
+let t_high = vecmax(time * (abs(high - high[last]) gt 1m))
+let t_common = vecmax(time * (abs(common - common[last]) gt 0.01 * abs(common[last])))
+let t_iref = vecmax(time * (abs(iref - iref[last]) gt 0.01 * abs(iref[last])))
+let t_ibjt = vecmax(time * (abs(ibjt - ibjt[last]) gt 0.01 * abs(ibjt[last])))
+let settle = max(max(max(t_low, t_high), max(t_common, t_iref)), t_ibjt) - ramp_end
+let settle = max(settle, 0)
+
+* A core that never started, or a flag that stayed low, must not pass.
+let iu = abs(ibjt[last]) / 9
+let dvbe = high[last] - low[last]
+if iu lt 0.3u
+  let settle = 1m
+end
+if dvbe lt 20m
+  let settle = 1m
+end
+if flag[last] lt threshold
+  let settle = 1m
+end
+
+let settle_us = settle * 1e6
+let vcm_v = common[last]
+let vbe_lo_v = low[last]
+let vbe_hi_v = high[last]
+let dvbe_mv = dvbe * 1e3
+let iu_ua = iu * 1e6
+let iref_ua = abs(iref[last]) * 1e6
+let core_ua = abs(i(vcore)[last]) * 1e6 - iref_ua
+let front_ua = abs(i(vfront)[last]) * 1e6
+let t_flag = vecmax(time * (flag lt threshold))
+let bias_ok_us = t_flag * 1e6
+meas tran ifront_flag find i(vfront) at=$&t_flag
+let bias_ok_fraction = abs(ifront_flag) / abs(i(vfront)[last])
+echo "settle_us = $&settle_us"
+echo "vcm_v = $&vcm_v"
+echo "vbe_lo_v = $&vbe_lo_v"
+echo "vbe_hi_v = $&vbe_hi_v"
+echo "dvbe_mv = $&dvbe_mv"
+echo "iu_ua = $&iu_ua"
+echo "iref_ua = $&iref_ua"
+echo "core_ua = $&core_ua"
+echo "front_ua = $&front_ua"
+echo "bias_ok_us = $&bias_ok_us"
+echo "bias_ok_fraction = $&bias_ok_fraction"
+.endc
+.end
