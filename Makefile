@@ -22,6 +22,7 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc $(wildcard xschem/devices/*.s
 	@mkdir -p build/xschem $(HOME)/.xschem
 	xschem --rcfile xschem/xschemrc -n -s -q -x -o build/xschem -N $*.spice $<
 	@test -s $@
+	@! grep -q 'IS MISSING' $@ || { echo "$@: xschem lost symbols"; rm $@; exit 1; }
 
 # LOGIC
 logic: build/logic/conversion_control_128.vvp build/logic/conversion_control.spice build/rtl/conversion_control_tb.vvp

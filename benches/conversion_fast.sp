@@ -2,6 +2,10 @@ Gostherm 128-cycle fast conversion
 .param fclk=1meg duty=0.5 mode=1 tstart=3u
 .csparam half={vddd/2}
 .include benches/macro_fixture.spice
+
+* Trapezoidal integration takes a quarter fewer timepoints than gear on the
+* switching edges. At reltol 1e-3 the npn13G2 thermal node stops the run.
+.option method=trap reltol=1e-4
 .model conversion_control_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/conversion_control_128.vvp"]
 
 .control
@@ -20,8 +24,10 @@ if run_start < 0 or run_end < run_start or done_at < run_end
 end
 
 * FRONT END OVER THE WINDOW
-meas tran vbe_v avg par('v(xmacro.vbe_hi)-v(xmacro.gnd_bjt)') from=run_start to=run_end
-meas tran dvbe_v avg par('v(xmacro.vbe_hi)-v(xmacro.vbe_lo)') from=run_start to=run_end
+let vbe_wave = v(xmacro.vbe_hi) - v(xmacro.gnd_bjt)
+let dvbe_wave = v(xmacro.vbe_hi) - v(xmacro.vbe_lo)
+meas tran vbe_v avg vbe_wave from=run_start to=run_end
+meas tran dvbe_v avg dvbe_wave from=run_start to=run_end
 
 * CODE AT DONE
 let sample = done_at + 100n

@@ -1,13 +1,17 @@
-Gostherm 128-cycle low-power conversion
-.param fclk=100k duty=0.5 mode=0 tstart=3u
+Gostherm 128-cycle low-power conversion started from idle
+.param fclk=100k duty=0.5 mode=0 tstart=600u
 .csparam half={vddd/2}
 .include benches/macro_fixture.spice
+
+* Trapezoidal integration takes a quarter fewer timepoints than gear on the
+* switching edges. At reltol 1e-3 the npn13G2 thermal node stops the run.
+.option method=trap reltol=1e-4
 .model conversion_control_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/conversion_control_128.vvp"]
 
 .control
 save v(done) v(xmacro.run) v(xmacro.vbe_hi) v(xmacro.vbe_lo) v(xmacro.gnd_bjt)
 + v(code_0) v(code_1) v(code_2) v(code_3) v(code_4) v(code_5) v(code_6) v(code_7)
-tran 200n 1.8m
+tran 200n 2.1m
 
 
 * CONVERSION WINDOW
@@ -20,8 +24,10 @@ if run_start < 0 or run_end < run_start or done_at < run_end
 end
 
 * FRONT END OVER THE WINDOW
-meas tran vbe_v avg par('v(xmacro.vbe_hi)-v(xmacro.gnd_bjt)') from=run_start to=run_end
-meas tran dvbe_v avg par('v(xmacro.vbe_hi)-v(xmacro.vbe_lo)') from=run_start to=run_end
+let vbe_wave = v(xmacro.vbe_hi) - v(xmacro.gnd_bjt)
+let dvbe_wave = v(xmacro.vbe_hi) - v(xmacro.vbe_lo)
+meas tran vbe_v avg vbe_wave from=run_start to=run_end
+meas tran dvbe_v avg dvbe_wave from=run_start to=run_end
 
 * CODE AT DONE
 let sample = done_at + 100n

@@ -5,7 +5,7 @@
 .include spice/gostherm.spice
 .include spice/conversion_logic_cosim.spice
 
-.param tclk={1/fclk} edge=2n ramp=5u trst=2u rhost=200 rsupply=1
+.param tclk={1/fclk} edge=2n ramp=5u trst={3/fclk} rhost=200 rsupply=1
 
 * SUPPLIES
 vdda_source vdda_in 0 pwl(0 0 {ramp} {vdd})
@@ -14,6 +14,8 @@ vddd_source vddd_in 0 pwl(0 0 {ramp} {vddd})
 rddd vddd_in vddd {rsupply}
 
 * HOST DRIVERS
+* rst_n is held low over three clock edges, because the compiled logic sees no
+* edge on an input that starts low and so resets only on a clock edge.
 vclk clk_in 0 pulse(0 {vddd} {tclk/2} {edge} {edge} {duty*tclk-edge} {tclk})
 rclk clk_in clk {rhost}
 vrst rst_in 0 pwl(0 0 {trst} 0 {trst+edge} {vddd})

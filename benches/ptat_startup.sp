@@ -14,9 +14,12 @@ xfront vdda_front 0 pbias vbe_hi vbe_lo gnd_bjt front_end
 vkelvin gnd_bjt 0 0
 
 * LOADS
-* An NMOS diode stands in for the op-amp bias input until the op-amp cell exists.
-viref iref_op iref_diode 0
-xdiode iref_diode iref_diode 0 0 sg13_hv_nmos w=4u l=2u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* The op-amp in fast mode, its heavier bias, follows vcm as during the integrator reset
+viref iref_op iref_amp 0
+vmode mode 0 pwl(0 0 1u 0 6u {vdd})
+rmode mode fast_hv 1k
+xamp vdda 0 fast_hv iref_amp vcm amp_out amp_out opamp
+xamp_load amp_out 0 cap_cmim w=36.5e-6 l=36.5e-6 m=1
 xsample_hi vbe_hi vcm cap_cmim w=31.6e-6 l=31.6e-6 m=1
 xsample_lo vbe_lo vcm cap_cmim w=31.6e-6 l=31.6e-6 m=1
 xlogic_in bias_ok 0 cparasitic C=5f

@@ -19,8 +19,8 @@ WINDOW_DELAY_CYCLES = 5
 WINDOW_CYCLES = 10
 
 # Cycles simulated: bias start-up (macro only), 35 of bias wait, 5 of clear, the window
-MACRO_CYCLES = {"fast": 90, "lowpower": 60}
-LOGIC_CYCLES = 60
+MACRO_CYCLES = {"fast": 90, "lowpower": 66}
+LOGIC_CYCLES = 64
 
 
 class BenchError(Exception):
@@ -64,26 +64,39 @@ def logic_deck(fclk, mode, cycles):
     stop = cycles / fclk
     period = 1 / fclk
     # cmp is high on one decision in three, near the middle of the code range.
-    # vddd comes straight from the source: with any series resistance ngspice
-    # stops with 'timestep too small' on vddd within a few clock edges.
+    # The host's signals pass through bridges into kit buffers on a supply of
+    # their own, so the logic sees buffer edges, and vddd comes straight from its
+    # source. Driven from a pulse source, through a resistor or a buffer, the
+    # first clock node stopped ngspice with 'timestep too small' within 40 cycles.
     return f"""Gostherm supply current, conversion control as kit standard cells
 .include {os.environ['SIGNOFF_HEADER']}
 .include {STDCELLS}
 .include {ROOT}/build/logic/conversion_control.spice
 .option method=gear reltol=1e-4 klu
 vddd_source vddd 0 {{vddd}}
-vclk clk_in 0 pulse(0 {{vddd}} {period / 2} 2n 2n {period / 2 - 2e-9} {period})
-rclk clk_in clk 200
-vrst rst_in 0 pwl(0 0 {2 * period} 0 {2 * period + 2e-9} {{vddd}})
-rrst rst_in rst_n 200
-vstart start_in 0 {{vddd}}
-rstart start_in start 200
-vmode mode_in 0 {{{mode}*vddd}}
-rmode mode_in fast_mode 200
-vbias bias_in 0 {{vddd}}
-rbias bias_in bias_ok 200
-vcmp cmp_in 0 pulse(0 {{vddd}} {period * 0.1} 2n 2n {period - 2e-9} {3 * period})
-rcmp cmp_in cmp 200
+vhost_source host 0 {{vddd}}
+
+* HOST
+vclk clk_source 0 pulse(0 {{vddd}} {period / 2} 2n 2n {period / 2 - 2e-9} {period})
+vrst rst_source 0 pwl(0 0 {3 * period} 0 {3 * period + 2e-9} {{vddd}})
+vstart start_source 0 {{vddd}}
+vmode mode_source 0 {{{mode}*vddd}}
+vbias bias_source 0 {{vddd}}
+vcmp cmp_source 0 pulse(0 {{vddd}} {period * 0.1} 2n 2n {period - 2e-9} {3 * period})
+ahost_in [clk_source rst_source start_source mode_source bias_source cmp_source]
++ [host_clk host_rst host_start host_mode host_bias host_cmp] host_in
+.model host_in adc_bridge in_low=0.6 in_high=0.6
+ahost_out [host_clk host_rst host_start host_mode host_bias host_cmp]
++ [clk_in rst_in start_in mode_in bias_in cmp_in] host_out
+.model host_out dac_bridge out_low=0 out_high=1.2 t_rise=100p t_fall=100p
+xdrive_clk clk clk_in host 0 sg13g2_buf_4
+xdrive_rst rst_n rst_in host 0 sg13g2_buf_1
+xdrive_start start start_in host 0 sg13g2_buf_1
+xdrive_mode fast_mode mode_in host 0 sg13g2_buf_1
+xdrive_bias bias_ok bias_in host 0 sg13g2_buf_1
+xdrive_cmp cmp cmp_in host 0 sg13g2_buf_1
+
+* LOGIC
 xlogic clk rst_n start fast_mode bias_ok cmp
 + code_0 code_1 code_2 code_3 code_4 code_5 code_6 code_7 code_8 code_9 code_10 code_11 done busy
 + run int_rst fast vddd 0 conversion_control

@@ -1,5 +1,7 @@
 * Conversion control as compiled SystemVerilog in d_cosim, with kit output buffers
 * The deck defines the model conversion_control_model, which names the compiled file.
+* The bridges take fixed levels because .model lines do not take parameters here;
+* the kit buffers restore the vddd levels.
 
 .subckt conversion_logic clk rst_n start fast_mode bias_ok cmp
 + code_0 code_1 code_2 code_3 code_4 code_5 code_6 code_7 code_8 code_9 code_10 code_11 done busy
@@ -18,7 +20,7 @@ aout [d_code_0 d_code_1 d_code_2 d_code_3 d_code_4 d_code_5 d_code_6 d_code_7 d_
 + d_done d_busy d_run d_int_rst d_fast]
 + [q_code_0 q_code_1 q_code_2 q_code_3 q_code_4 q_code_5 q_code_6 q_code_7 q_code_8 q_code_9 q_code_10 q_code_11
 + q_done q_busy q_run q_int_rst q_fast] logic_out
-.model logic_out dac_bridge out_low=0 out_high={vddd} out_undef={vddd/2} t_rise=100p t_fall=100p
+.model logic_out dac_bridge out_low=0 out_high=1.2 out_undef=0.6 t_rise=100p t_fall=100p
 
 * OUTPUT DRIVERS
 xb_run run q_run vddd vss sg13g2_buf_1

@@ -1,0 +1,62 @@
+# Gostherm
+
+Gostherm is a die-temperature sensor macro for IHP SG13G2. Two npn13G2 transistors biased at a 1:8 current ratio give VBE and ΔVBE, and a first-order incremental ΔΣ modulator balances the charge C_ptat·ΔVBE against C_vbe·VBE over 4096 clock cycles. The 12-bit count of ones is near-linear in temperature, and the host maps it to degrees with a two-point trim at 25 C and 105 C. The macro runs from a 3.3 V analog supply and a 1.2 V logic supply, in a fast mode at 1 MHz (4.1 ms a conversion) or a low-power mode at 100 kHz (41 ms).
+
+## Block diagram
+
+```
+ ptat_core --pbias--> front_end --vbe_hi, vbe_lo, gnd_bjt--> sc_network <--vg, vint--> opamp
+   |    |                                                     ^                         ^  |
+   |    +--iref_op, vcm-------------------------------------- | ------------------------+  | vint
+   |                                                          | phases, rst_b              v
+   |                                                   switch_driver <------sel------ comparator
+   |                                                          ^ clk, run, int_rst, fast    | cmp
+   +--bias_ok-------------------------------------> conversion_control <------------------+
+                                     clk, rst_n, start, fast_mode --^   +--> code[11:0], done, busy
+```
+
+## Results
+
+Figures from the runs named in the last column. Every figure is from the schematic (transistor netlists from xschem, kit models, estimated wire loads); nothing is extracted from a layout yet and the real-number model is not built yet. Rows that are not met or not built stand in `signoff/pending`.
+
+| row | limit | figure | source | run |
+|---|---|---|---|---|
+| conversion_fast, code error of a 128-cycle fast conversion | at most 2 counts | CONV_FAST | schematic | `signoff sim signoff/gostherm.toml conversion_fast --corner tt` |
+| conversion_lowpower, the same in low-power mode | at most 2 counts | CONV_LP | schematic | `signoff sim signoff/gostherm.toml conversion_lowpower --corner tt` |
+| gbw_fast, fast-mode gain-bandwidth into 2 pF | at least 5 MHz | 10.99 MHz tt, 9.80 slow_cold, 11.45 fast_hot | schematic (the specification asks for extracted) | `signoff sim signoff/gostherm.toml opamp_ac` at each corner |
+| pm_fast, lowest phase margin over the integrator states | at least 60 degrees | 66.9 tt, 68.4 slow_cold, 64.0 fast_hot | schematic (extracted asked) | as above |
+| pm_lowpower, the same in low-power mode | at least 60 degrees | 67.3 tt, 68.1 slow_cold, 66.1 fast_hot | schematic (extracted asked) | as above |
+| offset_sigma, op-amp input offset, 30 mismatch samples | at most 3 mV | 1.42 mV | schematic | `signoff sim signoff/gostherm.toml opamp_offset --corner tt --samples 30` |
+| startup, PTAT core settled after the supply ramp | at most 20 us | 4.27 to 5.24 us at tt over 2.97/3.63 V and -40/125 C | schematic | `signoff sim signoff/gostherm.toml ptat_startup --corner tt` |
+| supply_fast, both supplies summed | at most 120 uA | SUP_FAST | schematic | `signoff sim signoff/gostherm.toml supply --corner tt` |
+| supply_lowpower, both supplies summed | at most 30 uA | SUP_LP | schematic | as above |
+| trim_error, model_match, logic rows, flow rows | | not built | | listed in `signoff/pending` |
+
+
+## Set-up and use
+
+Two commands do all set-up on a fresh machine of the project's kind and run the work:
+
+| command | what it does |
+|---|---|
+| `make` | builds the netlists, the logic and the op-amp sizing from source, runs a 128-cycle fast conversion at the typical corner on transistors and prints its code with the temperature it reads on the nominal, untrimmed line |
+| `make check` | builds, runs the project's tests, `signoff run` on each configuration in `signoff/`, and prints `signoff/pending` |
+
+`.ci/run` installs the Python packages (and any missing Debian package it uses) and runs `make check`. The machine image supplies ngspice 45, xschem, Icarus Verilog, Yosys and the IHP SG13G2 PDK under `$PDK_ROOT`.
+
+The project needs `signoff`, the sign-off command of the workplace, which judges every row of the specification from the project's benches. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which lists every row, cell and fault not yet met or built.
+
+## Tree
+
+| folder | contents |
+|---|---|
+| `xschem/` | leaf-cell schematics and the project's MOS symbols, which carry junction areas |
+| `spice/` | hand-written SPICE above the leaf cells: integrator, macro, and the compiled-logic wrapper |
+| `benches/` | ngspice testbenches and the two command benches |
+| `rtl/` | conversion control in SystemVerilog |
+| `sizing/` | device characterisation and the geometric program that sizes the op-amp |
+| `model/` | the nominal temperature line (the real-number model comes later) |
+| `flow/` | Yosys synthesis to kit standard cells and the SPICE writer for its netlist |
+| `signoff/` | the locked limits, the configuration and the pending list |
+| `doc/` | design review table and design notes |
+| `tests/` | project tests, their inputs in `tests/cases/` and planted faults in `tests/faults/` |
