@@ -1,6 +1,6 @@
 Gostherm 128-cycle low-power conversion started from idle
 .param fclk=100k duty=0.5 mode=0 tstart=600u
-.csparam half={vddd/2}
+.csparam half={vddd/2} tclk={1/fclk}
 .include benches/macro_fixture.spice
 
 * Trapezoidal integration takes a quarter fewer timepoints than gear on the
@@ -11,7 +11,7 @@ Gostherm 128-cycle low-power conversion started from idle
 .control
 save v(done) v(xmacro.run) v(xmacro.vbe_hi) v(xmacro.vbe_lo) v(xmacro.gnd_bjt)
 + v(code_0) v(code_1) v(code_2) v(code_3) v(code_4) v(code_5) v(code_6) v(code_7)
-tran 200n 2.1m
+tran 200n 1.96m
 
 
 * CONVERSION WINDOW
@@ -22,12 +22,6 @@ if run_start < 0 or run_end < run_start or done_at < run_end
   echo "conversion window not found"
   quit 1
 end
-
-* FRONT END OVER THE WINDOW
-let vbe_wave = v(xmacro.vbe_hi) - v(xmacro.gnd_bjt)
-let dvbe_wave = v(xmacro.vbe_hi) - v(xmacro.vbe_lo)
-meas tran vbe_v avg vbe_wave from=run_start to=run_end
-meas tran dvbe_v avg dvbe_wave from=run_start to=run_end
 
 * CODE AT DONE
 let sample = done_at + 100n
@@ -40,9 +34,30 @@ foreach bit 0 1 2 3 4 5 6 7
   end
   let weight = 2 * weight
 end
+
 echo "code = $&code"
+echo "cycles = 128"
+
+* FRONT END AT THE PHASE ENDS
+* Taken one step before each clock edge, settled and before the switches open.
+* linearize makes a new current plot, so the first cycle passes as a variable.
+let first = floor(run_start / tclk - 0.5)
+set first_cycle = "$&first"
+linearize v(xmacro.vbe_hi) v(xmacro.vbe_lo) v(xmacro.gnd_bjt)
+let step = 200n
+let cycle = 0
+let ptat_sum = 0
+let vbe_sum = 0
+while cycle < 128
+  let end1 = floor(($first_cycle + cycle + 1) * tclk / step) - 1
+  let end2 = floor(($first_cycle + cycle + 1.5) * tclk / step) - 1
+  let ptat_sum = ptat_sum + v(xmacro.vbe_hi)[end1] - v(xmacro.vbe_lo)[end2]
+  let vbe_sum = vbe_sum + v(xmacro.vbe_hi)[end2] - v(xmacro.gnd_bjt)[end1]
+  let cycle = cycle + 1
+end
+let vbe_v = vbe_sum / 128
+let dvbe_v = ptat_sum / 128
 echo "vbe_v = $&vbe_v"
 echo "dvbe_v = $&dvbe_v"
-echo "cycles = 128"
 .endc
 .end
