@@ -21,17 +21,31 @@ Figures from the runs named in the last column. Every figure is from the schemat
 
 | row | limit | figure | source | run |
 |---|---|---|---|---|
-| conversion_fast, code error of a 128-cycle fast conversion | at most 2 counts | CONV_FAST | schematic | `signoff sim signoff/gostherm.toml conversion_fast --corner tt` |
-| conversion_lowpower, the same in low-power mode | at most 2 counts | CONV_LP | schematic | `signoff sim signoff/gostherm.toml conversion_lowpower --corner tt` |
+| conversion_fast, code error of a 128-cycle fast conversion | at most 2 counts | 1.58 counts at tt (code 48 against 46.42); no figure yet at slow_cold and fast_hot (pending) | schematic | `signoff sim signoff/gostherm.toml conversion_fast --corner tt` |
+| conversion_lowpower, the same in low-power mode | at most 2 counts | 1.58 counts at tt (code 48 against 46.42) | schematic | `signoff sim signoff/gostherm.toml conversion_lowpower --corner tt` |
 | gbw_fast, fast-mode gain-bandwidth into 2 pF | at least 5 MHz | 10.99 MHz tt, 9.80 slow_cold, 11.45 fast_hot | schematic (the specification asks for extracted) | `signoff sim signoff/gostherm.toml opamp_ac` at each corner |
 | pm_fast, lowest phase margin over the integrator states | at least 60 degrees | 66.9 tt, 68.4 slow_cold, 64.0 fast_hot | schematic (extracted asked) | as above |
 | pm_lowpower, the same in low-power mode | at least 60 degrees | 67.3 tt, 68.1 slow_cold, 66.1 fast_hot | schematic (extracted asked) | as above |
 | offset_sigma, op-amp input offset, 30 mismatch samples | at most 3 mV | 1.42 mV | schematic | `signoff sim signoff/gostherm.toml opamp_offset --corner tt --samples 30` |
 | startup, PTAT core settled after the supply ramp | at most 20 us | 4.27 to 5.24 us at tt over 2.97/3.63 V and -40/125 C | schematic | `signoff sim signoff/gostherm.toml ptat_startup --corner tt` |
-| supply_fast, both supplies summed | at most 120 uA | SUP_FAST | schematic | `signoff sim signoff/gostherm.toml supply --corner tt` |
-| supply_lowpower, both supplies summed | at most 30 uA | SUP_LP | schematic | as above |
+| supply_fast, both supplies summed | at most 120 uA | 73.3 uA (vdda 72.25, vddd 1.07) | schematic | `signoff sim signoff/gostherm.toml supply --corner tt` |
+| supply_lowpower, both supplies summed | at most 30 uA | 22.4 uA (vdda 22.27, vddd 0.14) | schematic | as above |
 | trim_error, model_match, logic rows, flow rows | | not built | | listed in `signoff/pending` |
 
+
+The conversion rows compare the code with 128·μ, where μ = α·ΔVBE / (VBE + α·ΔVBE) takes VBE and ΔVBE from the same run at the ends of the phases and α = 7.5 from the capacitors in the netlist. At 25 C the code of 48 reads 42.5 C on the nominal, untrimmed line, where one count of a 128-cycle conversion is about 7 C; the host trim is not applied to it.
+
+## Run time
+
+Each figure is the CPU time of one ngspice run on one thread, on a shared 8-core machine.
+
+| run | CPU time | timepoints |
+|---|---|---|
+| conversion_fast at tt (128 cycles at 1 MHz) | 18.9 min | 164,992 |
+| conversion_lowpower at tt (128 cycles at 100 kHz, started from idle) | 17.5 min | 155,648 |
+| supply at tt (four simulations, run in parallel) | 59.6 min in all, 28 min wall | 202,252 |
+
+A 128-cycle conversion is over the plan's 10-minute budget. The cost is in the switching edges of the switch driver, as the design note on the run time of the 128-cycle conversion explains. The wall time of the whole CI run is recorded below when it is known.
 
 ## Set-up and use
 
