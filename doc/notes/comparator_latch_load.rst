@@ -10,3 +10,5 @@ drives the latch, so both outputs see the same load in every state.
 The decision bench also gave the two inputs different source capacitance at first. Kickback from the
 input pair then moved the smaller node more and added an offset of several millivolts. Both inputs
 now have the same source impedance in the bench.
+
+The figures in this note come from comparator_decision runs on the schematic.

@@ -6,3 +6,5 @@ At fast_hot ngspice stopped with 'timestep too small' on the clock source 121 us
 At slow_cold the run did not finish within its 40-minute limit, against about 19 minutes at tt.
 
 Both come back to the step control on the switching edges. Two fixes are to be tried with the corner work: the switch driver's delay chains with faster gate edges, which cuts the timepoints, and the clock fed to the macro through a kit buffer behind a bridge, which removed the same failure in the supply bench.
+
+The figures in this note come from conversion_fast runs on the schematic.

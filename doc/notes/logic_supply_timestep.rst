@@ -10,3 +10,5 @@ Trapezoidal or gear integration, ``reltol`` of 1e-3 or 1e-4, ``gmin``, ``maxord=
 The logic-only deck now passes the host's signals through XSPICE bridges into kit buffers on a supply of their own, as the compiled logic drives its own outputs in the macro decks, and takes ``vddd`` straight from its source.
 It then ran the 60 cycles of a fast supply window clean with gear at ``reltol=1e-4`` and KLU.
 KLU halves the time per timepoint on this netlist.
+
+The figures in this note come from supply runs on the schematic.

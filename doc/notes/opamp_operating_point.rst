@@ -10,3 +10,5 @@ Both op-amp benches now set nodesets near the working point on the first-stage o
 node, the tail, the bias line and the output. The operating points then agree with the closed-loop
 values (output within 0.5 mV of the input), and every run prints the DC output so that a wrong
 solution is seen.
+
+The figures in this note come from opamp_offset runs on the schematic.

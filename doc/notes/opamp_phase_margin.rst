@@ -10,3 +10,5 @@ The program now requires Rz gm2 of at least 2 in fast mode. The zero then sits i
 near the output pole, and its phase lead is not counted by the program, so it stays a margin. The
 fast-mode margin rose to 66.9 degrees at tt, 68.4 at slow_cold and 64.0 at fast_hot, for about 3 uA
 more in fast mode.
+
+The figures in this note come from opamp_ac runs on the schematic.

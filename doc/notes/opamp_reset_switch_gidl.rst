@@ -10,3 +10,5 @@ Outside reset, the bench now holds the reset switch gate at vcm. The switch is t
 resistance whose pole lies below 10 kHz, which keeps the closed-loop operating point and leaves the
 loop gain near crossover unchanged. The same leakage acts on the integrator, where the reset switch
 gate is at vdda between resets, so the integrator's leakage run at fast_hot must include it.
+
+The figures in this note come from opamp_ac runs on the schematic.
