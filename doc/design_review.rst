@@ -52,7 +52,7 @@ Findings on the plan
      - One supply run with the logic as standard-cell transistors over both modes would take 76 to 135 minutes on one thread.
      - high
      - supply is a command bench: the macro with compiled logic for vdda, and the logic alone as kit standard cells for vddd.
-     - supply and conversion_fast at tt, each ngspice run on one thread on a shared 8-core machine. supply: four simulations (macro and logic, each mode) took 59.6 CPU minutes in all and 28 minutes of wall time, with 90,021, 21,122, 69,078 and 22,031 timepoints (fast macro, fast logic, low-power macro, low-power logic). conversion_fast: 18.9 CPU minutes and 164,992 timepoints, over the plan's 10-minute budget for a 128-cycle conversion (see the note on the conversion run time).
+     - supply and conversion_fast at tt on the schematic, each ngspice run on one thread on a shared 8-core machine. supply: four simulations (macro and logic, each mode) took 59.6 CPU minutes in all and 28 minutes of wall time, with 90,021, 21,122, 69,078 and 22,031 timepoints (fast macro, fast logic, low-power macro, low-power logic). conversion_fast: 18.9 CPU minutes and 164,992 timepoints, over the plan's 10-minute budget for a 128-cycle conversion (see the note on the conversion run time).
    * - DR8
      - The -40 C residual after trim moves about 1.7 K per unit of alpha, and an rhigh core resistor doubles the curvature error.
      - medium
