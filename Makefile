@@ -1,18 +1,29 @@
 export PDK := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 export TMPDIR ?= /tmp
-PYTHON ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
 
 KIT_CELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 CELLS := ptat_core front_end opamp sc_network switch_driver comparator
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build netlists logic conversion check tests signoff pending clean
+.PHONY: all build python netlists logic conversion check tests signoff pending clean
 
 all: conversion
 
-build: netlists logic sizing
+build: python netlists logic sizing
+
+# PYTHON PACKAGES
+# The project's scripts run in a virtual environment of their own, so that a
+# fresh machine needs nothing but the interpreter.
+python: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	@touch $@
 
 # NETLISTS
 netlists: $(NETLISTS)

@@ -6,7 +6,7 @@
 
 sizing: build/sizing/opamp_sizes.json
 
-build/sizing/device_params.json: sizing/characterise.py sizing/characterise.sp
+build/sizing/device_params.json: sizing/characterise.py sizing/characterise.sp $(VENV)/installed
 	@mkdir -p build/sizing
 	OPENBLAS_NUM_THREADS=1 $(PYTHON) sizing/characterise.py --work build/sizing --output $@
 
