@@ -99,10 +99,11 @@ xdrive_cmp cmp cmp_in host 0 sg13g2_buf_1
 * LOGIC
 xlogic clk rst_n start fast_mode bias_ok cmp
 + code_0 code_1 code_2 code_3 code_4 code_5 code_6 code_7 code_8 code_9 code_10 code_11 done busy
-+ run int_rst fast vddd 0 conversion_control
++ run int_rst fast chop vddd 0 conversion_control
 xload_run run 0 cparasitic c=10f
 xload_int_rst int_rst 0 cparasitic c=10f
 xload_fast fast 0 cparasitic c=10f
+xload_chop chop 0 cparasitic c=10f
 .control
 save i(vddd_source) run
 tran {0.02 / fclk} {stop}

@@ -17,10 +17,12 @@ module conversion_control #(
     output logic        busy,
     output logic        run,
     output logic        int_rst,
-    output logic        fast
+    output logic        fast,
+    output logic        chop
 );
 
   localparam int CYCLES = 1 << CYCLES_LOG2;
+  localparam int HALF = CYCLES / 2;
   localparam logic [11:0] CODE_MAX = 12'hfff;
 
   typedef enum logic [2:0] {
@@ -67,6 +69,7 @@ module conversion_control #(
       done        <= 1'b0;
       run         <= 1'b0;
       fast        <= 1'b0;
+      chop        <= 1'b0;
     end else begin
       done <= 1'b0;
 
@@ -76,6 +79,7 @@ module conversion_control #(
         state      <= WAIT_BIAS;
         wait_count <= '0;
         run        <= 1'b0;
+        chop       <= 1'b0;
       end else begin
         case (state)
           WAIT_BIAS: state <= SETTLE;
@@ -112,12 +116,16 @@ module conversion_control #(
               state      <= CLEAR;
               fast       <= fast_mode;
               run        <= 1'b0;
+              chop       <= 1'b0;
               wait_count <= '0;
             end else begin
               cycle_count <= cycle_count + 1'b1;
+              // The op-amp's chopper swaps once, halfway through run.
+              if (cycle_count == CYCLES_LOG2'(HALF - 1)) chop <= 1'b1;
               if (cycle_count == CYCLES_LOG2'(CYCLES - 1)) begin
                 state <= FINISH;
                 run   <= 1'b0;
+                chop  <= 1'b0;
               end
             end
 

@@ -13,7 +13,8 @@ module conversion_control_128 (
     output logic        busy,
     output logic        run,
     output logic        int_rst,
-    output logic        fast
+    output logic        fast,
+    output logic        chop
 );
 
   conversion_control #(.CYCLES_LOG2(7)) control (.*);

@@ -20,5 +20,5 @@ xcomp vdda vddd vss cmp_clk vint vcm sel selb cmp comparator
 * CONTROL
 xcontrol clk rst_n start fast_mode bias_ok cmp
 + code_0 code_1 code_2 code_3 code_4 code_5 code_6 code_7 code_8 code_9 code_10 code_11 done busy
-+ run int_rst fast vddd vss conversion_logic
++ run int_rst fast chop vddd vss conversion_logic
 .ends gostherm

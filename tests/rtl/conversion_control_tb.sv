@@ -9,7 +9,7 @@ module conversion_control_tb;
 
   logic clk = 1'b0, rst_n = 1'b0, start = 1'b0, fast_mode = 1'b1, bias_ok = 1'b0, cmp = 1'b0;
   logic [11:0] code;
-  logic done, busy, run, int_rst, fast;
+  logic done, busy, run, int_rst, fast, chop;
   int passed = 0, failed = 0;
   int cmp_period = 3;  // cmp is high on every third falling edge
   int cmp_phase = 0;
@@ -29,7 +29,11 @@ module conversion_control_tb;
   // RECORDERS
   int run_cycles = 0, ones_seen = 0, done_count = 0, clear_cycles = 0, max_clear = 0;
   int reset_before_run = 0;
+  // chop must be low for the first half of run and high for the second
+  int chop_misplaced = 0, chop_cycles = 0;
   always @(negedge clk) if (run) begin
+    if (chop !== (run_cycles % CYCLES >= CYCLES / 2)) chop_misplaced++;
+    chop_cycles += chop;
     run_cycles++;
     ones_seen += cmp;
   end
@@ -56,6 +60,8 @@ module conversion_control_tb;
   endtask
 
   task automatic clear_records;
+    chop_misplaced = 0;
+    chop_cycles = 0;
     run_cycles = 0;
     ones_seen = 0;
     done_count = 0;
@@ -84,7 +90,11 @@ module conversion_control_tb;
         failed++;
         $display("FAIL at %0t: done while busy", $time);
       end
-      if (^{code, done, busy, run, int_rst, fast} === 1'bx) begin
+      if (chop && !run) begin
+        failed++;
+        $display("FAIL at %0t: chop high outside run or with int_rst", $time);
+      end
+      if (^{code, done, busy, run, int_rst, fast, chop} === 1'bx) begin
         failed++;
         $display("FAIL at %0t: unknown output", $time);
       end
@@ -131,6 +141,9 @@ module conversion_control_tb;
     check(seen, "done after one conversion");
     check(run_cycles == CYCLES, $sformatf("run high for exactly %0d cycles (saw %0d)", CYCLES, run_cycles));
     check(code == 12'(ones_seen), $sformatf("code %0d equals the ones seen %0d", code, ones_seen));
+    check(chop_cycles == CYCLES / 2 && chop_misplaced == 0,
+          $sformatf("chop high for the second %0d cycles of run (saw %0d, %0d misplaced)", CYCLES / 2, chop_cycles,
+                    chop_misplaced));
     check(reset_before_run >= 4, $sformatf("int_rst high at least 4 cycles before run (saw %0d)", reset_before_run));
     cycles(1);
     check(!done, "done lasts one cycle");
@@ -158,6 +171,7 @@ module conversion_control_tb;
     wait_done(CYCLES + 20, seen);
     start = 1'b0;
     check(seen && done_count == 2, "start held high gives back-to-back conversions");
+    check(chop_cycles == CYCLES && chop_misplaced == 0, "chop halves repeat in back-to-back conversions");
     wait_done(CYCLES + 20, seen);
 
     // MODE CHANGE WHILE BUSY (DR6)
@@ -169,22 +183,23 @@ module conversion_control_tb;
     cycles(60);
     fast_mode = 1'b0;
     cycles(3);
-    check(fast == 1'b0 && !run && busy, "a mode change abandons the conversion and restarts in the new mode");
-    run_cycles = 0;
-    ones_seen = 0;
+    check(fast == 1'b0 && !run && busy && !chop, "a mode change abandons the conversion and restarts in the new mode");
+    clear_records();
     wait_done(CYCLES + 20, seen);
     check(seen && done_count == 1, "the abandoned conversion gives no done, the restarted one does");
     check(run_cycles == CYCLES && code == 12'(ones_seen), "restarted conversion counts a full conversion");
+    check(chop_cycles == CYCLES / 2 && chop_misplaced == 0, "the restarted conversion chops at its own half");
 
     // BIAS LOSS WHILE BUSY
     clear_records();
     start = 1'b1;
     cycles(1);
     start = 1'b0;
-    cycles(50);
+    cycles(CYCLES / 2 + 20);
+    check(chop && run, "chop high in the second half before the loss of bias_ok");
     bias_ok = 1'b0;
     cycles(4);
-    check(busy && !run && int_rst, "loss of bias_ok ends the conversion, busy stays high");
+    check(busy && !run && int_rst && !chop, "loss of bias_ok ends the conversion and chop, busy stays high");
     wait_done(CYCLES + 20, seen);
     check(!seen && done_count == 0, "no done after the loss of bias_ok");
     bias_ok = 1'b1;
