@@ -12,7 +12,7 @@ vddd_driver_source vddd_driver_ideal 0 pwl(0 0 0.1u {vddd})
 rddd_driver vddd_driver_ideal vddd_driver 2
 
 * LOGIC OUTPUTS
-* clk rises at 0.5 us and every 1 us after, run and int_rst follow 1 ns after a rising edge
+* clk rises at 0.5 us and every 1 us after, run, int_rst and chop follow 1 ns after a rising edge
 vclk_source clk_ideal 0 pulse(0 {vddd} 0.499u 2n 2n 0.498u 1u)
 rclk clk_ideal clk_in 1k
 xclk_buffer clk clk_in vddd 0 sg13g2_buf_2
@@ -25,6 +25,9 @@ xreset_buffer int_rst reset_in vddd 0 sg13g2_buf_2
 vfast_source fast_ideal 0 pwl(0 0 0.1u {vddd})
 rfast fast_ideal fast_in 1k
 xfast_buffer fast fast_in vddd 0 sg13g2_buf_2
+vchop_source chop_ideal 0 pwl(0 0 4.501u 0 4.503u {vddd} 7.501u {vddd} 7.503u 0)
+rchop chop_ideal chop_in 1k
+xchop_buffer chop chop_in vddd 0 sg13g2_buf_2
 
 * ANALOG NODES
 vcm_source vcm_ideal 0 1.4
@@ -43,7 +46,7 @@ vcmp_source cmp_in_ideal 0 pulse(1.39 1.41 0.2u 2n 2n 1.998u 4u)
 rcmp cmp_in_ideal cmp_in 1k
 
 * DEVICES UNDER TEST
-xdriver vdda_driver vddd_driver 0 clk run int_rst fast sel selb fast_hv cmp_clk
+xdriver vdda_driver vddd_driver 0 clk run int_rst fast chop sel selb fast_hv chop_hv chop_hv_b cmp_clk
 + v_top_gnd v_top_hi v_bot_cm_b v_bot_vg_b p_top_hi p_top_lo p_bot_cm_b p_bot_vg_b rst_b switch_driver
 xnetwork 0 vcm vbe_hi vbe_lo gnd_bjt vg vint
 + v_top_gnd v_top_hi v_bot_cm_b v_bot_vg_b p_top_hi p_top_lo p_bot_cm_b p_bot_vg_b rst_b sc_network
@@ -51,10 +54,12 @@ xcomparator vdda vddd 0 cmp_clk cmp_in vcm sel selb cmp comparator
 xcmp_load cmp_load cmp vddd 0 sg13g2_inv_1
 xfast_load_p fast_load fast_hv vdda vdda sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xfast_load_n fast_load fast_hv 0 0 sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xchop_load chop_hv 0 cparasitic c=20f
+xchop_load_b chop_hv_b 0 cparasitic c=20f
 
 .tran 0.1n 9.2u 0 0.1n
 .save v(vdda_ideal) v(v_top_gnd) v(v_top_hi) v(v_bot_cm_b) v(v_bot_vg_b) v(p_top_hi) v(p_top_lo)
-+ v(p_bot_cm_b) v(p_bot_vg_b) v(sel) v(xdriver.run_hv) v(xdriver.int_rst_hv) v(rst_b)
++ v(p_bot_cm_b) v(p_bot_vg_b) v(sel) v(xdriver.run_hv) v(xdriver.int_rst_hv) v(chop_hv) v(rst_b)
 + i(vdda_driver_source) i(vddd_driver_source)
 
 .control
@@ -124,12 +129,12 @@ while branch le 2
   let branch = branch + 1
 end
 
-* CHANGES OF SEL, RUN_HV AND INT_RST_HV AGAINST PHASE 2
+* CHANGES OF SEL, RUN_HV, INT_RST_HV AND CHOP_HV AGAINST PHASE 2
 meas tran first_open when phase_two=0.5 fall=1
 meas tran final_close when phase_two=0.5 rise=last
 let margin_min = 1
 let changes = 0
-foreach signal v(sel) v(xdriver.run_hv) v(xdriver.int_rst_hv)
+foreach signal v(sel) v(xdriver.run_hv) v(xdriver.int_rst_hv) v(chop_hv)
   let level = $signal
   meas tran final_change when level=half cross=last from=1.25u to=9u
   let change = 0
@@ -166,7 +171,7 @@ let dr2_margin_ns = margin_min*1e9
 let idd_fast_ua = -(charge_dda + charge_ddd)/4u*1e6
 let idd_fast_vddd_ua = -charge_ddd/4u*1e6
 echo "phase_two_events = $&events"
-echo "sel_run_reset_changes = $&changes"
+echo "sel_and_retimed_changes = $&changes"
 echo "gap_min_ns = $&gap_min_ns"
 echo "bottom_early_ns = $&bottom_early_ns"
 echo "dr2_margin_ns = $&dr2_margin_ns"

@@ -67,7 +67,8 @@ def deck(case):
     lines.append(pwl("vsel", "sel", [t * 1e-6 for t in case["sel"]], False))
     lines += [".subckt retimed", pwl("vrun", "run_hv", [t * 1e-6 for t in case["run_hv"]], False),
               pwl("vreset", "int_rst_hv", [t * 1e-6 for t in case["int_rst_hv"]], True),
-              "rrun run_hv 0 1meg", "rreset int_rst_hv 0 1meg", ".ends", "xdriver retimed"]
+              "rrun run_hv 0 1meg", "rreset int_rst_hv 0 1meg", ".ends", "xdriver retimed",
+              pwl("vchop", "chop_hv", [t * 1e-6 for t in case["chop_hv"]], False)]
     return "\n".join(lines + [transient, control, ".end"]) + "\n"
 
 
@@ -95,6 +96,12 @@ def test_switch_timing_case(name, tmp_path):
             assert values[figure] < 0
         else:
             assert values[figure] == pytest.approx(expected, abs=0.2)
+
+
+def test_missing_chop_fails(tmp_path):
+    text = deck(CASES["known"]).replace("vchop chop_hv", "vchop chop_hv_renamed")
+    values, output = figures(text, tmp_path)
+    assert "Error" in output or not values.get("dr2_margin_ns", -1) > 0
 
 
 def test_missing_gate_fails(tmp_path):

@@ -142,9 +142,9 @@ def switch_driver():
     sch = Schematic("switch_driver", GENERATOR)
     for net in ("vdda", "vddd", "vss"):
         sch.port(net, "inout")
-    for net in ("clk", "run", "int_rst", "fast", "sel", "selb"):
+    for net in ("clk", "run", "int_rst", "fast", "chop", "sel", "selb"):
         sch.port(net, "in")
-    for net in ("fast_hv", "cmp_clk", "v_top_gnd", "v_top_hi", "v_bot_cm_b", "v_bot_vg_b",
+    for net in ("fast_hv", "chop_hv", "chop_hv_b", "cmp_clk", "v_top_gnd", "v_top_hi", "v_bot_cm_b", "v_bot_vg_b",
                 "p_top_hi", "p_top_lo", "p_bot_cm_b", "p_bot_vg_b", "rst_b"):
         sch.port(net, "out")
     logic = Gates(sch, "vddd", "vss", kind="lv_", length=0.13, nmos_width=0.3, pmos_width=0.6)
@@ -155,6 +155,7 @@ def switch_driver():
     level_shifter(sch, logic, "run", "run", "run_hv_in", None)
     level_shifter(sch, logic, "int_rst", "int_rst", "int_rst_hv_in", None)
     level_shifter(sch, logic, "fast", "fast", "fast_hv", None)
+    level_shifter(sch, logic, "chop", "chop", "chop_hv_in", None)
 
     # non-overlapping phases
     # Each loop takes its feedback from the late (top-plate) phase, so the gap runs from the last
@@ -178,10 +179,13 @@ def switch_driver():
     # comparator clock
     gates.inv("cmp_clk", "p1b", "cmp_clk", scale=2)
 
-    # run and reset retimed on the rising phase 1
+    # run, reset and chop retimed on the rising phase 1
     flip_flop(sch, gates, "run_retime", "run_hv_in", "p1", "p1b", "run_hv")
     flip_flop(sch, gates, "reset_retime", "int_rst_hv_in", "p1", "p1b", "int_rst_hv")
+    flip_flop(sch, gates, "chop_retime", "chop_hv_in", "p1", "p1b", "chop_q")
     gates.inv("rst_b", "int_rst_hv", "rst_b", scale=2)
+    gates.inv("chop_b", "chop_q", "chop_hv_b", scale=2, note="drives the op-amp's chopper gates")
+    gates.inv("chop", "chop_hv_b", "chop_hv", scale=2, note="drives the op-amp's chopper gates")
 
     # branch steering
     gates.nand2("vbe_select", "sel", "run_hv", "vselb")
@@ -203,7 +207,7 @@ def switch_driver():
     for net, load in (("clk_hv", 2), ("clk_hv_b", 2), ("p1e", 4), ("p1b", 5), ("p1", 4),
                       ("p2e", 4), ("p2b", 4), ("p2", 3), ("wait1", 1), ("wait2", 1),
                       ("vsel", 3), ("vselb", 3), ("psel", 3), ("pselb", 3), ("run_hv", 2),
-                      ("cmp_clk", 5), ("fast_hv", 5), ("rst_b", 5),
+                      ("cmp_clk", 5), ("fast_hv", 5), ("rst_b", 5), ("chop_hv", 5), ("chop_hv_b", 5),
                       ("v_top_gnd", 5), ("v_top_hi", 5), ("v_bot_cm_b", 5), ("v_bot_vg_b", 5),
                       ("p_top_hi", 5), ("p_top_lo", 5), ("p_bot_cm_b", 5), ("p_bot_vg_b", 5)):
         sch.wire_load(f"CW_{net}", net, "vss", load)
