@@ -59,9 +59,9 @@ xc2 a b cap_cmim w=8.1e-6 l=8.1e-6 m=1
 * The op-amp drives x, with the 2 pF load, and the Tian probe (vi, ii) sits between x and the
 * integrator's output plate y. rst is the reset switch gate (low = closed) and branch is the gate of
 * the selected branch's bottom-plate switch; an open branch leaves its plates on vcm and a DC node.
-.subckt loop vdda vss fast_hv vcm rst branch_vbe branch_ptat
+.subckt loop vdda vss fast_hv chop_hv chop_hv_b vcm rst branch_vbe branch_ptat
 xiref vdda vss iref iref_source
-xdut vdda vss fast_hv iref vcm vg x opamp
+xdut vdda vss fast_hv chop_hv chop_hv_b iref vcm vg x opamp
 xload x vss cap_cmim w=36.5e-6 l=36.5e-6 m=1
 vi x y dc 0 ac {1-tian}
 ii vss x dc 0 ac {tian}
@@ -107,25 +107,25 @@ xoff vdda off 0 rppd w=0.5e-6 l=2e-6 m=1 b=0
 * Outside reset the reset switch gate sits at vcm, not vdda. The switch is then a high resistance that
 * holds the DC output at vcm (its pole is below 10 kHz), where a gate at vdda lets GIDL at 125 C pull
 * the output 0.6 V away through the open channel.
-xfast_reset vdda 0 fast_hv vcm on off off loop
-xfast_hold vdda 0 fast_hv vcm vcm off off loop
-xfast_vbe vdda 0 fast_hv vcm vcm on off loop
-xfast_ptat vdda 0 fast_hv vcm vcm off on loop
-xlowpower_reset vdda 0 slow_hv vcm on off off loop
-xlowpower_hold vdda 0 slow_hv vcm vcm off off loop
-xlowpower_vbe vdda 0 slow_hv vcm vcm on off loop
-xlowpower_ptat vdda 0 slow_hv vcm vcm off on loop
+xfast_reset vdda 0 fast_hv on off vcm on off off loop
+xfast_hold vdda 0 fast_hv on off vcm vcm off off loop
+xfast_vbe vdda 0 fast_hv on off vcm vcm on off loop
+xfast_ptat vdda 0 fast_hv on off vcm vcm off on loop
+xlowpower_reset vdda 0 slow_hv on off vcm on off off loop
+xlowpower_hold vdda 0 slow_hv on off vcm vcm off off loop
+xlowpower_vbe vdda 0 slow_hv on off vcm vcm on off loop
+xlowpower_ptat vdda 0 slow_hv on off vcm vcm off on loop
 
 * The op-amp has a second, non-physical DC solution with the first stage far above the supply;
 * these nodesets start Newton near the working point.
-.nodeset v(xfast_reset.xdut.x1)=0.7 v(xfast_reset.xdut.n1a)=0.7 v(xfast_reset.xdut.tail)=2.2 v(xfast_reset.xdut.pb)=2.3 v(xfast_reset.x)=1.4 v(xfast_reset.vg)=1.4
-.nodeset v(xfast_hold.xdut.x1)=0.7 v(xfast_hold.xdut.n1a)=0.7 v(xfast_hold.xdut.tail)=2.2 v(xfast_hold.xdut.pb)=2.3 v(xfast_hold.x)=1.4 v(xfast_hold.vg)=1.4
-.nodeset v(xfast_vbe.xdut.x1)=0.7 v(xfast_vbe.xdut.n1a)=0.7 v(xfast_vbe.xdut.tail)=2.2 v(xfast_vbe.xdut.pb)=2.3 v(xfast_vbe.x)=1.4 v(xfast_vbe.vg)=1.4
-.nodeset v(xfast_ptat.xdut.x1)=0.7 v(xfast_ptat.xdut.n1a)=0.7 v(xfast_ptat.xdut.tail)=2.2 v(xfast_ptat.xdut.pb)=2.3 v(xfast_ptat.x)=1.4 v(xfast_ptat.vg)=1.4
-.nodeset v(xlowpower_reset.xdut.x1)=0.7 v(xlowpower_reset.xdut.n1a)=0.7 v(xlowpower_reset.xdut.tail)=2.2 v(xlowpower_reset.xdut.pb)=2.3 v(xlowpower_reset.x)=1.4 v(xlowpower_reset.vg)=1.4
-.nodeset v(xlowpower_hold.xdut.x1)=0.7 v(xlowpower_hold.xdut.n1a)=0.7 v(xlowpower_hold.xdut.tail)=2.2 v(xlowpower_hold.xdut.pb)=2.3 v(xlowpower_hold.x)=1.4 v(xlowpower_hold.vg)=1.4
-.nodeset v(xlowpower_vbe.xdut.x1)=0.7 v(xlowpower_vbe.xdut.n1a)=0.7 v(xlowpower_vbe.xdut.tail)=2.2 v(xlowpower_vbe.xdut.pb)=2.3 v(xlowpower_vbe.x)=1.4 v(xlowpower_vbe.vg)=1.4
-.nodeset v(xlowpower_ptat.xdut.x1)=0.7 v(xlowpower_ptat.xdut.n1a)=0.7 v(xlowpower_ptat.xdut.tail)=2.2 v(xlowpower_ptat.xdut.pb)=2.3 v(xlowpower_ptat.x)=1.4 v(xlowpower_ptat.vg)=1.4
+.nodeset v(xfast_reset.xdut.x1)=0.7 v(xfast_reset.xdut.d1a)=0.7 v(xfast_reset.xdut.tail)=2.2 v(xfast_reset.xdut.pb)=2.3 v(xfast_reset.x)=1.4 v(xfast_reset.vg)=1.4
+.nodeset v(xfast_hold.xdut.x1)=0.7 v(xfast_hold.xdut.d1a)=0.7 v(xfast_hold.xdut.tail)=2.2 v(xfast_hold.xdut.pb)=2.3 v(xfast_hold.x)=1.4 v(xfast_hold.vg)=1.4
+.nodeset v(xfast_vbe.xdut.x1)=0.7 v(xfast_vbe.xdut.d1a)=0.7 v(xfast_vbe.xdut.tail)=2.2 v(xfast_vbe.xdut.pb)=2.3 v(xfast_vbe.x)=1.4 v(xfast_vbe.vg)=1.4
+.nodeset v(xfast_ptat.xdut.x1)=0.7 v(xfast_ptat.xdut.d1a)=0.7 v(xfast_ptat.xdut.tail)=2.2 v(xfast_ptat.xdut.pb)=2.3 v(xfast_ptat.x)=1.4 v(xfast_ptat.vg)=1.4
+.nodeset v(xlowpower_reset.xdut.x1)=0.7 v(xlowpower_reset.xdut.d1a)=0.7 v(xlowpower_reset.xdut.tail)=2.2 v(xlowpower_reset.xdut.pb)=2.3 v(xlowpower_reset.x)=1.4 v(xlowpower_reset.vg)=1.4
+.nodeset v(xlowpower_hold.xdut.x1)=0.7 v(xlowpower_hold.xdut.d1a)=0.7 v(xlowpower_hold.xdut.tail)=2.2 v(xlowpower_hold.xdut.pb)=2.3 v(xlowpower_hold.x)=1.4 v(xlowpower_hold.vg)=1.4
+.nodeset v(xlowpower_vbe.xdut.x1)=0.7 v(xlowpower_vbe.xdut.d1a)=0.7 v(xlowpower_vbe.xdut.tail)=2.2 v(xlowpower_vbe.xdut.pb)=2.3 v(xlowpower_vbe.x)=1.4 v(xlowpower_vbe.vg)=1.4
+.nodeset v(xlowpower_ptat.xdut.x1)=0.7 v(xlowpower_ptat.xdut.d1a)=0.7 v(xlowpower_ptat.xdut.tail)=2.2 v(xlowpower_ptat.xdut.pb)=2.3 v(xlowpower_ptat.x)=1.4 v(xlowpower_ptat.vg)=1.4
 
 .control
 op

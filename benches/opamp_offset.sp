@@ -1,36 +1,71 @@
-opamp_offset: unity-gain input offset at a vcm-like input, one mismatch sample
+opamp_offset: unity-gain input offset in both chop states, one mismatch sample
 
-* STAND-IN FOR THE PTAT CORE'S IREF_OP
-* A PMOS mirror from vdda gives about 1 uA at tt; the real ptat_core replaces it at the top level.
-xdiode pref pref vdda vdda sg13_hv_pmos w=20u l=4u ng=10 m=1 as=4.76p ad=4.76p ps=31.04u pd=31.04u
-xout iref pref vdda vdda sg13_hv_pmos w=2u l=4u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xset pref 0 0 rppd w=1e-6 l=880e-6 m=1 b=0
+.param chop=0
 
-* SUPPLY AND INPUT
+* SUPPLIES
 vsupply supply 0 dc {vdd}
 rsupply supply vdda 2
+vlogic logic 0 dc {vddd}
+rlogic logic vddd 5
+
+* BIAS
+* The op-amp takes iref_op from the PTAT core and its input from the core's vcm.
+xcore vdda vddd 0 pbias iref_op vcm bias_ok ptat_core
+xflag_load bias_ok 0 cparasitic C=5f
+
+* GATE LEVELS
 vfast_src fast_node 0 dc {vdd}
 xfast fast_node fast_hv 0 rppd w=0.5e-6 l=2e-6 m=1 b=0
-
-* input at 1.4 V from an rppd divider across vdda, decoupled
-xtop vdda inp 0 rppd w=0.5e-6 l=144e-6 m=1 b=0
-xbottom inp 0 0 rppd w=0.5e-6 l=106e-6 m=1 b=0
-xdecouple inp 0 cap_cmim w=20e-6 l=20e-6 m=1
+vchop_src chop_node 0 dc {chop*vdd}
+xchop_src chop_node chop_in 0 rppd w=0.5e-6 l=2e-6 m=1 b=0
+xchop_gates vdda 0 chop_in chop_hv chop_hv_b chop_buffer
 
 * UNITY GAIN THROUGH THE CLOSED RESET SWITCH, 2 pF LOAD
-xdut vdda 0 fast_hv iref inp vg out opamp
-xrst vg 0 out inp sg13_hv_pmos w=2u l=0.5u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xdut vdda 0 fast_hv chop_hv chop_hv_b iref_op vcm vg out opamp
+xrst vg 0 out vcm sg13_hv_pmos w=2u l=0.45u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xload out 0 cap_cmim w=36.5e-6 l=36.5e-6 m=1
 xwire vg 0 cparasitic C=20f
 
+* CHOP DRIVER
+* Two hv inverters, as at the end of the switch driver's level shifter
+.subckt chop_buffer vdda vss in chop_hv chop_hv_b
+xp1 chop_hv_b in vdda vdda sg13_hv_pmos w=2u l=0.45u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xn1 chop_hv_b in vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xp2 chop_hv chop_hv_b vdda vdda sg13_hv_pmos w=2u l=0.45u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xn2 chop_hv chop_hv_b vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xwire_b chop_hv_b vss cparasitic C=20f
+xwire chop_hv vss cparasitic C=20f
+.ends
+
 * The op-amp has a second, non-physical DC solution with the first stage far above the supply;
 * these nodesets start Newton near the working point.
-.nodeset v(xdut.x1)=0.7 v(xdut.n1a)=0.7 v(xdut.tail)=2.2 v(xdut.pb)=2.3 v(out)=1.4 v(vg)=1.4
+.nodeset v(xdut.d1a)=0.7 v(xdut.d1b)=0.7 v(xdut.mg)=0.7 v(xdut.x1)=0.7 v(xdut.tail)=2.2 v(xdut.pb)=2.3
+.nodeset v(out)=1.4 v(vg)=1.4 v(vcm)=1.4
 
 .control
 op
-let offset = 1e3*(v(out) - v(inp))
+let offset = 1e3*(v(out) - v(vcm))
+let chop_low = v(chop_hv)
+
 echo "offset_mv = $&offset"
-echo "input_v = $&v(inp)"
+set first = "$&offset"
+set first_chop = "$&chop_low"
+echo "input_v = $&v(vcm)"
+
+alterparam chop=1
+reset
+op
+let swapped = 1e3*(v(out) - v(vcm))
+let chop_high = v(chop_hv)
+echo "offset_swapped_mv = $&swapped"
+
+* half the sum is what chopping leaves, half the difference what it removes
+let unchopped = 500*($first + swapped)
+let chopped = 0.5*($first - swapped)
+let chop_low = $first_chop
+echo "offset_unchopped_uv = $&unchopped"
+echo "offset_chopped_mv = $&chopped"
+echo "chop_hv_low_v = $&chop_low"
+echo "chop_hv_high_v = $&chop_high"
 .endc
 .end

@@ -18,7 +18,9 @@ vkelvin gnd_bjt 0 0
 viref iref_op iref_amp 0
 vmode mode 0 pwl(0 0 1u 0 6u {vdd})
 rmode mode fast_hv 1k
-xamp vdda 0 fast_hv iref_amp vcm amp_out amp_out opamp
+rchop 0 chop_hv 1k
+rchop_b mode chop_hv_b 1k
+xamp vdda 0 fast_hv chop_hv chop_hv_b iref_amp vcm amp_out amp_out opamp
 xamp_load amp_out 0 cap_cmim w=36.5e-6 l=36.5e-6 m=1
 xsample_hi vbe_hi vcm cap_cmim w=31.6e-6 l=31.6e-6 m=1
 xsample_lo vbe_lo vcm cap_cmim w=31.6e-6 l=31.6e-6 m=1

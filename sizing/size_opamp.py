@@ -16,7 +16,7 @@ MODES = ("fast", "lowpower")
 # Units inside the program: um, uA, pF, V, MOhm, us (so uA/pF is V/us and 1/(MOhm pF) is rad/us)
 TARGETS = {
     "load_pf": 2.0,
-    "gbw_mhz": {"fast": 11.0, "lowpower": 1.1},
+    "gbw_mhz": {"fast": 11.5, "lowpower": 1.15},  # floors 9.5 and 0.95 at every corner; slow_cold reads 11% below tt
     "phase_margin_deg": 61.0,       # 60 in the specification, 1 held back for rounding
     "dc_gain_db": 85.0,             # 80 at every corner; the Early model is taken at one bias
     "offset_sigma_v": 1.5e-3,
@@ -31,7 +31,15 @@ TARGETS = {
     "length_um": [0.5, 8.0],
     "cc_min_pf": 0.1,
     "grid_um": 0.05,
+    "chopper_length_um": 0.45,
+    "input_chopper_width_um": [1.0, 4.0],  # its diffusions on vg leak, so the width is capped
+    "mirror_chopper_width_um": [0.5, 8.0],
 }
+
+# On-resistance of a 1 um wide chopper switch at L = 0.45 um, the worst of tt, slow_cold and
+# fast_hot: hv PMOS in a well at vcm with its gate at 0 V and 1.4 V on the channel, and hv NMOS
+# with its gate at vdda and 0.7 V on the channel (kit models, DC operating point).
+SWITCH_OHM_UM = {"pmos": 12.0e3, "nmos": 2.2e3}
 
 # Kit figures used in rounding (cap_cmim, rppd)
 MIM_AREA_FF_PER_UM2 = 1.5
@@ -140,6 +148,7 @@ def miller_program(params, targets=TARGETS, guesses=None):
     w1, l1, w3, l3, w2, l2 = var("W1"), var("L1"), var("W3"), var("L3"), var("W2"), var("L2")
     w4, w5, lp = var("W4"), var("W5"), var("Lp")
     cc, rz, ratio = var("Cc"), var("Rz"), var("k")
+    w_ci, w_cm = var("Wci"), var("Wcm")
     low_w, high_w = targets["width_um"]
     low_l, high_l = targets["length_um"]
     for name, width in (("W1", w1), ("W3", w3), ("W2", w2), ("W4", w4), ("W5", w5)):
@@ -149,11 +158,22 @@ def miller_program(params, targets=TARGETS, guesses=None):
         program.at_most_one(f"{name} min", low_l / length)
         program.at_most_one(f"{name} max", length / high_l)
     program.at_most_one("Cc min", targets["cc_min_pf"] / cc)
+    for name, width, (low, high) in (("Wci", w_ci, targets["input_chopper_width_um"]),
+                                     ("Wcm", w_cm, targets["mirror_chopper_width_um"])):
+        program.at_most_one(f"{name} min", low / width)
+        program.at_most_one(f"{name} max", width / high)
+
+    # CHOPPER
+    # Each pair gate sits behind one input switch, and each drain node carries two mirror switches.
+    # A mirror switch also stands in series with Rz between the first stage and Cc.
+    input_switch = SWITCH_OHM_UM["pmos"] * 1e-6 / w_ci
+    mirror_switch = SWITCH_OHM_UM["nmos"] * 1e-6 / w_cm
+    pair_gate = pmos.gate(w1, l1) + 2 * pmos.drain * w_ci
 
     # NODE CAPACITANCES
-    first = nmos.gate(w2, l2) + pmos.drain * w1 + nmos.drain * w3
+    first = nmos.gate(w2, l2) + pmos.drain * w1 + nmos.drain * w3 + 4 * nmos.drain * w_cm
     output = targets["load_pf"] + nmos.drain * w2 + pmos.drain * w4
-    mirror = 2 * nmos.gate(w3, l3) + nmos.drain * w3 + pmos.drain * w1
+    mirror = 2 * nmos.gate(w3, l3) + nmos.drain * w3 + pmos.drain * w1 + 4 * nmos.drain * w_cm
 
     sigma = targets["offset_sigma_v"]
 
@@ -202,6 +222,7 @@ def miller_program(params, targets=TARGETS, guesses=None):
         terms = gm1 * (first * output + cc * first + cc * output) / (gm2 * cc ** 2)
         terms = terms + gm1 * rz * first / cc
         terms = terms + ceiling1 * mirror / (2 * cc * g3)
+        terms = terms + gm1 * (input_switch * pair_gate + mirror_switch * (first + 2 * nmos.gate(w3, l3))) / cc
         if mode == "fast":
             program.at_most_one("Rz sets zero fast", targets["rz_gm2_fast"] / (rz * gm2))
         else:
@@ -221,7 +242,8 @@ def miller_program(params, targets=TARGETS, guesses=None):
             limit = (targets["vdsat_max_v"][name] / phi_t - 3) ** 2
             program.at_most_one(f"{name} saturation {mode}", (1 + inversion) / limit)
         program.at_most_one(f"input headroom {mode}", if1 / targets["input_inversion_max"])
-        objective.append((1 + targets["bias_fraction"]) * tail + second)
+        # A vanishing reward for gm/ID holds each relaxed variable on its law where no constraint binds it.
+        objective.append((1 + targets["bias_fraction"]) * tail + second + 1e-2 * (1 / g1 + 1 / g2 + 1 / g3))
 
     program.equal_one("mode ratio tail", currents["fast"][0] / (ratio * currents["lowpower"][0]))
     program.equal_one("mode ratio output", currents["fast"][1] / (ratio * currents["lowpower"][1]))
@@ -229,11 +251,12 @@ def miller_program(params, targets=TARGETS, guesses=None):
     return program, nmos, pmos
 
 
-def solve(params, targets=TARGETS, passes=12):
+def solve(params, targets=TARGETS, passes=40):
     """Solve, then move the ceilings to the optimum's inversion levels and solve again until they settle."""
     guesses = {}
     start = {"W1": 10, "L1": 2, "W3": 2, "L3": 2, "W2": 10, "L2": 1, "W4": 10, "W5": 5, "Lp": 2,
-             "Cc": 1, "Rz": 0.01, "k": 10}
+             "Cc": 1, "Rz": 0.01, "k": 10,
+             "Wci": 2, "Wcm": 2}
     for mode, scale in (("fast", 10.0), ("lowpower", 1.0)):
         start.update({f"I5 {mode}": scale, f"I4 {mode}": 4 * scale, f"gm/ID1 {mode}": 15,
                       f"gm/ID3 {mode}": 15, f"gm/ID2 {mode}": 15})
@@ -320,6 +343,13 @@ def build(values, nmos, pmos, phi_t, targets=TARGETS):
     devices["MB2F"] = {"model": "sg13_hv_nmos", "w_um": (fast_total - low_units) * unit_n, "l_um": length_b,
                        "ng": fast_total - low_units}
     devices["MSF"] = {"model": "sg13_hv_nmos", "w_um": 4.0, "l_um": 0.5, "ng": 1}
+
+    # chopper switches as two fingers, so that vg and the pair gate take the shared middle diffusion
+    switch_length = targets["chopper_length_um"]
+    for names, model, width in ((("MCAN", "MCAP", "MCBN", "MCBP"), "sg13_hv_pmos", values["Wci"]),
+                                (("MCAD", "MCAX", "MCBD", "MCBX"), "sg13_hv_nmos", values["Wcm"])):
+        for name in names:
+            devices[name] = {"model": model, "w_um": 2 * snap(width / 2), "l_um": switch_length, "ng": 2}
     for device in devices.values():
         device["w_um"] = round(device["w_um"], 4)
         device["l_um"] = round(device["l_um"], 4)
@@ -371,9 +401,15 @@ def modelled_figures(built, nmos, pmos, phi_t, targets=TARGETS):
     rz = built["rz"]["value_kohm"] * 1e-3
     figures = {}
     m1, m3, m2, m4 = devices["M1a"], devices["M3a"], devices["M2"], devices["M4"]
-    first = nmos.gate(m2["w_um"], m2["l_um"]) + pmos.drain * m1["w_um"] + nmos.drain * m3["w_um"]
+    w_ci, w_cm = devices["MCAN"]["w_um"], devices["MCAD"]["w_um"]
+    first = (nmos.gate(m2["w_um"], m2["l_um"]) + pmos.drain * m1["w_um"] + nmos.drain * m3["w_um"]
+             + 4 * nmos.drain * w_cm)
     output = targets["load_pf"] + nmos.drain * m2["w_um"] + pmos.drain * m4["w_um"]
-    mirror = 2 * nmos.gate(m3["w_um"], m3["l_um"]) + nmos.drain * m3["w_um"] + pmos.drain * m1["w_um"]
+    mirror = (2 * nmos.gate(m3["w_um"], m3["l_um"]) + nmos.drain * m3["w_um"] + pmos.drain * m1["w_um"]
+              + 4 * nmos.drain * w_cm)
+    input_switch = SWITCH_OHM_UM["pmos"] * 1e-6 / w_ci
+    mirror_switch = SWITCH_OHM_UM["nmos"] * 1e-6 / w_cm
+    pair_gate = pmos.gate(m1["w_um"], m1["l_um"]) + 2 * pmos.drain * w_ci
     for mode in MODES:
         g1, g2, g3 = m1[f"gm_over_id_{mode}"], m2[f"gm_over_id_{mode}"], m3[f"gm_over_id_{mode}"]
         gm1 = g1 * m1[f"current_{mode}_ua"]
@@ -383,7 +419,9 @@ def modelled_figures(built, nmos, pmos, phi_t, targets=TARGETS):
         p2 = gm2 * cc / (first * output + cc * (first + output))
         zero = gm2 / (cc * (1 - gm2 * rz)) if gm2 * rz != 1 else math.inf
         phase = math.degrees(math.atan(omega / p2) + math.atan(omega * rz * first)
-                             + math.atan(omega / (gm3 / mirror)) - math.atan(omega / (2 * gm3 / mirror)))
+                             + math.atan(omega / (gm3 / mirror)) - math.atan(omega / (2 * gm3 / mirror))
+                             + math.atan(omega * input_switch * pair_gate)
+                             + math.atan(omega * mirror_switch * (first + 2 * nmos.gate(m3["w_um"], m3["l_um"]))))
         phase += math.degrees(math.atan(omega / zero)) if zero > 0 else -math.degrees(math.atan(omega / -zero))
         gain = (g1 / (1 / pmos.early(m1["l_um"]) + 1 / nmos.early(m3["l_um"]))
                 * g2 / (1 / nmos.early(m2["l_um"]) + 1 / pmos.early(m4["l_um"])))
@@ -413,6 +451,7 @@ def main():
     for name in ("W1", "L1", "W3", "L3", "W2", "L2", "W4", "W5", "Lp"):
         print(f"  {name:4s} {values[name]:9.3f} um")
     print(f"  Cc   {values['Cc']:9.4f} pF    Rz {values['Rz'] * 1e3:8.2f} kOhm    k {values['k']:.3f}")
+    print(f"  chopper widths: input {values['Wci']:.3f} um, mirror {values['Wcm']:.3f} um")
     for mode in MODES:
         print(f"  {mode:9s} I5 {values[f'I5 {mode}']:.4f} uA  I4 {values[f'I4 {mode}']:.4f} uA")
     active = [name for name, posynomial in program.inequalities.items() if posynomial.value(values) > 1 - 1e-4]

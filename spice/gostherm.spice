@@ -11,7 +11,7 @@ xfront vdda vss pbias vbe_hi vbe_lo gnd_bjt front_end
 xkelvin gnd_bjt vss Rparasitic r=0.5
 
 * MODULATOR LOOP
-xint vdda vss fast_hv iref_op vcm vbe_hi vbe_lo gnd_bjt vint
+xint vdda vss fast_hv chop_hv chop_hv_b iref_op vcm vbe_hi vbe_lo gnd_bjt vint
 + v_top_gnd v_top_hi v_bot_cm_b v_bot_vg_b p_top_hi p_top_lo p_bot_cm_b p_bot_vg_b rst_b integrator
 xdrive vdda vddd vss clk run int_rst fast sel selb fast_hv cmp_clk
 + v_top_gnd v_top_hi v_bot_cm_b v_bot_vg_b p_top_hi p_top_lo p_bot_cm_b p_bot_vg_b rst_b switch_driver

@@ -11,25 +11,34 @@ ROOT = Path(__file__).resolve().parents[1]
 # kit diffusion lengths used by sg13_hv when as/ad are not given
 END_DIFFUSION_UM = 0.34
 SHARED_DIFFUSION_UM = 0.38
-PORTS = [("iopin", "vdda"), ("iopin", "vss"), ("ipin", "fast_hv"), ("ipin", "iref_op"),
-         ("ipin", "inp"), ("ipin", "inn"), ("opin", "out")]
+PORTS = [("iopin", "vdda"), ("iopin", "vss"), ("ipin", "fast_hv"), ("ipin", "chop_hv"), ("ipin", "chop_hv_b"),
+         ("ipin", "iref_op"), ("ipin", "inp"), ("ipin", "inn"), ("opin", "out")]
 
 # name: drain, gate, source, bulk, placement, reason
 DEVICES = {
-    "M1a": ("n1a", "inn", "tail", "tail", (0, 0), "input pair, gate area for offset"),
-    "M1b": ("x1", "inp", "tail", "tail", (300, 0), "input pair, gate area for offset"),
-    "M3a": ("n1a", "n1a", "vss", "vss", (0, 200), "mirror, inversion equal to M2"),
-    "M3b": ("x1", "n1a", "vss", "vss", (300, 200), "mirror, inversion equal to M2"),
+    "M1a": ("d1a", "g1a", "tail", "tail", (0, 0), "input pair, gate area for offset"),
+    "M1b": ("d1b", "g1b", "tail", "tail", (300, 0), "input pair, gate area for offset"),
+    "M3a": ("d1a", "mg", "vss", "vss", (0, 200), "mirror, inversion equal to M2"),
+    "M3b": ("d1b", "mg", "vss", "vss", (300, 200), "mirror, inversion equal to M2"),
     "M2": ("out", "x1", "vss", "vss", (700, 200), "second stage, gm for the second pole"),
-    "M4": ("out", "pb", "vdda", "vdda", (700, -200), "second-stage source, 16 units"),
+    "M4": ("out", "pb", "vdda", "vdda", (700, -200), "second-stage source"),
     "M5": ("tail", "pb", "vdda", "vdda", (150, -200), "tail, 4 units"),
     "MB3": ("pb", "pb", "vdda", "vdda", (-400, -200), "bias diode, 1 unit"),
     "MB1": ("iref_op", "iref_op", "vss", "vss", (-700, 200), "reference diode"),
     "MB2": ("pb", "iref_op", "vss", "vss", (-400, 200), "bias mirror, both modes"),
     "MB2F": ("pb", "iref_op", "nf", "vss", (-200, 200), "bias mirror, fast mode only"),
     "MSF": ("nf", "fast_hv", "vss", "vss", (-200, 400), "fast-mode switch at the source, full gate drive"),
+    "MCAN": ("inn", "chop_hv", "g1a", "inp", (0, -400), "input chopper, well at vcm, width capped by leakage on vg"),
+    "MCBP": ("inp", "chop_hv", "g1b", "inp", (300, -400), "input chopper, well at vcm"),
+    "MCAP": ("inp", "chop_hv_b", "g1a", "inp", (0, -600), "input chopper, swapped state"),
+    "MCBN": ("inn", "chop_hv_b", "g1b", "inp", (300, -600), "input chopper, swapped state, width capped by leakage on vg"),
+    "MCAD": ("d1a", "chop_hv_b", "mg", "vss", (0, 400), "mirror chopper, M3a as diode"),
+    "MCBX": ("d1b", "chop_hv_b", "x1", "vss", (300, 400), "mirror chopper, M1b drives M2"),
+    "MCBD": ("d1b", "chop_hv", "mg", "vss", (0, 600), "mirror chopper, swapped state, M3b as diode"),
+    "MCAX": ("d1a", "chop_hv", "x1", "vss", (300, 600), "mirror chopper, swapped state, M1a drives M2"),
 }
-WIRE_LOADS = {"tail": 3, "n1a": 3, "x1": 4, "out": 6, "pb": 6, "iref_op": 4, "nf": 2, "nc": 2}
+WIRE_LOADS = {"tail": 3, "d1a": 3, "d1b": 3, "mg": 3, "x1": 4, "g1a": 3, "g1b": 3, "out": 6, "pb": 6,
+              "iref_op": 4, "nf": 2, "nc": 2, "chop_hv": 4, "chop_hv_b": 4}
 
 
 def diffusion(width, fingers):
