@@ -293,6 +293,52 @@ def snap(value, grid=TARGETS["grid_um"]):
     return round(max(grid, round(value / grid) * grid), 6)
 
 
+def params_table(device):
+    return [(row["length_um"], row["threshold_v"]) for row in device.raw["table"]]
+
+
+def threshold(table, length):
+    """Threshold at `length`, linear in log L between the characterised lengths."""
+    points = sorted(table)
+    for (low_l, low_v), (high_l, high_v) in zip(points, points[1:]):
+        if length <= high_l or (high_l, high_v) == points[-1]:
+            share = math.log(length / low_l) / math.log(high_l / low_l)
+            return low_v + share * (high_v - low_v)
+    raise ValueError("no threshold table")
+
+
+def gate_voltage(device, phi_t, table, length, inversion):
+    """Gate-source voltage from the inversion level, all-inversion charge model."""
+    root = math.sqrt(1 + inversion)
+    return threshold(table, length) + device.slope(length) * phi_t * (root - 2 + math.log(root - 1))
+
+
+def matched_width(mirror, second, fingers, nmos, phi_t, grid=TARGETS["grid_um"]):
+    """M2 width whose gate voltage equals the mirror's in both modes, as nearly as one width can.
+
+    The threshold falls with length, so equal inversion in M2 and M3 leaves tens of millivolts between
+    their gate voltages and, through the first stage's gain, a systematic offset of some hundred
+    microvolts that chopping does not remove. The width is chosen where the worse mode is smallest.
+    `mirror` and `second` are (width, length, {mode: current in uA}) of M3 and M2.
+    """
+    table = params_table(nmos)
+
+    def inversion(width, length, current):
+        return current / (nmos.specific_per_square(length) * width / length)
+
+    def worst(width):
+        w3, l3, mirror_currents = mirror
+        _, l2, second_currents = second
+        return max(abs(gate_voltage(nmos, phi_t, table, l2, inversion(width, l2, second_currents[mode]))
+                       - gate_voltage(nmos, phi_t, table, l3, inversion(w3, l3, mirror_currents[mode])))
+                   for mode in MODES)
+
+    step = grid * fingers
+    candidates = [step * count for count in range(1, int(400 / step) + 1)]
+    width = min(candidates, key=worst)
+    return round(width, 6), worst(width)
+
+
 def build(values, nmos, pmos, phi_t, targets=TARGETS):
     """Round the optimum to drawable devices and work out the currents they will carry."""
     reference = targets["reference_ua"]
@@ -328,6 +374,9 @@ def build(values, nmos, pmos, phi_t, targets=TARGETS):
     ng3, w3 = fingers(values["W3"])
     ng2, w2 = fingers(values["W2"])
     l1, l3, l2 = snap(values["L1"]), snap(values["L3"]), snap(values["L2"])
+    w2, gate_error = matched_width((w3, l3, {mode: 2 * bias[mode] for mode in MODES}),
+                                   (w2, l2, {mode: output_units * bias[mode] for mode in MODES}),
+                                   ng2, nmos, phi_t)
     for name in ("M1a", "M1b"):
         devices[name] = {"model": "sg13_hv_pmos", "w_um": w1, "l_um": l1, "ng": ng1}
     for name in ("M3a", "M3b"):
@@ -391,7 +440,7 @@ def build(values, nmos, pmos, phi_t, targets=TARGETS):
             "rz": {"w_um": RPPD_WIDTH_UM, "l_um": rz_length, "value_kohm": round(rz_built / 1e3, 3)},
             "bias": {"reference_ua": reference, "diode_units": diode_units, "lowpower_units": low_units,
                      "fast_units": fast_total, "output_units": output_units},
-            "operating": operating}
+            "operating": operating, "m2_gate_error_mv": round(1e3 * gate_error, 3)}
 
 
 def modelled_figures(built, nmos, pmos, phi_t, targets=TARGETS):
@@ -474,6 +523,7 @@ def main():
           f"Rz rppd l {built['rz']['l_um']} um = {built['rz']['value_kohm']} kOhm")
     for mode in MODES:
         print(f"  {mode:9s} " + "  ".join(f"{key} {value}" for key, value in figures[mode].items()))
+    print(f"  M2 against M3 gate voltage, worse mode: {built['m2_gate_error_mv']} mV")
     print("BUDGET (op-amp branches, without the reference current from the PTAT core)")
     for mode in MODES:
         supply = figures[mode]["supply_ua"] - TARGETS["reference_ua"]
