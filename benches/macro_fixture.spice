@@ -16,8 +16,16 @@ rddd vddd_in vddd {rsupply}
 * HOST DRIVERS
 * rst_n is held low over three clock edges, because the compiled logic sees no
 * edge on an input that starts low and so resets only on a clock edge.
-vclk clk_in 0 pulse(0 {vddd} {tclk/2} {edge} {edge} {duty*tclk-edge} {tclk})
-rclk clk_in clk {rhost}
+* The clock comes from a kit buffer on the host's own supply, fed through
+* bridges. Straight from a pulse source, through a resistor, the clock node
+* stopped ngspice with 'timestep too small' at fast_hot.
+vhost_source host 0 pwl(0 0 {ramp} {vddd})
+vclk clk_wave 0 pulse(0 {vddd} {tclk/2} {edge} {edge} {duty*tclk-edge} {tclk})
+aclk_in [clk_wave] [clk_digital] host_in
+.model host_in adc_bridge in_low=0.5 in_high=0.5 rise_delay=1p fall_delay=1p
+aclk_out [clk_digital] [clk_host] host_out
+.model host_out dac_bridge out_low=0 out_high=1.2 out_undef=0.6 t_rise=100p t_fall=100p
+xclk_buffer clk clk_host host 0 sg13g2_buf_4
 vrst rst_in 0 pwl(0 0 {trst} 0 {trst+edge} {vddd})
 rrst rst_in rst_n {rhost}
 vstart start_in 0 pwl(0 0 {tstart} 0 {tstart+edge} {vddd})

@@ -125,9 +125,10 @@ def spiceinit(folder):
 
 def simulate(folder, name, deck, stop, wanted):
     (folder / f"{name}.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True,
-                            text=True, timeout=1700)
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
     (folder / f"{name}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise BenchError(f"{name}: ngspice exited with {result.returncode}, see {name}.log")
     values = {}
     for key in wanted:
         found = re.findall(rf"^{key}\s*=\s*({NUMBER})\s*$", result.stdout, re.M)
@@ -160,7 +161,7 @@ def main():
             print(f"{mode}_vddd_interface_ua = {macro['interface_ua']:.3f}")
             print(f"{mode}_vddd_logic_ua = {logic['logic_ua']:.3f}")
             print(f"{mode}_ua = {total:.3f}")
-    except (BenchError, subprocess.TimeoutExpired) as error:
+    except BenchError as error:
         print(f"supply: {error}", file=sys.stderr)
         return 1
     return 0

@@ -17,6 +17,8 @@ module conversion_control_128 (
     output logic        chop
 );
 
-  conversion_control #(.CYCLES_LOG2(7)) control (.*);
+  // The bias settles within a few microseconds of bias_ok, so the benches wait
+  // 8 cycles instead of 32 and spend the saved time on the conversion itself.
+  conversion_control #(.CYCLES_LOG2(7), .SETTLE_CYCLES(8)) control (.*);
 
 endmodule

@@ -6,8 +6,6 @@ from schematic_writer import Gates, Schematic
 FOLDER = Path(__file__).resolve().parent
 GENERATOR = "xschem/generate_switching.py"
 UNIT_SIDE = 8.1  # um, about 100 fF of cap_cmim
-EARLY_SIDE = 5.8  # um, about 50 fF
-EARLY_LENGTH = 100  # um of rppd
 GAP_LENGTH = 390  # um of rppd, with one unit it sets most of the non-overlap gap
 
 
@@ -115,13 +113,11 @@ def level_shifter(sch, logic, name, low, high, high_b):
         sch.wire_load(f"CW_{net}", net, "vss", 1)
 
 
-def rc_delay(sch, gates, name, source, delayed, length, units, unit_side):
-    """delayed follows source after about 0.7 RC, with the same polarity."""
-    gates.inv(f"{name}_drive", source, f"{name}_a")
-    sch.rppd(f"R_{name}", f"{name}_a", f"{name}_r", "vss", 0.5, length,
+def rc_delay(sch, name, source_b, delayed, length, unit_side):
+    """delayed follows the complement of source_b after about 0.7 RC."""
+    sch.rppd(f"R_{name}", source_b, f"{name}_r", "vss", 0.5, length,
              note=f"{length} um of rppd, about {round(length * 0.51)} kOhm")
-    for index in range(units):
-        sch.mim(f"C_{name}{index}", f"{name}_r", "vss", unit_side, note="delay capacitor" if index == 0 else "")
+    sch.mim(f"C_{name}", f"{name}_r", "vss", unit_side, note="delay capacitor")
     sch.mos(f"MP_{name}_sense", "pmos", delayed, f"{name}_r", "vdda", "vdda", 0.3, 2, note="long, limits crowbar on the slow ramp")
     sch.mos(f"MN_{name}_sense", "nmos", delayed, f"{name}_r", "vss", "vss", 0.3, 2, note="long, limits crowbar on the slow ramp")
 
@@ -158,23 +154,22 @@ def switch_driver():
     level_shifter(sch, logic, "chop", "chop", "chop_hv_in", None)
 
     # non-overlapping phases
-    # Each loop takes its feedback from the late (top-plate) phase, so the gap runs from the last
+    # The early (bottom-plate) phase comes straight from the NOR and the late (top-plate) phase three
+    # gates after it, so each clock edge gives two bursts of switching, one at the edge and one after
+    # the gap. Each loop takes its feedback from the late phase, so the gap runs from the last
     # phase-1 switch opening to the first phase-2 switch closing.
-    gates.nor2("start1", "clk_hv_b", "wait2", "start1")
-    gates.inv("start1_a", "start1", "start1_b")
-    gates.inv("start1_c", "start1_b", "p1e", scale=2)
-    rc_delay(sch, gates, "early1", "p1e", "p1d", EARLY_LENGTH, 1, EARLY_SIDE)
+    gates.nor2("start1", "clk_hv_b", "wait2", "p1e", scale=2)
+    gates.inv("early1_a", "p1e", "p1e_b", length=2, note="long, holds the top plates 1 ns behind")
+    gates.inv("early1_b", "p1e_b", "p1d", length=2, note="long, holds the top plates 1 ns behind")
     gates.inv("phase1_b", "p1d", "p1b", scale=2)
     gates.inv("phase1", "p1b", "p1", scale=2)
-    rc_delay(sch, gates, "gap1", "p1", "wait1", GAP_LENGTH, 1, UNIT_SIDE)
+    rc_delay(sch, "gap1", "p1b", "wait1", GAP_LENGTH, UNIT_SIDE)
 
-    gates.nor2("start2", "clk_hv", "wait1", "start2")
-    gates.inv("start2_a", "start2", "start2_b")
-    gates.inv("start2_c", "start2_b", "p2e", scale=2)
-    rc_delay(sch, gates, "early2", "p2e", "p2d", EARLY_LENGTH, 1, EARLY_SIDE)
+    gates.nor2("start2", "clk_hv", "wait1", "p2e", scale=2)
+    gates.inv("early2_a", "p2e", "p2e_b", length=2, note="long, holds the top plates 1 ns behind")
+    gates.inv("early2_b", "p2e_b", "p2d", length=2, note="long, holds the top plates 1 ns behind")
     gates.inv("phase2_b", "p2d", "p2b", scale=2)
-    gates.inv("phase2", "p2b", "p2", scale=2)
-    rc_delay(sch, gates, "gap2", "p2", "wait2", GAP_LENGTH, 1, UNIT_SIDE)
+    rc_delay(sch, "gap2", "p2b", "wait2", GAP_LENGTH, UNIT_SIDE)
 
     # comparator clock
     gates.inv("cmp_clk", "p1b", "cmp_clk", scale=2)
@@ -205,7 +200,7 @@ def switch_driver():
 
     # wire loads
     for net, load in (("clk_hv", 2), ("clk_hv_b", 2), ("p1e", 4), ("p1b", 5), ("p1", 4),
-                      ("p2e", 4), ("p2b", 4), ("p2", 3), ("wait1", 1), ("wait2", 1),
+                      ("p2e", 4), ("p2b", 4), ("wait1", 1), ("wait2", 1),
                       ("vsel", 3), ("vselb", 3), ("psel", 3), ("pselb", 3), ("run_hv", 2),
                       ("cmp_clk", 5), ("fast_hv", 5), ("rst_b", 5), ("chop_hv", 5), ("chop_hv_b", 5),
                       ("v_top_gnd", 5), ("v_top_hi", 5), ("v_bot_cm_b", 5), ("v_bot_vg_b", 5),
