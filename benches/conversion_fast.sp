@@ -1,17 +1,23 @@
 Gostherm 128-cycle fast conversion
 .param fclk=1meg duty=0.5 mode=1 tstart=3u
-.csparam half={vddd/2} tclk={1/fclk}
+.csparam half={vddd/2} half_hv={vdd/2} tclk={1/fclk}
 .include benches/macro_fixture.spice
 
-* Trapezoidal integration takes a quarter fewer timepoints than gear on the
-* switching edges. At reltol 1e-3 the npn13G2 thermal node stops the run.
-.option method=trap reltol=1e-4
+* The bridges of the compiled logic make ngspice cut trtol from 7 to 1 for the
+* whole circuit, which doubles the timepoints on the switching edges, so xtrtol
+* below puts back the analog default. KLU factors the matrix at slow_cold in a
+* tenth of the time of the default solver. At reltol 1e-3 the npn13G2
+* transistors stop the run in the supply ramp.
+.option method=gear reltol=1e-4 klu
 .model conversion_control_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/conversion_control_128.vvp"]
 
 .control
 save v(done) v(xmacro.run) v(xmacro.vbe_hi) v(xmacro.vbe_lo) v(xmacro.gnd_bjt)
 + v(code_0) v(code_1) v(code_2) v(code_3) v(code_4) v(code_5) v(code_6) v(code_7)
-tran 20n 215u
++ v(xmacro.v_top_hi) v(xmacro.v_bot_vg_b) v(xmacro.p_top_lo) v(xmacro.p_bot_vg_b)
++ v(xmacro.sel) v(xmacro.xdrive.run_hv) v(xmacro.xdrive.int_rst_hv) v(xmacro.chop_hv)
+set xtrtol=7
+tran 20n 155u
 
 
 * CONVERSION WINDOW
@@ -37,6 +43,65 @@ end
 
 echo "code = $&code"
 echo "cycles = 128"
+
+* PHASE 2 AGAINST SEL AND THE RETIMED SIGNALS
+* Every change of sel, run_hv, int_rst_hv and chop_hv from two cycles before
+* run to two cycles after it must fall while all phase-2 switches are open.
+let phase_two = (v(xmacro.v_top_hi) gt half_hv) or (v(xmacro.v_bot_vg_b) lt half_hv)
+let phase_two = phase_two or (v(xmacro.p_top_lo) gt half_hv) or (v(xmacro.p_bot_vg_b) lt half_hv)
+let window_from = run_start - 2 * tclk
+let window_to = run_end + 2 * tclk
+let first_open = 0
+let final_close = 0
+meas tran first_open when phase_two=0.5 fall=1 from=$&window_from to=$&window_to
+meas tran final_close when phase_two=0.5 rise=last from=$&window_from to=$&window_to
+let margin_min = 1
+let changes = 0
+foreach signal v(xmacro.sel) v(xmacro.xdrive.run_hv) v(xmacro.xdrive.int_rst_hv) v(xmacro.chop_hv)
+  let level = 0
+  let level = $signal
+  if length(level) lt 2
+    echo "phase-2 margin: $signal is missing"
+    let margin_min = -1
+  end
+  let final_change = 0
+  meas tran final_change when level=half_hv cross=last from=$&window_from to=$&window_to
+  let change = 0
+  let k = 1
+  while change lt final_change
+    let previous = change
+    meas tran change when level=half_hv cross=$&k from=$&window_from to=$&window_to
+    if change le previous
+      echo "phase-2 margin: crossing $&k of $signal not found"
+      let margin_min = -1
+      break
+    end
+    let changes = changes + 1
+    meas tran closed find phase_two at=$&change
+    if closed gt 0.5
+      let margin_min = -1
+    else
+      if change lt final_close
+        meas tran next_close when phase_two=0.5 rise=1 td=$&change
+        let margin = next_close - change
+        let margin_min = margin_min + (margin - margin_min)*(margin lt margin_min)
+      end
+      if change gt first_open
+        meas tran last_open when phase_two=0.5 fall=last from=$&window_from to=$&change
+        let margin = change - last_open
+        let margin_min = margin_min + (margin - margin_min)*(margin lt margin_min)
+      end
+    end
+    let k = k + 1
+  end
+end
+if first_open le 0 or final_close le first_open
+  echo "phase-2 margin: no phase 2 found in the conversion"
+  let margin_min = -1
+end
+let dr2_margin_ns = margin_min * 1e9
+echo "phase_two_changes = $&changes"
+echo "dr2_margin_ns = $&dr2_margin_ns"
 
 * FRONT END AT THE PHASE ENDS
 * Taken one step before each clock edge, settled and before the switches open.

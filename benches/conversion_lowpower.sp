@@ -1,17 +1,21 @@
 Gostherm 128-cycle low-power conversion started from idle
-.param fclk=100k duty=0.5 mode=0 tstart=600u
+.param fclk=100k duty=0.5 mode=0 tstart=250u
 .csparam half={vddd/2} tclk={1/fclk}
 .include benches/macro_fixture.spice
 
-* Trapezoidal integration takes a quarter fewer timepoints than gear on the
-* switching edges. At reltol 1e-3 the npn13G2 thermal node stops the run.
-.option method=trap reltol=1e-4
+* The bridges of the compiled logic make ngspice cut trtol from 7 to 1 for the
+* whole circuit, which doubles the timepoints on the switching edges, so xtrtol
+* below puts back the analog default. KLU factors the matrix at slow_cold in a
+* tenth of the time of the default solver. At reltol 1e-3 the npn13G2
+* transistors stop the run in the supply ramp.
+.option method=gear reltol=1e-4 klu
 .model conversion_control_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/conversion_control_128.vvp"]
 
 .control
 save v(done) v(xmacro.run) v(xmacro.vbe_hi) v(xmacro.vbe_lo) v(xmacro.gnd_bjt)
 + v(code_0) v(code_1) v(code_2) v(code_3) v(code_4) v(code_5) v(code_6) v(code_7)
-tran 200n 1.96m
+set xtrtol=7
+tran 200n 1.6m
 
 
 * CONVERSION WINDOW

@@ -18,8 +18,9 @@ MODES = {"fast": {"fclk": 1e6, "mode": 1}, "lowpower": {"fclk": 1e5, "mode": 0}}
 WINDOW_DELAY_CYCLES = 5
 WINDOW_CYCLES = 10
 
-# Cycles simulated: bias start-up (macro only), 35 of bias wait, 5 of clear, the window
-MACRO_CYCLES = {"fast": 90, "lowpower": 66}
+# Cycles simulated: reset and bias wait (14 in the macro's 128-cycle control, 38
+# in the logic alone), 5 of clear, the window and a few to spare
+MACRO_CYCLES = {"fast": 40, "lowpower": 40}
 LOGIC_CYCLES = 64
 
 
@@ -42,12 +43,13 @@ def macro_deck(fclk, mode, cycles):
 .include {os.environ['SIGNOFF_HEADER']}
 .include {os.environ['SIGNOFF_NETLIST']}
 .include {STDCELLS}
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 klu
 .param fclk={fclk} duty=0.5 mode={mode} tstart=3u
 .include {ROOT}/benches/macro_fixture.spice
 .model conversion_control_model d_cosim simulation="ivlng" sim_args=["{ROOT}/build/logic/conversion_control_128.vvp"]
 .control
 save i(vdda_source) i(vddd_source) v(xmacro.run)
+set xtrtol=7
 tran {0.02 / fclk} {stop}
 {window(fclk, "xmacro.run")}meas tran idda avg i(vdda_source) from=$&window_from to=$&window_to
 meas tran iddd avg i(vddd_source) from=$&window_from to=$&window_to
@@ -106,6 +108,7 @@ xload_fast fast 0 cparasitic c=10f
 xload_chop chop 0 cparasitic c=10f
 .control
 save i(vddd_source) run
+set xtrtol=7
 tran {0.02 / fclk} {stop}
 {window(fclk, "run")}meas tran iddd avg i(vddd_source) from=$&window_from to=$&window_to
 let logic_ua = -1e6 * iddd
