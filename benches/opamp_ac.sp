@@ -23,9 +23,9 @@ xcaps vss vcm vbe_hi vbe_lo gnd_bjt vg y
 
 * DC SERVO
 * With the reset switch open nothing but leakage reaches vg at DC, so the operating point would sit at
-* a rail. A minimum hv PMOS with its gate at vcm, in the vcm well, closes the loop at DC only: it is
-* gigaohms at Vgs = 0, and its pole with C_int lies far below the unity-gain frequency.
-xservo vg vcm y vcm sg13_hv_pmos w=0.45u l=0.45u ng=1 m=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
+* a rail. An rhigh resistor of about 15 MOhm closes the loop at DC only: its pole with C_int lies near
+* 7 kHz, far below the unity-gain frequency, and Newton converges where a gigaohm MOS path did not.
+xservo vg y vss rhigh w=0.5e-6 l=5000e-6 m=1 b=0
 .ends
 
 * CHOP DRIVER
@@ -71,23 +71,87 @@ xlowpower_ptat_low vdda vddd 0 slow_hv chop_low hi hi lo lo hi lo hi hi lo loop
 xlowpower_ptat_high vdda vddd 0 slow_hv chop_high hi hi lo lo hi lo hi hi lo loop
 
 * The op-amp has a second, non-physical DC solution with the first stage far above the supply;
-* these nodesets start Newton near the working point.
+* these nodesets start Newton near the working point, and the PTAT cores away from zero current.
 .nodeset v(xfast_reset_low.xdut.d1a)=0.7 v(xfast_reset_low.xdut.d1b)=0.7 v(xfast_reset_low.xdut.mg)=0.7 v(xfast_reset_low.xdut.x1)=0.7 v(xfast_reset_low.xdut.tail)=2.2 v(xfast_reset_low.xdut.pb)=2.3 v(xfast_reset_low.x)=1.4 v(xfast_reset_low.vg)=1.4
+.nodeset v(xfast_reset_low.vbe_hi)=0.72 v(xfast_reset_low.vbe_lo)=0.67 v(xfast_reset_low.gnd_bjt)=0 v(xfast_reset_low.y)=1.39 v(xfast_reset_low.xcaps.vbe_bot)=1.39 v(xfast_reset_low.xcaps.ptat_bot)=1.39
+.nodeset v(xfast_reset_low.pbias)=1.9 v(xfast_reset_low.xcore.n1)=1.52 v(xfast_reset_low.xcore.e1)=0.67 v(xfast_reset_low.xcore.e2)=0.61 v(xfast_reset_low.xcore.e2r)=0.67 v(xfast_reset_low.xcore.x)=0.89
+.nodeset v(xfast_reset_low.xcore.vgr)=2.3 v(xfast_reset_low.xcore.vr)=1.38 v(xfast_reset_low.xcore.ve)=0.67 v(xfast_reset_low.xcore.y)=3.2 v(xfast_reset_low.xcore.z)=3.2 v(xfast_reset_low.iref_op)=0.57
+.nodeset v(xfast_reset_low.xcore.okb)=0 v(xfast_reset_low.xcore.a)=0 v(xfast_reset_low.xcore.b)=1.2 v(xfast_reset_low.bias_ok)=1.2
 .nodeset v(xfast_reset_high.xdut.d1a)=0.7 v(xfast_reset_high.xdut.d1b)=0.7 v(xfast_reset_high.xdut.mg)=0.7 v(xfast_reset_high.xdut.x1)=0.7 v(xfast_reset_high.xdut.tail)=2.2 v(xfast_reset_high.xdut.pb)=2.3 v(xfast_reset_high.x)=1.4 v(xfast_reset_high.vg)=1.4
+.nodeset v(xfast_reset_high.vbe_hi)=0.72 v(xfast_reset_high.vbe_lo)=0.67 v(xfast_reset_high.gnd_bjt)=0 v(xfast_reset_high.y)=1.39 v(xfast_reset_high.xcaps.vbe_bot)=1.39 v(xfast_reset_high.xcaps.ptat_bot)=1.39
+.nodeset v(xfast_reset_high.pbias)=1.9 v(xfast_reset_high.xcore.n1)=1.52 v(xfast_reset_high.xcore.e1)=0.67 v(xfast_reset_high.xcore.e2)=0.61 v(xfast_reset_high.xcore.e2r)=0.67 v(xfast_reset_high.xcore.x)=0.89
+.nodeset v(xfast_reset_high.xcore.vgr)=2.3 v(xfast_reset_high.xcore.vr)=1.38 v(xfast_reset_high.xcore.ve)=0.67 v(xfast_reset_high.xcore.y)=3.2 v(xfast_reset_high.xcore.z)=3.2 v(xfast_reset_high.iref_op)=0.57
+.nodeset v(xfast_reset_high.xcore.okb)=0 v(xfast_reset_high.xcore.a)=0 v(xfast_reset_high.xcore.b)=1.2 v(xfast_reset_high.bias_ok)=1.2
 .nodeset v(xfast_hold_low.xdut.d1a)=0.7 v(xfast_hold_low.xdut.d1b)=0.7 v(xfast_hold_low.xdut.mg)=0.7 v(xfast_hold_low.xdut.x1)=0.7 v(xfast_hold_low.xdut.tail)=2.2 v(xfast_hold_low.xdut.pb)=2.3 v(xfast_hold_low.x)=1.4 v(xfast_hold_low.vg)=1.4
+.nodeset v(xfast_hold_low.vbe_hi)=0.72 v(xfast_hold_low.vbe_lo)=0.67 v(xfast_hold_low.gnd_bjt)=0 v(xfast_hold_low.y)=1.39 v(xfast_hold_low.xcaps.vbe_bot)=1.39 v(xfast_hold_low.xcaps.ptat_bot)=1.39
+.nodeset v(xfast_hold_low.pbias)=1.9 v(xfast_hold_low.xcore.n1)=1.52 v(xfast_hold_low.xcore.e1)=0.67 v(xfast_hold_low.xcore.e2)=0.61 v(xfast_hold_low.xcore.e2r)=0.67 v(xfast_hold_low.xcore.x)=0.89
+.nodeset v(xfast_hold_low.xcore.vgr)=2.3 v(xfast_hold_low.xcore.vr)=1.38 v(xfast_hold_low.xcore.ve)=0.67 v(xfast_hold_low.xcore.y)=3.2 v(xfast_hold_low.xcore.z)=3.2 v(xfast_hold_low.iref_op)=0.57
+.nodeset v(xfast_hold_low.xcore.okb)=0 v(xfast_hold_low.xcore.a)=0 v(xfast_hold_low.xcore.b)=1.2 v(xfast_hold_low.bias_ok)=1.2
 .nodeset v(xfast_hold_high.xdut.d1a)=0.7 v(xfast_hold_high.xdut.d1b)=0.7 v(xfast_hold_high.xdut.mg)=0.7 v(xfast_hold_high.xdut.x1)=0.7 v(xfast_hold_high.xdut.tail)=2.2 v(xfast_hold_high.xdut.pb)=2.3 v(xfast_hold_high.x)=1.4 v(xfast_hold_high.vg)=1.4
+.nodeset v(xfast_hold_high.vbe_hi)=0.72 v(xfast_hold_high.vbe_lo)=0.67 v(xfast_hold_high.gnd_bjt)=0 v(xfast_hold_high.y)=1.39 v(xfast_hold_high.xcaps.vbe_bot)=1.39 v(xfast_hold_high.xcaps.ptat_bot)=1.39
+.nodeset v(xfast_hold_high.pbias)=1.9 v(xfast_hold_high.xcore.n1)=1.52 v(xfast_hold_high.xcore.e1)=0.67 v(xfast_hold_high.xcore.e2)=0.61 v(xfast_hold_high.xcore.e2r)=0.67 v(xfast_hold_high.xcore.x)=0.89
+.nodeset v(xfast_hold_high.xcore.vgr)=2.3 v(xfast_hold_high.xcore.vr)=1.38 v(xfast_hold_high.xcore.ve)=0.67 v(xfast_hold_high.xcore.y)=3.2 v(xfast_hold_high.xcore.z)=3.2 v(xfast_hold_high.iref_op)=0.57
+.nodeset v(xfast_hold_high.xcore.okb)=0 v(xfast_hold_high.xcore.a)=0 v(xfast_hold_high.xcore.b)=1.2 v(xfast_hold_high.bias_ok)=1.2
 .nodeset v(xfast_vbe_low.xdut.d1a)=0.7 v(xfast_vbe_low.xdut.d1b)=0.7 v(xfast_vbe_low.xdut.mg)=0.7 v(xfast_vbe_low.xdut.x1)=0.7 v(xfast_vbe_low.xdut.tail)=2.2 v(xfast_vbe_low.xdut.pb)=2.3 v(xfast_vbe_low.x)=1.4 v(xfast_vbe_low.vg)=1.4
+.nodeset v(xfast_vbe_low.vbe_hi)=0.72 v(xfast_vbe_low.vbe_lo)=0.67 v(xfast_vbe_low.gnd_bjt)=0 v(xfast_vbe_low.y)=1.39 v(xfast_vbe_low.xcaps.vbe_bot)=1.39 v(xfast_vbe_low.xcaps.ptat_bot)=1.39
+.nodeset v(xfast_vbe_low.pbias)=1.9 v(xfast_vbe_low.xcore.n1)=1.52 v(xfast_vbe_low.xcore.e1)=0.67 v(xfast_vbe_low.xcore.e2)=0.61 v(xfast_vbe_low.xcore.e2r)=0.67 v(xfast_vbe_low.xcore.x)=0.89
+.nodeset v(xfast_vbe_low.xcore.vgr)=2.3 v(xfast_vbe_low.xcore.vr)=1.38 v(xfast_vbe_low.xcore.ve)=0.67 v(xfast_vbe_low.xcore.y)=3.2 v(xfast_vbe_low.xcore.z)=3.2 v(xfast_vbe_low.iref_op)=0.57
+.nodeset v(xfast_vbe_low.xcore.okb)=0 v(xfast_vbe_low.xcore.a)=0 v(xfast_vbe_low.xcore.b)=1.2 v(xfast_vbe_low.bias_ok)=1.2
 .nodeset v(xfast_vbe_high.xdut.d1a)=0.7 v(xfast_vbe_high.xdut.d1b)=0.7 v(xfast_vbe_high.xdut.mg)=0.7 v(xfast_vbe_high.xdut.x1)=0.7 v(xfast_vbe_high.xdut.tail)=2.2 v(xfast_vbe_high.xdut.pb)=2.3 v(xfast_vbe_high.x)=1.4 v(xfast_vbe_high.vg)=1.4
+.nodeset v(xfast_vbe_high.vbe_hi)=0.72 v(xfast_vbe_high.vbe_lo)=0.67 v(xfast_vbe_high.gnd_bjt)=0 v(xfast_vbe_high.y)=1.39 v(xfast_vbe_high.xcaps.vbe_bot)=1.39 v(xfast_vbe_high.xcaps.ptat_bot)=1.39
+.nodeset v(xfast_vbe_high.pbias)=1.9 v(xfast_vbe_high.xcore.n1)=1.52 v(xfast_vbe_high.xcore.e1)=0.67 v(xfast_vbe_high.xcore.e2)=0.61 v(xfast_vbe_high.xcore.e2r)=0.67 v(xfast_vbe_high.xcore.x)=0.89
+.nodeset v(xfast_vbe_high.xcore.vgr)=2.3 v(xfast_vbe_high.xcore.vr)=1.38 v(xfast_vbe_high.xcore.ve)=0.67 v(xfast_vbe_high.xcore.y)=3.2 v(xfast_vbe_high.xcore.z)=3.2 v(xfast_vbe_high.iref_op)=0.57
+.nodeset v(xfast_vbe_high.xcore.okb)=0 v(xfast_vbe_high.xcore.a)=0 v(xfast_vbe_high.xcore.b)=1.2 v(xfast_vbe_high.bias_ok)=1.2
 .nodeset v(xfast_ptat_low.xdut.d1a)=0.7 v(xfast_ptat_low.xdut.d1b)=0.7 v(xfast_ptat_low.xdut.mg)=0.7 v(xfast_ptat_low.xdut.x1)=0.7 v(xfast_ptat_low.xdut.tail)=2.2 v(xfast_ptat_low.xdut.pb)=2.3 v(xfast_ptat_low.x)=1.4 v(xfast_ptat_low.vg)=1.4
+.nodeset v(xfast_ptat_low.vbe_hi)=0.72 v(xfast_ptat_low.vbe_lo)=0.67 v(xfast_ptat_low.gnd_bjt)=0 v(xfast_ptat_low.y)=1.39 v(xfast_ptat_low.xcaps.vbe_bot)=1.39 v(xfast_ptat_low.xcaps.ptat_bot)=1.39
+.nodeset v(xfast_ptat_low.pbias)=1.9 v(xfast_ptat_low.xcore.n1)=1.52 v(xfast_ptat_low.xcore.e1)=0.67 v(xfast_ptat_low.xcore.e2)=0.61 v(xfast_ptat_low.xcore.e2r)=0.67 v(xfast_ptat_low.xcore.x)=0.89
+.nodeset v(xfast_ptat_low.xcore.vgr)=2.3 v(xfast_ptat_low.xcore.vr)=1.38 v(xfast_ptat_low.xcore.ve)=0.67 v(xfast_ptat_low.xcore.y)=3.2 v(xfast_ptat_low.xcore.z)=3.2 v(xfast_ptat_low.iref_op)=0.57
+.nodeset v(xfast_ptat_low.xcore.okb)=0 v(xfast_ptat_low.xcore.a)=0 v(xfast_ptat_low.xcore.b)=1.2 v(xfast_ptat_low.bias_ok)=1.2
 .nodeset v(xfast_ptat_high.xdut.d1a)=0.7 v(xfast_ptat_high.xdut.d1b)=0.7 v(xfast_ptat_high.xdut.mg)=0.7 v(xfast_ptat_high.xdut.x1)=0.7 v(xfast_ptat_high.xdut.tail)=2.2 v(xfast_ptat_high.xdut.pb)=2.3 v(xfast_ptat_high.x)=1.4 v(xfast_ptat_high.vg)=1.4
+.nodeset v(xfast_ptat_high.vbe_hi)=0.72 v(xfast_ptat_high.vbe_lo)=0.67 v(xfast_ptat_high.gnd_bjt)=0 v(xfast_ptat_high.y)=1.39 v(xfast_ptat_high.xcaps.vbe_bot)=1.39 v(xfast_ptat_high.xcaps.ptat_bot)=1.39
+.nodeset v(xfast_ptat_high.pbias)=1.9 v(xfast_ptat_high.xcore.n1)=1.52 v(xfast_ptat_high.xcore.e1)=0.67 v(xfast_ptat_high.xcore.e2)=0.61 v(xfast_ptat_high.xcore.e2r)=0.67 v(xfast_ptat_high.xcore.x)=0.89
+.nodeset v(xfast_ptat_high.xcore.vgr)=2.3 v(xfast_ptat_high.xcore.vr)=1.38 v(xfast_ptat_high.xcore.ve)=0.67 v(xfast_ptat_high.xcore.y)=3.2 v(xfast_ptat_high.xcore.z)=3.2 v(xfast_ptat_high.iref_op)=0.57
+.nodeset v(xfast_ptat_high.xcore.okb)=0 v(xfast_ptat_high.xcore.a)=0 v(xfast_ptat_high.xcore.b)=1.2 v(xfast_ptat_high.bias_ok)=1.2
 .nodeset v(xlowpower_reset_low.xdut.d1a)=0.7 v(xlowpower_reset_low.xdut.d1b)=0.7 v(xlowpower_reset_low.xdut.mg)=0.7 v(xlowpower_reset_low.xdut.x1)=0.7 v(xlowpower_reset_low.xdut.tail)=2.2 v(xlowpower_reset_low.xdut.pb)=2.3 v(xlowpower_reset_low.x)=1.4 v(xlowpower_reset_low.vg)=1.4
+.nodeset v(xlowpower_reset_low.vbe_hi)=0.72 v(xlowpower_reset_low.vbe_lo)=0.67 v(xlowpower_reset_low.gnd_bjt)=0 v(xlowpower_reset_low.y)=1.39 v(xlowpower_reset_low.xcaps.vbe_bot)=1.39 v(xlowpower_reset_low.xcaps.ptat_bot)=1.39
+.nodeset v(xlowpower_reset_low.pbias)=1.9 v(xlowpower_reset_low.xcore.n1)=1.52 v(xlowpower_reset_low.xcore.e1)=0.67 v(xlowpower_reset_low.xcore.e2)=0.61 v(xlowpower_reset_low.xcore.e2r)=0.67 v(xlowpower_reset_low.xcore.x)=0.89
+.nodeset v(xlowpower_reset_low.xcore.vgr)=2.3 v(xlowpower_reset_low.xcore.vr)=1.38 v(xlowpower_reset_low.xcore.ve)=0.67 v(xlowpower_reset_low.xcore.y)=3.2 v(xlowpower_reset_low.xcore.z)=3.2 v(xlowpower_reset_low.iref_op)=0.57
+.nodeset v(xlowpower_reset_low.xcore.okb)=0 v(xlowpower_reset_low.xcore.a)=0 v(xlowpower_reset_low.xcore.b)=1.2 v(xlowpower_reset_low.bias_ok)=1.2
 .nodeset v(xlowpower_reset_high.xdut.d1a)=0.7 v(xlowpower_reset_high.xdut.d1b)=0.7 v(xlowpower_reset_high.xdut.mg)=0.7 v(xlowpower_reset_high.xdut.x1)=0.7 v(xlowpower_reset_high.xdut.tail)=2.2 v(xlowpower_reset_high.xdut.pb)=2.3 v(xlowpower_reset_high.x)=1.4 v(xlowpower_reset_high.vg)=1.4
+.nodeset v(xlowpower_reset_high.vbe_hi)=0.72 v(xlowpower_reset_high.vbe_lo)=0.67 v(xlowpower_reset_high.gnd_bjt)=0 v(xlowpower_reset_high.y)=1.39 v(xlowpower_reset_high.xcaps.vbe_bot)=1.39 v(xlowpower_reset_high.xcaps.ptat_bot)=1.39
+.nodeset v(xlowpower_reset_high.pbias)=1.9 v(xlowpower_reset_high.xcore.n1)=1.52 v(xlowpower_reset_high.xcore.e1)=0.67 v(xlowpower_reset_high.xcore.e2)=0.61 v(xlowpower_reset_high.xcore.e2r)=0.67 v(xlowpower_reset_high.xcore.x)=0.89
+.nodeset v(xlowpower_reset_high.xcore.vgr)=2.3 v(xlowpower_reset_high.xcore.vr)=1.38 v(xlowpower_reset_high.xcore.ve)=0.67 v(xlowpower_reset_high.xcore.y)=3.2 v(xlowpower_reset_high.xcore.z)=3.2 v(xlowpower_reset_high.iref_op)=0.57
+.nodeset v(xlowpower_reset_high.xcore.okb)=0 v(xlowpower_reset_high.xcore.a)=0 v(xlowpower_reset_high.xcore.b)=1.2 v(xlowpower_reset_high.bias_ok)=1.2
 .nodeset v(xlowpower_hold_low.xdut.d1a)=0.7 v(xlowpower_hold_low.xdut.d1b)=0.7 v(xlowpower_hold_low.xdut.mg)=0.7 v(xlowpower_hold_low.xdut.x1)=0.7 v(xlowpower_hold_low.xdut.tail)=2.2 v(xlowpower_hold_low.xdut.pb)=2.3 v(xlowpower_hold_low.x)=1.4 v(xlowpower_hold_low.vg)=1.4
+.nodeset v(xlowpower_hold_low.vbe_hi)=0.72 v(xlowpower_hold_low.vbe_lo)=0.67 v(xlowpower_hold_low.gnd_bjt)=0 v(xlowpower_hold_low.y)=1.39 v(xlowpower_hold_low.xcaps.vbe_bot)=1.39 v(xlowpower_hold_low.xcaps.ptat_bot)=1.39
+.nodeset v(xlowpower_hold_low.pbias)=1.9 v(xlowpower_hold_low.xcore.n1)=1.52 v(xlowpower_hold_low.xcore.e1)=0.67 v(xlowpower_hold_low.xcore.e2)=0.61 v(xlowpower_hold_low.xcore.e2r)=0.67 v(xlowpower_hold_low.xcore.x)=0.89
+.nodeset v(xlowpower_hold_low.xcore.vgr)=2.3 v(xlowpower_hold_low.xcore.vr)=1.38 v(xlowpower_hold_low.xcore.ve)=0.67 v(xlowpower_hold_low.xcore.y)=3.2 v(xlowpower_hold_low.xcore.z)=3.2 v(xlowpower_hold_low.iref_op)=0.57
+.nodeset v(xlowpower_hold_low.xcore.okb)=0 v(xlowpower_hold_low.xcore.a)=0 v(xlowpower_hold_low.xcore.b)=1.2 v(xlowpower_hold_low.bias_ok)=1.2
 .nodeset v(xlowpower_hold_high.xdut.d1a)=0.7 v(xlowpower_hold_high.xdut.d1b)=0.7 v(xlowpower_hold_high.xdut.mg)=0.7 v(xlowpower_hold_high.xdut.x1)=0.7 v(xlowpower_hold_high.xdut.tail)=2.2 v(xlowpower_hold_high.xdut.pb)=2.3 v(xlowpower_hold_high.x)=1.4 v(xlowpower_hold_high.vg)=1.4
+.nodeset v(xlowpower_hold_high.vbe_hi)=0.72 v(xlowpower_hold_high.vbe_lo)=0.67 v(xlowpower_hold_high.gnd_bjt)=0 v(xlowpower_hold_high.y)=1.39 v(xlowpower_hold_high.xcaps.vbe_bot)=1.39 v(xlowpower_hold_high.xcaps.ptat_bot)=1.39
+.nodeset v(xlowpower_hold_high.pbias)=1.9 v(xlowpower_hold_high.xcore.n1)=1.52 v(xlowpower_hold_high.xcore.e1)=0.67 v(xlowpower_hold_high.xcore.e2)=0.61 v(xlowpower_hold_high.xcore.e2r)=0.67 v(xlowpower_hold_high.xcore.x)=0.89
+.nodeset v(xlowpower_hold_high.xcore.vgr)=2.3 v(xlowpower_hold_high.xcore.vr)=1.38 v(xlowpower_hold_high.xcore.ve)=0.67 v(xlowpower_hold_high.xcore.y)=3.2 v(xlowpower_hold_high.xcore.z)=3.2 v(xlowpower_hold_high.iref_op)=0.57
+.nodeset v(xlowpower_hold_high.xcore.okb)=0 v(xlowpower_hold_high.xcore.a)=0 v(xlowpower_hold_high.xcore.b)=1.2 v(xlowpower_hold_high.bias_ok)=1.2
 .nodeset v(xlowpower_vbe_low.xdut.d1a)=0.7 v(xlowpower_vbe_low.xdut.d1b)=0.7 v(xlowpower_vbe_low.xdut.mg)=0.7 v(xlowpower_vbe_low.xdut.x1)=0.7 v(xlowpower_vbe_low.xdut.tail)=2.2 v(xlowpower_vbe_low.xdut.pb)=2.3 v(xlowpower_vbe_low.x)=1.4 v(xlowpower_vbe_low.vg)=1.4
+.nodeset v(xlowpower_vbe_low.vbe_hi)=0.72 v(xlowpower_vbe_low.vbe_lo)=0.67 v(xlowpower_vbe_low.gnd_bjt)=0 v(xlowpower_vbe_low.y)=1.39 v(xlowpower_vbe_low.xcaps.vbe_bot)=1.39 v(xlowpower_vbe_low.xcaps.ptat_bot)=1.39
+.nodeset v(xlowpower_vbe_low.pbias)=1.9 v(xlowpower_vbe_low.xcore.n1)=1.52 v(xlowpower_vbe_low.xcore.e1)=0.67 v(xlowpower_vbe_low.xcore.e2)=0.61 v(xlowpower_vbe_low.xcore.e2r)=0.67 v(xlowpower_vbe_low.xcore.x)=0.89
+.nodeset v(xlowpower_vbe_low.xcore.vgr)=2.3 v(xlowpower_vbe_low.xcore.vr)=1.38 v(xlowpower_vbe_low.xcore.ve)=0.67 v(xlowpower_vbe_low.xcore.y)=3.2 v(xlowpower_vbe_low.xcore.z)=3.2 v(xlowpower_vbe_low.iref_op)=0.57
+.nodeset v(xlowpower_vbe_low.xcore.okb)=0 v(xlowpower_vbe_low.xcore.a)=0 v(xlowpower_vbe_low.xcore.b)=1.2 v(xlowpower_vbe_low.bias_ok)=1.2
 .nodeset v(xlowpower_vbe_high.xdut.d1a)=0.7 v(xlowpower_vbe_high.xdut.d1b)=0.7 v(xlowpower_vbe_high.xdut.mg)=0.7 v(xlowpower_vbe_high.xdut.x1)=0.7 v(xlowpower_vbe_high.xdut.tail)=2.2 v(xlowpower_vbe_high.xdut.pb)=2.3 v(xlowpower_vbe_high.x)=1.4 v(xlowpower_vbe_high.vg)=1.4
+.nodeset v(xlowpower_vbe_high.vbe_hi)=0.72 v(xlowpower_vbe_high.vbe_lo)=0.67 v(xlowpower_vbe_high.gnd_bjt)=0 v(xlowpower_vbe_high.y)=1.39 v(xlowpower_vbe_high.xcaps.vbe_bot)=1.39 v(xlowpower_vbe_high.xcaps.ptat_bot)=1.39
+.nodeset v(xlowpower_vbe_high.pbias)=1.9 v(xlowpower_vbe_high.xcore.n1)=1.52 v(xlowpower_vbe_high.xcore.e1)=0.67 v(xlowpower_vbe_high.xcore.e2)=0.61 v(xlowpower_vbe_high.xcore.e2r)=0.67 v(xlowpower_vbe_high.xcore.x)=0.89
+.nodeset v(xlowpower_vbe_high.xcore.vgr)=2.3 v(xlowpower_vbe_high.xcore.vr)=1.38 v(xlowpower_vbe_high.xcore.ve)=0.67 v(xlowpower_vbe_high.xcore.y)=3.2 v(xlowpower_vbe_high.xcore.z)=3.2 v(xlowpower_vbe_high.iref_op)=0.57
+.nodeset v(xlowpower_vbe_high.xcore.okb)=0 v(xlowpower_vbe_high.xcore.a)=0 v(xlowpower_vbe_high.xcore.b)=1.2 v(xlowpower_vbe_high.bias_ok)=1.2
 .nodeset v(xlowpower_ptat_low.xdut.d1a)=0.7 v(xlowpower_ptat_low.xdut.d1b)=0.7 v(xlowpower_ptat_low.xdut.mg)=0.7 v(xlowpower_ptat_low.xdut.x1)=0.7 v(xlowpower_ptat_low.xdut.tail)=2.2 v(xlowpower_ptat_low.xdut.pb)=2.3 v(xlowpower_ptat_low.x)=1.4 v(xlowpower_ptat_low.vg)=1.4
+.nodeset v(xlowpower_ptat_low.vbe_hi)=0.72 v(xlowpower_ptat_low.vbe_lo)=0.67 v(xlowpower_ptat_low.gnd_bjt)=0 v(xlowpower_ptat_low.y)=1.39 v(xlowpower_ptat_low.xcaps.vbe_bot)=1.39 v(xlowpower_ptat_low.xcaps.ptat_bot)=1.39
+.nodeset v(xlowpower_ptat_low.pbias)=1.9 v(xlowpower_ptat_low.xcore.n1)=1.52 v(xlowpower_ptat_low.xcore.e1)=0.67 v(xlowpower_ptat_low.xcore.e2)=0.61 v(xlowpower_ptat_low.xcore.e2r)=0.67 v(xlowpower_ptat_low.xcore.x)=0.89
+.nodeset v(xlowpower_ptat_low.xcore.vgr)=2.3 v(xlowpower_ptat_low.xcore.vr)=1.38 v(xlowpower_ptat_low.xcore.ve)=0.67 v(xlowpower_ptat_low.xcore.y)=3.2 v(xlowpower_ptat_low.xcore.z)=3.2 v(xlowpower_ptat_low.iref_op)=0.57
+.nodeset v(xlowpower_ptat_low.xcore.okb)=0 v(xlowpower_ptat_low.xcore.a)=0 v(xlowpower_ptat_low.xcore.b)=1.2 v(xlowpower_ptat_low.bias_ok)=1.2
 .nodeset v(xlowpower_ptat_high.xdut.d1a)=0.7 v(xlowpower_ptat_high.xdut.d1b)=0.7 v(xlowpower_ptat_high.xdut.mg)=0.7 v(xlowpower_ptat_high.xdut.x1)=0.7 v(xlowpower_ptat_high.xdut.tail)=2.2 v(xlowpower_ptat_high.xdut.pb)=2.3 v(xlowpower_ptat_high.x)=1.4 v(xlowpower_ptat_high.vg)=1.4
+.nodeset v(xlowpower_ptat_high.vbe_hi)=0.72 v(xlowpower_ptat_high.vbe_lo)=0.67 v(xlowpower_ptat_high.gnd_bjt)=0 v(xlowpower_ptat_high.y)=1.39 v(xlowpower_ptat_high.xcaps.vbe_bot)=1.39 v(xlowpower_ptat_high.xcaps.ptat_bot)=1.39
+.nodeset v(xlowpower_ptat_high.pbias)=1.9 v(xlowpower_ptat_high.xcore.n1)=1.52 v(xlowpower_ptat_high.xcore.e1)=0.67 v(xlowpower_ptat_high.xcore.e2)=0.61 v(xlowpower_ptat_high.xcore.e2r)=0.67 v(xlowpower_ptat_high.xcore.x)=0.89
+.nodeset v(xlowpower_ptat_high.xcore.vgr)=2.3 v(xlowpower_ptat_high.xcore.vr)=1.38 v(xlowpower_ptat_high.xcore.ve)=0.67 v(xlowpower_ptat_high.xcore.y)=3.2 v(xlowpower_ptat_high.xcore.z)=3.2 v(xlowpower_ptat_high.iref_op)=0.57
+.nodeset v(xlowpower_ptat_high.xcore.okb)=0 v(xlowpower_ptat_high.xcore.a)=0 v(xlowpower_ptat_high.xcore.b)=1.2 v(xlowpower_ptat_high.bias_ok)=1.2
 
 .control
 op

@@ -42,6 +42,11 @@ xwire chop_hv vss cparasitic C=20f
 .nodeset v(xdut.d1a)=0.7 v(xdut.d1b)=0.7 v(xdut.mg)=0.7 v(xdut.x1)=0.7 v(xdut.tail)=2.2 v(xdut.pb)=2.3
 .nodeset v(out)=1.4 v(vg)=1.4 v(vcm)=1.4
 
+* The PTAT core's own working point, so that Newton does not start from its zero-current state
+.nodeset v(pbias)=1.9 v(xcore.n1)=1.52 v(xcore.e1)=0.67 v(xcore.e2)=0.61 v(xcore.e2r)=0.67 v(xcore.x)=0.89
+.nodeset v(xcore.vgr)=2.3 v(xcore.vr)=1.38 v(xcore.ve)=0.67 v(xcore.y)=3.2 v(xcore.z)=3.2 v(iref_op)=0.57
+.nodeset v(xcore.okb)=0 v(xcore.a)=0 v(xcore.b)=1.2 v(bias_ok)=1.2
+
 .control
 op
 let offset = 1e3*(v(out) - v(vcm))
@@ -65,7 +70,22 @@ let chopped = 0.5*($first - swapped)
 let chop_low = $first_chop
 echo "offset_unchopped_uv = $&unchopped"
 echo "offset_chopped_mv = $&chopped"
+
+* LOW-POWER MODE
 echo "chop_hv_low_v = $&chop_low"
 echo "chop_hv_high_v = $&chop_high"
+alter vfast_src dc=0
+op
+let lowpower_swapped = 1e3*(v(out) - v(vcm))
+set third = "$&lowpower_swapped"
+alterparam chop=0
+reset
+alter vfast_src dc=0
+op
+let lowpower = 1e3*(v(out) - v(vcm))
+let lowpower_unchopped = 500*(lowpower + $third)
+echo "offset_lowpower_mv = $&lowpower"
+echo "offset_lowpower_swapped_mv = $third"
+echo "offset_lowpower_unchopped_uv = $&lowpower_unchopped"
 .endc
 .end
