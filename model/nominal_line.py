@@ -3,9 +3,9 @@
 import re
 import sys
 
-# Design ones density at the range ends for alpha = 7.5 (npn13G2 typical card)
-MU_COLD, TEMP_COLD = 0.28, -40.0
-MU_HOT, TEMP_HOT = 0.47, 125.0
+# Ones density at the range ends for alpha = 7 (front_end_curvature at tt)
+MU_COLD, TEMP_COLD = 0.272, -40.0
+MU_HOT, TEMP_HOT = 0.462, 125.0
 
 
 def temperature(code, cycles):
