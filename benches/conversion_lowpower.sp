@@ -1,6 +1,6 @@
 Gostherm 128-cycle low-power conversion started from idle
-.param fclk=100k duty=0.5 mode=0 tstart=600u
-.csparam half={vddd/2} tclk={1/fclk}
+.param step_read=200n fclk=100k duty=0.5 mode=0 tstart=600u
+.csparam half={vddd/2} tclk={1/fclk} duty={duty} step_read={step_read} half_hv={vdd/2}
 .include benches/macro_fixture.spice
 
 * Trapezoidal integration takes a quarter fewer timepoints than gear on the
@@ -9,7 +9,7 @@ Gostherm 128-cycle low-power conversion started from idle
 .model conversion_control_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/conversion_control_128.vvp"]
 
 .control
-save v(done) v(xmacro.run) v(xmacro.vbe_hi) v(xmacro.vbe_lo) v(xmacro.gnd_bjt)
+save v(done) v(xmacro.run) v(xmacro.xdrive.run_hv) v(xmacro.vint) v(xmacro.vbe_hi) v(xmacro.vbe_lo) v(xmacro.gnd_bjt)
 + v(code_0) v(code_1) v(code_2) v(code_3) v(code_4) v(code_5) v(code_6) v(code_7)
 tran 200n 1.96m
 
@@ -37,6 +37,27 @@ end
 
 echo "code = $&code"
 echo "cycles = 128"
+
+* INTEGRATOR RESIDUE
+* The steered phases 2 are those that follow a phase 1 with run_hv high. vint is read one step
+* before the clock falls, at the end of the phase 1 before the first and after the last of them.
+meas tran steer_start when v(xmacro.xdrive.run_hv)=half_hv rise=1
+meas tran steer_end when v(xmacro.xdrive.run_hv)=half_hv fall=1
+if steer_start < run_start or steer_end < steer_start
+  echo "steered window not found"
+  quit 1
+end
+let fall_first = tclk/2 + duty*tclk
+let start_cycle = ceil((steer_start - fall_first) / tclk)
+let end_cycle = ceil((steer_end - fall_first) / tclk)
+let steered_cycles = end_cycle - start_cycle
+let read_start = fall_first + start_cycle * tclk - step_read
+let read_end = fall_first + end_cycle * tclk - step_read
+meas tran vint_start_v find v(xmacro.vint) at=read_start
+meas tran vint_end_v find v(xmacro.vint) at=read_end
+echo "steered_cycles = $&steered_cycles"
+echo "vint_start_v = $&vint_start_v"
+echo "vint_end_v = $&vint_end_v"
 
 * FRONT END AT THE PHASE ENDS
 * Taken one step before each clock edge, settled and before the switches open.

@@ -53,3 +53,23 @@ def test_missing_branch_fails():
 def test_missing_subcircuit_fails():
     with pytest.raises(check.CheckError, match="sc_network"):
         check.branch_capacitance("* empty\n")
+
+
+def test_int_capacitor_from_netlist():
+    totals = check.branch_capacitance(NETWORK)
+    unit = 1.5 * 8 * 8 + 0.04 * 32
+    assert totals["int"] == pytest.approx(unit)
+
+
+def test_residue_known_answer():
+    # one VBE packet (2 units, 0.65 V) and one PTAT packet (3 units, 53.6 mV) into one unit:
+    # 1.3 + 0.1608 = 1.4608 V of vint per count
+    totals = {"vbe": 2.0, "ptat": 3.0, "int": 1.0}
+    assert check.residue_counts(1.4, 1.4 + 0.14608, 0.65, 0.0536, totals) == pytest.approx(0.1, abs=1e-9)
+
+
+def test_residue_sign_follows_vint():
+    totals = {"vbe": 2.0, "ptat": 14.0, "int": 16.0}
+    up = check.residue_counts(1.40, 1.45, 0.72, 0.055, totals)
+    down = check.residue_counts(1.45, 1.40, 0.72, 0.055, totals)
+    assert up > 0 and down == pytest.approx(-up)
