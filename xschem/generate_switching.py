@@ -23,8 +23,9 @@ def sc_network():
     # unit arrays, lower plate (MINUS) on the driven side so its substrate load stays off vg
     for index in range(2):
         sch.mim(f"CV{index}", "vbe_bot", "vbe_top", UNIT_SIDE, note="C_vbe unit, MINUS to the driven side" if index == 0 else "")
-    for index in range(15):
-        sch.mim(f"CP{index}", "ptat_bot", "ptat_top", UNIT_SIDE, note="C_ptat unit, MINUS to the driven side" if index == 0 else "")
+    for index in range(14):
+        sch.mim(f"CP{index}", "ptat_bot", "ptat_top", UNIT_SIDE,
+                note="C_ptat unit, MINUS to the driven side, 14 units for alpha 7 from front_end_curvature" if index == 0 else "")
     for index in range(16):
         sch.mim(f"CI{index}", "vg", "vint", UNIT_SIDE, note="C_int unit, MINUS to vint" if index == 0 else "")
 
@@ -39,21 +40,20 @@ def sc_network():
             note="Ron 1k in series with 26k of vbe_lo")
 
     # bottom-plate, virtual-ground and reset switches in the vcm well
-    sch.mos("MVBC", "pmos", "vbe_bot", "v_bot_cm_b", "vcm", "vcm", 2, 0.45,
-            note="Ron 9k at slow_cold into 0.2 pF, 2 ns")
-    sch.mos("MVBV", "pmos", "vbe_bot", "v_bot_vg_b", "vg", "vcm", 2, 0.45,
-            note="Ron 9k at slow_cold into 0.2 pF, 2 ns")
+    # Each vcm switch matches its vg twin: the charge that the vcm switch leaves on the bottom plate
+    # as it opens enters vg, and the charge that the vg switch leaves there as it opens is lost.
+    sch.mos("MVBC", "pmos", "vbe_bot", "v_bot_cm_b", "vcm", "vcm", 1, 0.45,
+            note="as MVBV, so their charges cancel")
+    sch.mos("MVBV", "pmos", "vbe_bot", "v_bot_vg_b", "vg", "vcm", 1, 0.45,
+            note="Ron 18k at slow_cold into 0.2 pF, 4 ns; its width leaks into vg")
     sch.mos("MPBC", "pmos", "ptat_bot", "p_bot_cm_b", "vcm", "vcm", 4, 0.45, fingers=2,
-            note="Ron 4.6k at slow_cold, kept small for its charge injection")
-    sch.mos("MPBV", "pmos", "ptat_bot", "p_bot_vg_b", "vg", "vcm", 8, 0.45, fingers=4,
-            note="Ron 2.3k at slow_cold, adds under 10% to the vbe_lo pole")
-    sch.mos("MRST", "pmos", "vint", "rst_b", "vg", "vcm", 2, 0.45,
-            note="clears C_int in 15 ns, reset lasts 4 cycles")
+            note="as MPBV, so their charges cancel")
+    sch.mos("MPBV", "pmos", "ptat_bot", "p_bot_vg_b", "vg", "vcm", 4, 0.45, fingers=2,
+            note="Ron 4.6k at slow_cold, in series with 26k of vbe_lo; its width leaks into vg")
+    sch.mos("MRST", "pmos", "vint", "rst_b", "vg", "vcm", 1, 0.45,
+            note="clears C_int in 30 ns, reset lasts 4 cycles")
 
-    # wire loads
-    for net, load in (("vbe_top", 4), ("vbe_bot", 4), ("ptat_top", 10), ("ptat_bot", 10),
-                      ("vg", 8), ("vint", 8)):
-        sch.wire_load(f"CW_{net}", net, "vss", load)
+    # Drawn in layout/sc_network.tcl, so the wire loads come from extraction.
     sch.write(FOLDER)
 
 
