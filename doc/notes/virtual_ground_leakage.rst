@@ -1,0 +1,53 @@
+Leakage into the virtual ground
+===============================
+
+Every switch that touches vg is an hv PMOS in an n-well at vcm, so its vg diffusion is biased by the op-amp's offset.
+The chopper cancels the part of the current that is odd in the offset, and the even part stays.
+The plan holds the even part to 5 fA at fast_hot, low-power mode and 3 sigma of offset, and turns that into a slope of at most 17 fA per mV of vg - vcm.
+
+Where the current comes from
+----------------------------
+
+Single-device runs at fast_hot showed that the current does not follow the drawn junction area.
+An off 2 um switch with one side at vg and 3 mV of offset takes 51 fA, of which about 44 fA stays when the area and perimeter given to the model are made tiny, and the figure does not move with the gate voltage or the channel length.
+The kit's junction model adds a gate-edge component that scales with the width of every diffusion on vg, about 7.5 fA per mV for each um at 125 C.
+Only a narrower switch, or fewer of them, lowers it.
+
+Block run
+---------
+
+sc_leakage now also holds vg at vcm - 4.5 mV, vcm and vcm + 4.5 mV in the phase 1 hold and in each phase 2.
+It prints the slope and the even part of the current into vg in each state.
+Until the op-amp carries its input chopper, the bench stands in for it with two 1 um hv PMOS per input (two fingers, the input on the middle diffusion) in a well at vcm, which puts four diffusions on vg.
+
+.. list-table::
+   :header-rows: 1
+
+   * - network at fast_hot
+     - hold slope (fA/mV)
+     - hold even (fA)
+     - VBE phase 2 slope / even
+     - PTAT phase 2 slope / even
+   * - first schematic (8, 4, 2, 2, 2 um) with the chopper
+     - 126
+     - 13.2
+     - 156 / 16.8
+     - 206 / 22.4
+   * - drawn network (4, 4, 1, 1, 1 um) with the chopper
+     - 75
+     - 8.2
+     - 91 / 10.3
+     - 136 / 16.1
+
+Without the chopper the first schematic gave 96 fA/mV, and the chopper stand-in adds about 30.
+The drawn network alone is about 45 fA/mV in the hold.
+
+The slope is still more than four times the plan's 17 fA/mV, and the switches cannot shrink that far.
+MPBV sets the PTAT settling together with the 26 kOhm of vbe_lo, and MPBC must match it to keep the charge error down (see the note on the charge error of the PTAT bottom-plate switches).
+The chopper alone takes 30 fA/mV at 1 um.
+
+Averaged over a cycle at fast_hot (half in the hold, the phase 2 split by mu = 0.46), the even part is 10.8 fA at 4.5 mV.
+It grows with the square of the offset, so 5 fA needs at most 3.1 mV at 3 sigma, a sigma of 1.0 mV for each chop state, where the plan designs for 1.5 mV.
+The measured even part is about a third of the ideal-diode estimate Is (Vos/VT)^2 / 2 for the same slope, which is why the slope target of the plan is stricter than the 5 fA that it stands for.
+
+The figures in this note come from sc_leakage runs at fast_hot, on the schematic for the first network and on the extracted layout for the drawn one.
