@@ -13,7 +13,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 all: conversion
 
-build: python netlists logic sizing
+build: python netlists logic sizing layout
 
 # PYTHON PACKAGES
 # The project's scripts run in a virtual environment of their own, so that a
@@ -54,6 +54,7 @@ build/rtl/conversion_control_tb.vvp: rtl/conversion_control.sv tests/rtl/convers
 	iverilog -g2012 -o $@ $^
 
 include sizing/sizing.mk
+include layout/layout.mk
 
 # MAIN JOB
 conversion: build
