@@ -37,10 +37,10 @@ proc unit_cell {} {
     save cmim_unit
 }
 
-# Cells are kept beside the GDS, out of the sources. Old copies go first, because load would
+# The cells are kept in a folder of their own beside the GDS. Old copies go first, because load would
 # otherwise open them and the script would paint over their shapes.
-file mkdir build/gds/cells
-cd build/gds/cells
+file mkdir build/gds/sc_network
+cd build/gds/sc_network
 foreach old [glob -nocomplain *.mag] {
     file delete $old
 }
