@@ -1,0 +1,116 @@
+Charge moved by each integration cycle against the ideal packets, fast mode, comparator in the loop
+.param fclk=1meg mode=1 cycles=24 edge=2n
+.csparam tclk={1/fclk} cycles={cycles} half_hv={vdd/2}
+.include spice/integrator.spice
+
+* As in the conversion benches: with gear, the npn13G2 thermal node stops the run at slow_cold.
+.option method=trap reltol=1e-4
+
+* SUPPLIES
+vdda_source vdda_ideal 0 pwl(0 0 5u {vdd})
+rdda vdda_ideal vdda 1
+vddd_source vddd_ideal 0 pwl(0 0 5u {vddd})
+rddd vddd_ideal vddd 1
+
+* LOGIC OUTPUTS
+* clk rises at 0.5 us and every period after. int_rst is high over cycles 10 to 13 and run over the
+* next {cycles}, both changing 200 ns into a phase 2 as the control block's outputs would settle.
+vclk_source clk_ideal 0 pulse(0 {vddd} {0.5/fclk} {edge} {edge} {0.5/fclk-edge} {1/fclk})
+rclk clk_ideal clk_in 1k
+xclk_buffer clk clk_in vddd 0 sg13g2_buf_2
+vreset_source reset_ideal 0 pwl(0 0 {10/fclk+200n} 0 {10/fclk+200n+edge} {vddd}
++ {14/fclk+200n} {vddd} {14/fclk+200n+edge} 0)
+rreset reset_ideal reset_in 1k
+xreset_buffer int_rst reset_in vddd 0 sg13g2_buf_2
+vrun_source run_ideal 0 pwl(0 0 {14/fclk+200n} 0 {14/fclk+200n+edge} {vddd}
++ {(14+cycles)/fclk+200n} {vddd} {(14+cycles)/fclk+200n+edge} 0)
+rrun run_ideal run_in 1k
+xrun_buffer run run_in vddd 0 sg13g2_buf_2
+vfast_source fast_ideal 0 {mode*vddd}
+rfast fast_ideal fast_in 1k
+xfast_buffer fast fast_in vddd 0 sg13g2_buf_2
+
+* BLOCKS
+xbias vdda vddd 0 pbias iref_op vcm bias_ok ptat_core
+xfront vdda 0 pbias vbe_hi vbe_lo gnd_bjt front_end
+xkelvin gnd_bjt 0 Rparasitic r=0.5
+xint vdda 0 fast_hv iref_op vcm vbe_hi vbe_lo gnd_bjt vint
++ v_top_gnd v_top_hi v_bot_cm_b v_bot_vg_b p_top_hi p_top_lo p_bot_cm_b p_bot_vg_b rst_b integrator
+xdrive vdda vddd 0 clk run int_rst fast sel selb fast_hv cmp_clk
++ v_top_gnd v_top_hi v_bot_cm_b v_bot_vg_b p_top_hi p_top_lo p_bot_cm_b p_bot_vg_b rst_b switch_driver
+xcomp vdda vddd 0 cmp_clk vint vcm sel selb cmp comparator
+xload_cmp cmp 0 cparasitic C=5f
+
+.control
+save v(vint) v(vbe_hi) v(vbe_lo) v(gnd_bjt) v(xdrive.run_hv) v(sel)
+let stop = (16 + cycles) * tclk
+tran 10n $&stop
+
+* STEERED WINDOW
+meas tran steer_start when v(xdrive.run_hv)=half_hv rise=1
+meas tran steer_end when v(xdrive.run_hv)=half_hv fall=1
+let first = floor(steer_start / tclk - 0.5)
+let last = floor(steer_end / tclk - 0.5)
+let steered = last - first
+if steered <> cycles
+  echo "steered $&steered phases 2 against $&cycles"
+  quit 1
+end
+
+* PACKETS
+* Each cycle's change of vint is read at the ends of the phases 1 around its phase 2 and set
+* against the packet that its branch would move from the settled front-end voltages.
+let units_vbe = 2
+let units_ptat = 14
+let units_int = 16
+let read = 20n
+let cycle = 0
+let vbe_error = 0
+let ptat_error = 0
+let vbe_count = 0
+let ptat_count = 0
+let vbe_packet = 0
+let ptat_packet = 0
+while cycle < cycles
+  let end1 = (first + cycle + 1) * tclk - read
+  let end2 = (first + cycle + 1.5) * tclk - read
+  let next1 = (first + cycle + 2) * tclk - read
+  meas tran hi1 find v(vbe_hi) at=end1
+  meas tran ground1 find v(gnd_bjt) at=end1
+  meas tran hi2 find v(vbe_hi) at=end2
+  meas tran lo2 find v(vbe_lo) at=end2
+  meas tran vint1 find v(vint) at=end1
+  meas tran vint2 find v(vint) at=next1
+  let middle2 = (first + cycle + 1.25) * tclk
+  meas tran steer find v(sel) at=middle2
+  let step = vint2 - vint1
+  if steer > half_hv
+    let ideal = -(hi2 - ground1) * units_vbe / units_int
+    let vbe_error = vbe_error + step - ideal
+    let vbe_packet = vbe_packet - ideal
+    let vbe_count = vbe_count + 1
+  else
+    let ideal = (hi1 - lo2) * units_ptat / units_int
+    let ptat_error = ptat_error + step - ideal
+    let ptat_packet = ptat_packet + ideal
+    let ptat_count = ptat_count + 1
+  end
+  let cycle = cycle + 1
+end
+
+* Errors are positive where vint ends higher than the ideal packet would leave it. For a
+* conversion, count_error = 128 ((1 - mu) ptat_error + mu vbe_error) / (vbe_packet + ptat_packet),
+* which adds to the code as the analog error does.
+let vbe_error_mv = vbe_error / vbe_count * 1e3
+let ptat_error_mv = ptat_error / ptat_count * 1e3
+let vbe_packet_mv = vbe_packet / vbe_count * 1e3
+let ptat_packet_mv = ptat_packet / ptat_count * 1e3
+let mu = ptat_packet_mv / (vbe_packet_mv + ptat_packet_mv)
+let count_error = 128 * ((1 - mu) * ptat_error_mv + mu * vbe_error_mv) / (vbe_packet_mv + ptat_packet_mv)
+echo "vbe_packet_mv = $&vbe_packet_mv"
+echo "ptat_packet_mv = $&ptat_packet_mv"
+echo "vbe_error_mv = $&vbe_error_mv"
+echo "ptat_error_mv = $&ptat_error_mv"
+echo "count_error_128 = $&count_error"
+.endc
+.end
