@@ -40,7 +40,9 @@ echo "cycles = 128"
 
 * INTEGRATOR RESIDUE
 * The steered phases 2 are those that follow a phase 1 with run_hv high. vint is read one step
-* before the clock falls, at the end of the phase 1 before the first and after the last of them.
+* before the end of the phase 1 ahead of the first of them, and one step before the end of the
+* last of them, because the phase 1 after it already belongs to the next conversion's reset
+* when start is held high.
 meas tran steer_start when v(xmacro.xdrive.run_hv)=half_hv rise=1
 meas tran steer_end when v(xmacro.xdrive.run_hv)=half_hv fall=1
 if steer_start < run_start or steer_end < steer_start
@@ -52,7 +54,7 @@ let start_cycle = ceil((steer_start - fall_first) / tclk)
 let end_cycle = ceil((steer_end - fall_first) / tclk)
 let steered_cycles = end_cycle - start_cycle
 let read_start = fall_first + start_cycle * tclk - step_read
-let read_end = fall_first + end_cycle * tclk - step_read
+let read_end = (end_cycle + 0.5) * tclk - step_read
 meas tran vint_start_v find v(xmacro.vint) at=read_start
 meas tran vint_end_v find v(xmacro.vint) at=read_end
 echo "steered_cycles = $&steered_cycles"

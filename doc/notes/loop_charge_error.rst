@@ -50,6 +50,18 @@ The smaller widths also take diffusion off vg, which cuts its leakage (see the n
      - 0.25
      - 0.13
 
+Conversions
+-----------
+
+With the matched switches and the drawn network, the 128-cycle conversions gave code 45 against 44.40 at tt in both modes, and 60 against 59.36 at fast_hot in fast mode.
+Their first analog-error readings (0.61, 0.60 and 0.65 counts) were wrong.
+The benches hold ``start`` high, so the phase 1 after the last steered phase 2 already carries the next conversion's reset, and vint read at its end was back near vcm.
+A per-cycle readout of the tt conversion showed every packet within 0.3 mV of its ideal step except that last one, which the reset cut by 71.5 mV.
+The benches now read vint at the end of the last steered phase 2.
+Read there, the same tt run gives an analog error of about 0.09 count, as the charge bench predicts, and the 0.6-count code error is quantisation.
+The same reading also covered the first conversions: their residue was near zero only because of the reset, so their analog error was not 1.61 counts but whatever quantisation left in the code.
+The charge bench, which does not depend on that reading, still puts the first design's charge error at 1.66 counts.
+
 At slow_cold the bench stops with 'timestep too small' on the npn13G2 thermal node of the front end, with gear at 25 us and with trapezoidal integration at 8.5 us, so that corner has no figure yet.
 
 The figures in this note come from integrator_charge and conversion_fast runs.
