@@ -11,7 +11,7 @@ Diagnosis
 
 The integrator_charge bench runs ptat_core, front_end, the integrator, the switch driver and the comparator for 24 cycles, with ``sel`` driven to steer one VBE cycle in three.
 It sets each cycle's step of vint against the packet that its branch should move from the settled front-end voltages, and gives the count error that a 128-cycle conversion would show.
-A run takes under 3 CPU minutes against about 24 for a conversion.
+A run takes under 3 CPU minutes against about 21 to 24 for a conversion.
 
 At tt it gave 1.66 counts, close to the 1.61 of the conversion.
 Each PTAT packet moved vint 2.70 mV (4.3 fC) above its ideal step, while each VBE packet was within 0.09 mV.
@@ -58,9 +58,10 @@ Their first analog-error readings (0.61, 0.60 and 0.65 counts) were wrong.
 The benches hold ``start`` high, so the phase 1 after the last steered phase 2 already carries the next conversion's reset, and vint read at its end was back near vcm.
 A per-cycle readout of the tt conversion showed every packet within 0.3 mV of its ideal step except that last one, which the reset cut by 71.5 mV.
 The benches now read vint at the end of the last steered phase 2.
-Read there, the same tt run gives an analog error of about 0.09 count, as the charge bench predicts, and the 0.6-count code error is quantisation.
-The same reading also covered the first conversions: their residue was near zero only because of the reset, so their analog error was not 1.61 counts but whatever quantisation left in the code.
-The charge bench, which does not depend on that reading, still puts the first design's charge error at 1.66 counts.
+Read there, the tt fast conversion gives a residue of -0.509 count and an analog error of 0.095 count, as the charge bench predicts, so the 0.6-count code error is quantisation.
+The 1.61 counts read on the conversion with the first switches came through the same reset, so it is not a measurement of that design.
+The charge bench does not depend on that reading and puts the first design's charge error at 1.66 counts.
+The low-power and fast_hot conversions have not been run again with the corrected reading.
 
 At slow_cold the bench stops with 'timestep too small' on the npn13G2 thermal node of the front end, with gear at 25 us and with trapezoidal integration at 8.5 us, so that corner has no figure yet.
 
