@@ -1,7 +1,5 @@
 opamp_ac: open-loop gain and loop gain of the op-amp in every integrator state and chop state, both modes
 
-.param tian=0
-
 * ONE LOOP
 * Each loop has its own PTAT core and front end, which bias the op-amp and drive the capacitor network
 * as in the macro. The op-amp drives x, with the 2 pF load, and the Tian probe (vi, ii) sits between x
@@ -16,8 +14,8 @@ xchop vdda vss chop_in chop_hv chop_hv_b chop_buffer
 
 xdut vdda vss fast_hv chop_hv chop_hv_b iref_op vcm vg x opamp
 xload x vss cap_cmim w=36.5e-6 l=36.5e-6 m=1
-vi x y dc 0 ac {1-tian}
-ii vss x dc 0 ac {tian}
+vi x y dc 0 ac 1
+ii vss x dc 0 ac 0
 xcaps vss vcm vbe_hi vbe_lo gnd_bjt vg y
 + v_top_gnd v_top_hi v_bot_cm_b v_bot_vg_b p_top_hi p_top_lo p_bot_cm_b p_bot_vg_b rst_b sc_network
 
@@ -40,166 +38,118 @@ xwire chop_hv vss cparasitic C=20f
 .ends
 
 * SUPPLIES AND GATE LEVELS
+* Each gate level comes from its own source through a kit resistor, so that one loop can be set to
+* every state in turn. One loop at a time converges by plain Newton at every corner, where sixteen
+* loops in one matrix did not at slow_cold.
 vsupply supply 0 dc {vdd}
 rsupply supply vdda 2
 vlogic logic 0 dc {vddd}
 rlogic logic vddd 5
+.csparam high={vdd}
 vfast_src fast_node 0 dc {vdd}
 xfast fast_node fast_hv 0 rppd w=0.5e-6 l=2e-6 m=1 b=0
-xslow 0 slow_hv 0 rppd w=0.5e-6 l=2e-6 m=1 b=0
-xchop_low 0 chop_low 0 rppd w=0.5e-6 l=2e-6 m=1 b=0
-xchop_high vdda chop_high 0 rppd w=0.5e-6 l=2e-6 m=1 b=0
-xlo 0 lo 0 rppd w=0.5e-6 l=2e-6 m=1 b=0
-xhi vdda hi 0 rppd w=0.5e-6 l=2e-6 m=1 b=0
+vchop_src chop_node 0 dc 0
+xchop chop_node chop_in 0 rppd w=0.5e-6 l=2e-6 m=1 b=0
+vrst_b_src rst_b_node 0 dc 0
+xrst_b rst_b_node rst_b 0 rppd w=0.5e-6 l=2e-6 m=1 b=0
+vv_top_gnd_src v_top_gnd_node 0 dc {vdd}
+xv_top_gnd v_top_gnd_node v_top_gnd 0 rppd w=0.5e-6 l=2e-6 m=1 b=0
+vv_top_hi_src v_top_hi_node 0 dc 0
+xv_top_hi v_top_hi_node v_top_hi 0 rppd w=0.5e-6 l=2e-6 m=1 b=0
+vv_bot_cm_b_src v_bot_cm_b_node 0 dc 0
+xv_bot_cm_b v_bot_cm_b_node v_bot_cm_b 0 rppd w=0.5e-6 l=2e-6 m=1 b=0
+vv_bot_vg_b_src v_bot_vg_b_node 0 dc {vdd}
+xv_bot_vg_b v_bot_vg_b_node v_bot_vg_b 0 rppd w=0.5e-6 l=2e-6 m=1 b=0
+vp_top_hi_src p_top_hi_node 0 dc {vdd}
+xp_top_hi p_top_hi_node p_top_hi 0 rppd w=0.5e-6 l=2e-6 m=1 b=0
+vp_top_lo_src p_top_lo_node 0 dc 0
+xp_top_lo p_top_lo_node p_top_lo 0 rppd w=0.5e-6 l=2e-6 m=1 b=0
+vp_bot_cm_b_src p_bot_cm_b_node 0 dc 0
+xp_bot_cm_b p_bot_cm_b_node p_bot_cm_b 0 rppd w=0.5e-6 l=2e-6 m=1 b=0
+vp_bot_vg_b_src p_bot_vg_b_node 0 dc {vdd}
+xp_bot_vg_b p_bot_vg_b_node p_bot_vg_b 0 rppd w=0.5e-6 l=2e-6 m=1 b=0
 
-* STATES: reset (beta 1), phase-1 hold, VBE phase 2, PTAT phase 2, each with chop low and high
-xfast_reset_low vdda vddd 0 fast_hv chop_low lo hi lo lo hi hi lo lo hi loop
-xfast_reset_high vdda vddd 0 fast_hv chop_high lo hi lo lo hi hi lo lo hi loop
-xfast_hold_low vdda vddd 0 fast_hv chop_low hi hi lo lo hi hi lo lo hi loop
-xfast_hold_high vdda vddd 0 fast_hv chop_high hi hi lo lo hi hi lo lo hi loop
-xfast_vbe_low vdda vddd 0 fast_hv chop_low hi lo hi hi lo hi lo lo hi loop
-xfast_vbe_high vdda vddd 0 fast_hv chop_high hi lo hi hi lo hi lo lo hi loop
-xfast_ptat_low vdda vddd 0 fast_hv chop_low hi hi lo lo hi lo hi hi lo loop
-xfast_ptat_high vdda vddd 0 fast_hv chop_high hi hi lo lo hi lo hi hi lo loop
-xlowpower_reset_low vdda vddd 0 slow_hv chop_low lo hi lo lo hi hi lo lo hi loop
-xlowpower_reset_high vdda vddd 0 slow_hv chop_high lo hi lo lo hi hi lo lo hi loop
-xlowpower_hold_low vdda vddd 0 slow_hv chop_low hi hi lo lo hi hi lo lo hi loop
-xlowpower_hold_high vdda vddd 0 slow_hv chop_high hi hi lo lo hi hi lo lo hi loop
-xlowpower_vbe_low vdda vddd 0 slow_hv chop_low hi lo hi hi lo hi lo lo hi loop
-xlowpower_vbe_high vdda vddd 0 slow_hv chop_high hi lo hi hi lo hi lo lo hi loop
-xlowpower_ptat_low vdda vddd 0 slow_hv chop_low hi hi lo lo hi lo hi hi lo loop
-xlowpower_ptat_high vdda vddd 0 slow_hv chop_high hi hi lo lo hi lo hi hi lo loop
+xloop vdda vddd 0 fast_hv chop_in rst_b v_top_gnd v_top_hi v_bot_cm_b v_bot_vg_b
++ p_top_hi p_top_lo p_bot_cm_b p_bot_vg_b loop
 
 * The op-amp has a second, non-physical DC solution with the first stage far above the supply;
-* these nodesets start Newton near the working point, and the PTAT cores away from zero current.
-.nodeset v(xfast_reset_low.xdut.d1a)=0.7 v(xfast_reset_low.xdut.d1b)=0.7 v(xfast_reset_low.xdut.mg)=0.7 v(xfast_reset_low.xdut.x1)=0.7 v(xfast_reset_low.xdut.tail)=2.2 v(xfast_reset_low.xdut.pb)=2.3 v(xfast_reset_low.x)=1.4 v(xfast_reset_low.vg)=1.4
-.nodeset v(xfast_reset_low.vbe_hi)=0.72 v(xfast_reset_low.vbe_lo)=0.67 v(xfast_reset_low.gnd_bjt)=0 v(xfast_reset_low.y)=1.39 v(xfast_reset_low.xcaps.vbe_bot)=1.39 v(xfast_reset_low.xcaps.ptat_bot)=1.39
-.nodeset v(xfast_reset_low.pbias)=1.9 v(xfast_reset_low.xcore.n1)=1.52 v(xfast_reset_low.xcore.e1)=0.67 v(xfast_reset_low.xcore.e2)=0.61 v(xfast_reset_low.xcore.e2r)=0.67 v(xfast_reset_low.xcore.x)=0.89
-.nodeset v(xfast_reset_low.xcore.vgr)=2.3 v(xfast_reset_low.xcore.vr)=1.38 v(xfast_reset_low.xcore.ve)=0.67 v(xfast_reset_low.xcore.y)=3.2 v(xfast_reset_low.xcore.z)=3.2 v(xfast_reset_low.iref_op)=0.57
-.nodeset v(xfast_reset_low.xcore.okb)=0 v(xfast_reset_low.xcore.a)=0 v(xfast_reset_low.xcore.b)=1.2 v(xfast_reset_low.bias_ok)=1.2
-.nodeset v(xfast_reset_high.xdut.d1a)=0.7 v(xfast_reset_high.xdut.d1b)=0.7 v(xfast_reset_high.xdut.mg)=0.7 v(xfast_reset_high.xdut.x1)=0.7 v(xfast_reset_high.xdut.tail)=2.2 v(xfast_reset_high.xdut.pb)=2.3 v(xfast_reset_high.x)=1.4 v(xfast_reset_high.vg)=1.4
-.nodeset v(xfast_reset_high.vbe_hi)=0.72 v(xfast_reset_high.vbe_lo)=0.67 v(xfast_reset_high.gnd_bjt)=0 v(xfast_reset_high.y)=1.39 v(xfast_reset_high.xcaps.vbe_bot)=1.39 v(xfast_reset_high.xcaps.ptat_bot)=1.39
-.nodeset v(xfast_reset_high.pbias)=1.9 v(xfast_reset_high.xcore.n1)=1.52 v(xfast_reset_high.xcore.e1)=0.67 v(xfast_reset_high.xcore.e2)=0.61 v(xfast_reset_high.xcore.e2r)=0.67 v(xfast_reset_high.xcore.x)=0.89
-.nodeset v(xfast_reset_high.xcore.vgr)=2.3 v(xfast_reset_high.xcore.vr)=1.38 v(xfast_reset_high.xcore.ve)=0.67 v(xfast_reset_high.xcore.y)=3.2 v(xfast_reset_high.xcore.z)=3.2 v(xfast_reset_high.iref_op)=0.57
-.nodeset v(xfast_reset_high.xcore.okb)=0 v(xfast_reset_high.xcore.a)=0 v(xfast_reset_high.xcore.b)=1.2 v(xfast_reset_high.bias_ok)=1.2
-.nodeset v(xfast_hold_low.xdut.d1a)=0.7 v(xfast_hold_low.xdut.d1b)=0.7 v(xfast_hold_low.xdut.mg)=0.7 v(xfast_hold_low.xdut.x1)=0.7 v(xfast_hold_low.xdut.tail)=2.2 v(xfast_hold_low.xdut.pb)=2.3 v(xfast_hold_low.x)=1.4 v(xfast_hold_low.vg)=1.4
-.nodeset v(xfast_hold_low.vbe_hi)=0.72 v(xfast_hold_low.vbe_lo)=0.67 v(xfast_hold_low.gnd_bjt)=0 v(xfast_hold_low.y)=1.39 v(xfast_hold_low.xcaps.vbe_bot)=1.39 v(xfast_hold_low.xcaps.ptat_bot)=1.39
-.nodeset v(xfast_hold_low.pbias)=1.9 v(xfast_hold_low.xcore.n1)=1.52 v(xfast_hold_low.xcore.e1)=0.67 v(xfast_hold_low.xcore.e2)=0.61 v(xfast_hold_low.xcore.e2r)=0.67 v(xfast_hold_low.xcore.x)=0.89
-.nodeset v(xfast_hold_low.xcore.vgr)=2.3 v(xfast_hold_low.xcore.vr)=1.38 v(xfast_hold_low.xcore.ve)=0.67 v(xfast_hold_low.xcore.y)=3.2 v(xfast_hold_low.xcore.z)=3.2 v(xfast_hold_low.iref_op)=0.57
-.nodeset v(xfast_hold_low.xcore.okb)=0 v(xfast_hold_low.xcore.a)=0 v(xfast_hold_low.xcore.b)=1.2 v(xfast_hold_low.bias_ok)=1.2
-.nodeset v(xfast_hold_high.xdut.d1a)=0.7 v(xfast_hold_high.xdut.d1b)=0.7 v(xfast_hold_high.xdut.mg)=0.7 v(xfast_hold_high.xdut.x1)=0.7 v(xfast_hold_high.xdut.tail)=2.2 v(xfast_hold_high.xdut.pb)=2.3 v(xfast_hold_high.x)=1.4 v(xfast_hold_high.vg)=1.4
-.nodeset v(xfast_hold_high.vbe_hi)=0.72 v(xfast_hold_high.vbe_lo)=0.67 v(xfast_hold_high.gnd_bjt)=0 v(xfast_hold_high.y)=1.39 v(xfast_hold_high.xcaps.vbe_bot)=1.39 v(xfast_hold_high.xcaps.ptat_bot)=1.39
-.nodeset v(xfast_hold_high.pbias)=1.9 v(xfast_hold_high.xcore.n1)=1.52 v(xfast_hold_high.xcore.e1)=0.67 v(xfast_hold_high.xcore.e2)=0.61 v(xfast_hold_high.xcore.e2r)=0.67 v(xfast_hold_high.xcore.x)=0.89
-.nodeset v(xfast_hold_high.xcore.vgr)=2.3 v(xfast_hold_high.xcore.vr)=1.38 v(xfast_hold_high.xcore.ve)=0.67 v(xfast_hold_high.xcore.y)=3.2 v(xfast_hold_high.xcore.z)=3.2 v(xfast_hold_high.iref_op)=0.57
-.nodeset v(xfast_hold_high.xcore.okb)=0 v(xfast_hold_high.xcore.a)=0 v(xfast_hold_high.xcore.b)=1.2 v(xfast_hold_high.bias_ok)=1.2
-.nodeset v(xfast_vbe_low.xdut.d1a)=0.7 v(xfast_vbe_low.xdut.d1b)=0.7 v(xfast_vbe_low.xdut.mg)=0.7 v(xfast_vbe_low.xdut.x1)=0.7 v(xfast_vbe_low.xdut.tail)=2.2 v(xfast_vbe_low.xdut.pb)=2.3 v(xfast_vbe_low.x)=1.4 v(xfast_vbe_low.vg)=1.4
-.nodeset v(xfast_vbe_low.vbe_hi)=0.72 v(xfast_vbe_low.vbe_lo)=0.67 v(xfast_vbe_low.gnd_bjt)=0 v(xfast_vbe_low.y)=1.39 v(xfast_vbe_low.xcaps.vbe_bot)=1.39 v(xfast_vbe_low.xcaps.ptat_bot)=1.39
-.nodeset v(xfast_vbe_low.pbias)=1.9 v(xfast_vbe_low.xcore.n1)=1.52 v(xfast_vbe_low.xcore.e1)=0.67 v(xfast_vbe_low.xcore.e2)=0.61 v(xfast_vbe_low.xcore.e2r)=0.67 v(xfast_vbe_low.xcore.x)=0.89
-.nodeset v(xfast_vbe_low.xcore.vgr)=2.3 v(xfast_vbe_low.xcore.vr)=1.38 v(xfast_vbe_low.xcore.ve)=0.67 v(xfast_vbe_low.xcore.y)=3.2 v(xfast_vbe_low.xcore.z)=3.2 v(xfast_vbe_low.iref_op)=0.57
-.nodeset v(xfast_vbe_low.xcore.okb)=0 v(xfast_vbe_low.xcore.a)=0 v(xfast_vbe_low.xcore.b)=1.2 v(xfast_vbe_low.bias_ok)=1.2
-.nodeset v(xfast_vbe_high.xdut.d1a)=0.7 v(xfast_vbe_high.xdut.d1b)=0.7 v(xfast_vbe_high.xdut.mg)=0.7 v(xfast_vbe_high.xdut.x1)=0.7 v(xfast_vbe_high.xdut.tail)=2.2 v(xfast_vbe_high.xdut.pb)=2.3 v(xfast_vbe_high.x)=1.4 v(xfast_vbe_high.vg)=1.4
-.nodeset v(xfast_vbe_high.vbe_hi)=0.72 v(xfast_vbe_high.vbe_lo)=0.67 v(xfast_vbe_high.gnd_bjt)=0 v(xfast_vbe_high.y)=1.39 v(xfast_vbe_high.xcaps.vbe_bot)=1.39 v(xfast_vbe_high.xcaps.ptat_bot)=1.39
-.nodeset v(xfast_vbe_high.pbias)=1.9 v(xfast_vbe_high.xcore.n1)=1.52 v(xfast_vbe_high.xcore.e1)=0.67 v(xfast_vbe_high.xcore.e2)=0.61 v(xfast_vbe_high.xcore.e2r)=0.67 v(xfast_vbe_high.xcore.x)=0.89
-.nodeset v(xfast_vbe_high.xcore.vgr)=2.3 v(xfast_vbe_high.xcore.vr)=1.38 v(xfast_vbe_high.xcore.ve)=0.67 v(xfast_vbe_high.xcore.y)=3.2 v(xfast_vbe_high.xcore.z)=3.2 v(xfast_vbe_high.iref_op)=0.57
-.nodeset v(xfast_vbe_high.xcore.okb)=0 v(xfast_vbe_high.xcore.a)=0 v(xfast_vbe_high.xcore.b)=1.2 v(xfast_vbe_high.bias_ok)=1.2
-.nodeset v(xfast_ptat_low.xdut.d1a)=0.7 v(xfast_ptat_low.xdut.d1b)=0.7 v(xfast_ptat_low.xdut.mg)=0.7 v(xfast_ptat_low.xdut.x1)=0.7 v(xfast_ptat_low.xdut.tail)=2.2 v(xfast_ptat_low.xdut.pb)=2.3 v(xfast_ptat_low.x)=1.4 v(xfast_ptat_low.vg)=1.4
-.nodeset v(xfast_ptat_low.vbe_hi)=0.72 v(xfast_ptat_low.vbe_lo)=0.67 v(xfast_ptat_low.gnd_bjt)=0 v(xfast_ptat_low.y)=1.39 v(xfast_ptat_low.xcaps.vbe_bot)=1.39 v(xfast_ptat_low.xcaps.ptat_bot)=1.39
-.nodeset v(xfast_ptat_low.pbias)=1.9 v(xfast_ptat_low.xcore.n1)=1.52 v(xfast_ptat_low.xcore.e1)=0.67 v(xfast_ptat_low.xcore.e2)=0.61 v(xfast_ptat_low.xcore.e2r)=0.67 v(xfast_ptat_low.xcore.x)=0.89
-.nodeset v(xfast_ptat_low.xcore.vgr)=2.3 v(xfast_ptat_low.xcore.vr)=1.38 v(xfast_ptat_low.xcore.ve)=0.67 v(xfast_ptat_low.xcore.y)=3.2 v(xfast_ptat_low.xcore.z)=3.2 v(xfast_ptat_low.iref_op)=0.57
-.nodeset v(xfast_ptat_low.xcore.okb)=0 v(xfast_ptat_low.xcore.a)=0 v(xfast_ptat_low.xcore.b)=1.2 v(xfast_ptat_low.bias_ok)=1.2
-.nodeset v(xfast_ptat_high.xdut.d1a)=0.7 v(xfast_ptat_high.xdut.d1b)=0.7 v(xfast_ptat_high.xdut.mg)=0.7 v(xfast_ptat_high.xdut.x1)=0.7 v(xfast_ptat_high.xdut.tail)=2.2 v(xfast_ptat_high.xdut.pb)=2.3 v(xfast_ptat_high.x)=1.4 v(xfast_ptat_high.vg)=1.4
-.nodeset v(xfast_ptat_high.vbe_hi)=0.72 v(xfast_ptat_high.vbe_lo)=0.67 v(xfast_ptat_high.gnd_bjt)=0 v(xfast_ptat_high.y)=1.39 v(xfast_ptat_high.xcaps.vbe_bot)=1.39 v(xfast_ptat_high.xcaps.ptat_bot)=1.39
-.nodeset v(xfast_ptat_high.pbias)=1.9 v(xfast_ptat_high.xcore.n1)=1.52 v(xfast_ptat_high.xcore.e1)=0.67 v(xfast_ptat_high.xcore.e2)=0.61 v(xfast_ptat_high.xcore.e2r)=0.67 v(xfast_ptat_high.xcore.x)=0.89
-.nodeset v(xfast_ptat_high.xcore.vgr)=2.3 v(xfast_ptat_high.xcore.vr)=1.38 v(xfast_ptat_high.xcore.ve)=0.67 v(xfast_ptat_high.xcore.y)=3.2 v(xfast_ptat_high.xcore.z)=3.2 v(xfast_ptat_high.iref_op)=0.57
-.nodeset v(xfast_ptat_high.xcore.okb)=0 v(xfast_ptat_high.xcore.a)=0 v(xfast_ptat_high.xcore.b)=1.2 v(xfast_ptat_high.bias_ok)=1.2
-.nodeset v(xlowpower_reset_low.xdut.d1a)=0.7 v(xlowpower_reset_low.xdut.d1b)=0.7 v(xlowpower_reset_low.xdut.mg)=0.7 v(xlowpower_reset_low.xdut.x1)=0.7 v(xlowpower_reset_low.xdut.tail)=2.2 v(xlowpower_reset_low.xdut.pb)=2.3 v(xlowpower_reset_low.x)=1.4 v(xlowpower_reset_low.vg)=1.4
-.nodeset v(xlowpower_reset_low.vbe_hi)=0.72 v(xlowpower_reset_low.vbe_lo)=0.67 v(xlowpower_reset_low.gnd_bjt)=0 v(xlowpower_reset_low.y)=1.39 v(xlowpower_reset_low.xcaps.vbe_bot)=1.39 v(xlowpower_reset_low.xcaps.ptat_bot)=1.39
-.nodeset v(xlowpower_reset_low.pbias)=1.9 v(xlowpower_reset_low.xcore.n1)=1.52 v(xlowpower_reset_low.xcore.e1)=0.67 v(xlowpower_reset_low.xcore.e2)=0.61 v(xlowpower_reset_low.xcore.e2r)=0.67 v(xlowpower_reset_low.xcore.x)=0.89
-.nodeset v(xlowpower_reset_low.xcore.vgr)=2.3 v(xlowpower_reset_low.xcore.vr)=1.38 v(xlowpower_reset_low.xcore.ve)=0.67 v(xlowpower_reset_low.xcore.y)=3.2 v(xlowpower_reset_low.xcore.z)=3.2 v(xlowpower_reset_low.iref_op)=0.57
-.nodeset v(xlowpower_reset_low.xcore.okb)=0 v(xlowpower_reset_low.xcore.a)=0 v(xlowpower_reset_low.xcore.b)=1.2 v(xlowpower_reset_low.bias_ok)=1.2
-.nodeset v(xlowpower_reset_high.xdut.d1a)=0.7 v(xlowpower_reset_high.xdut.d1b)=0.7 v(xlowpower_reset_high.xdut.mg)=0.7 v(xlowpower_reset_high.xdut.x1)=0.7 v(xlowpower_reset_high.xdut.tail)=2.2 v(xlowpower_reset_high.xdut.pb)=2.3 v(xlowpower_reset_high.x)=1.4 v(xlowpower_reset_high.vg)=1.4
-.nodeset v(xlowpower_reset_high.vbe_hi)=0.72 v(xlowpower_reset_high.vbe_lo)=0.67 v(xlowpower_reset_high.gnd_bjt)=0 v(xlowpower_reset_high.y)=1.39 v(xlowpower_reset_high.xcaps.vbe_bot)=1.39 v(xlowpower_reset_high.xcaps.ptat_bot)=1.39
-.nodeset v(xlowpower_reset_high.pbias)=1.9 v(xlowpower_reset_high.xcore.n1)=1.52 v(xlowpower_reset_high.xcore.e1)=0.67 v(xlowpower_reset_high.xcore.e2)=0.61 v(xlowpower_reset_high.xcore.e2r)=0.67 v(xlowpower_reset_high.xcore.x)=0.89
-.nodeset v(xlowpower_reset_high.xcore.vgr)=2.3 v(xlowpower_reset_high.xcore.vr)=1.38 v(xlowpower_reset_high.xcore.ve)=0.67 v(xlowpower_reset_high.xcore.y)=3.2 v(xlowpower_reset_high.xcore.z)=3.2 v(xlowpower_reset_high.iref_op)=0.57
-.nodeset v(xlowpower_reset_high.xcore.okb)=0 v(xlowpower_reset_high.xcore.a)=0 v(xlowpower_reset_high.xcore.b)=1.2 v(xlowpower_reset_high.bias_ok)=1.2
-.nodeset v(xlowpower_hold_low.xdut.d1a)=0.7 v(xlowpower_hold_low.xdut.d1b)=0.7 v(xlowpower_hold_low.xdut.mg)=0.7 v(xlowpower_hold_low.xdut.x1)=0.7 v(xlowpower_hold_low.xdut.tail)=2.2 v(xlowpower_hold_low.xdut.pb)=2.3 v(xlowpower_hold_low.x)=1.4 v(xlowpower_hold_low.vg)=1.4
-.nodeset v(xlowpower_hold_low.vbe_hi)=0.72 v(xlowpower_hold_low.vbe_lo)=0.67 v(xlowpower_hold_low.gnd_bjt)=0 v(xlowpower_hold_low.y)=1.39 v(xlowpower_hold_low.xcaps.vbe_bot)=1.39 v(xlowpower_hold_low.xcaps.ptat_bot)=1.39
-.nodeset v(xlowpower_hold_low.pbias)=1.9 v(xlowpower_hold_low.xcore.n1)=1.52 v(xlowpower_hold_low.xcore.e1)=0.67 v(xlowpower_hold_low.xcore.e2)=0.61 v(xlowpower_hold_low.xcore.e2r)=0.67 v(xlowpower_hold_low.xcore.x)=0.89
-.nodeset v(xlowpower_hold_low.xcore.vgr)=2.3 v(xlowpower_hold_low.xcore.vr)=1.38 v(xlowpower_hold_low.xcore.ve)=0.67 v(xlowpower_hold_low.xcore.y)=3.2 v(xlowpower_hold_low.xcore.z)=3.2 v(xlowpower_hold_low.iref_op)=0.57
-.nodeset v(xlowpower_hold_low.xcore.okb)=0 v(xlowpower_hold_low.xcore.a)=0 v(xlowpower_hold_low.xcore.b)=1.2 v(xlowpower_hold_low.bias_ok)=1.2
-.nodeset v(xlowpower_hold_high.xdut.d1a)=0.7 v(xlowpower_hold_high.xdut.d1b)=0.7 v(xlowpower_hold_high.xdut.mg)=0.7 v(xlowpower_hold_high.xdut.x1)=0.7 v(xlowpower_hold_high.xdut.tail)=2.2 v(xlowpower_hold_high.xdut.pb)=2.3 v(xlowpower_hold_high.x)=1.4 v(xlowpower_hold_high.vg)=1.4
-.nodeset v(xlowpower_hold_high.vbe_hi)=0.72 v(xlowpower_hold_high.vbe_lo)=0.67 v(xlowpower_hold_high.gnd_bjt)=0 v(xlowpower_hold_high.y)=1.39 v(xlowpower_hold_high.xcaps.vbe_bot)=1.39 v(xlowpower_hold_high.xcaps.ptat_bot)=1.39
-.nodeset v(xlowpower_hold_high.pbias)=1.9 v(xlowpower_hold_high.xcore.n1)=1.52 v(xlowpower_hold_high.xcore.e1)=0.67 v(xlowpower_hold_high.xcore.e2)=0.61 v(xlowpower_hold_high.xcore.e2r)=0.67 v(xlowpower_hold_high.xcore.x)=0.89
-.nodeset v(xlowpower_hold_high.xcore.vgr)=2.3 v(xlowpower_hold_high.xcore.vr)=1.38 v(xlowpower_hold_high.xcore.ve)=0.67 v(xlowpower_hold_high.xcore.y)=3.2 v(xlowpower_hold_high.xcore.z)=3.2 v(xlowpower_hold_high.iref_op)=0.57
-.nodeset v(xlowpower_hold_high.xcore.okb)=0 v(xlowpower_hold_high.xcore.a)=0 v(xlowpower_hold_high.xcore.b)=1.2 v(xlowpower_hold_high.bias_ok)=1.2
-.nodeset v(xlowpower_vbe_low.xdut.d1a)=0.7 v(xlowpower_vbe_low.xdut.d1b)=0.7 v(xlowpower_vbe_low.xdut.mg)=0.7 v(xlowpower_vbe_low.xdut.x1)=0.7 v(xlowpower_vbe_low.xdut.tail)=2.2 v(xlowpower_vbe_low.xdut.pb)=2.3 v(xlowpower_vbe_low.x)=1.4 v(xlowpower_vbe_low.vg)=1.4
-.nodeset v(xlowpower_vbe_low.vbe_hi)=0.72 v(xlowpower_vbe_low.vbe_lo)=0.67 v(xlowpower_vbe_low.gnd_bjt)=0 v(xlowpower_vbe_low.y)=1.39 v(xlowpower_vbe_low.xcaps.vbe_bot)=1.39 v(xlowpower_vbe_low.xcaps.ptat_bot)=1.39
-.nodeset v(xlowpower_vbe_low.pbias)=1.9 v(xlowpower_vbe_low.xcore.n1)=1.52 v(xlowpower_vbe_low.xcore.e1)=0.67 v(xlowpower_vbe_low.xcore.e2)=0.61 v(xlowpower_vbe_low.xcore.e2r)=0.67 v(xlowpower_vbe_low.xcore.x)=0.89
-.nodeset v(xlowpower_vbe_low.xcore.vgr)=2.3 v(xlowpower_vbe_low.xcore.vr)=1.38 v(xlowpower_vbe_low.xcore.ve)=0.67 v(xlowpower_vbe_low.xcore.y)=3.2 v(xlowpower_vbe_low.xcore.z)=3.2 v(xlowpower_vbe_low.iref_op)=0.57
-.nodeset v(xlowpower_vbe_low.xcore.okb)=0 v(xlowpower_vbe_low.xcore.a)=0 v(xlowpower_vbe_low.xcore.b)=1.2 v(xlowpower_vbe_low.bias_ok)=1.2
-.nodeset v(xlowpower_vbe_high.xdut.d1a)=0.7 v(xlowpower_vbe_high.xdut.d1b)=0.7 v(xlowpower_vbe_high.xdut.mg)=0.7 v(xlowpower_vbe_high.xdut.x1)=0.7 v(xlowpower_vbe_high.xdut.tail)=2.2 v(xlowpower_vbe_high.xdut.pb)=2.3 v(xlowpower_vbe_high.x)=1.4 v(xlowpower_vbe_high.vg)=1.4
-.nodeset v(xlowpower_vbe_high.vbe_hi)=0.72 v(xlowpower_vbe_high.vbe_lo)=0.67 v(xlowpower_vbe_high.gnd_bjt)=0 v(xlowpower_vbe_high.y)=1.39 v(xlowpower_vbe_high.xcaps.vbe_bot)=1.39 v(xlowpower_vbe_high.xcaps.ptat_bot)=1.39
-.nodeset v(xlowpower_vbe_high.pbias)=1.9 v(xlowpower_vbe_high.xcore.n1)=1.52 v(xlowpower_vbe_high.xcore.e1)=0.67 v(xlowpower_vbe_high.xcore.e2)=0.61 v(xlowpower_vbe_high.xcore.e2r)=0.67 v(xlowpower_vbe_high.xcore.x)=0.89
-.nodeset v(xlowpower_vbe_high.xcore.vgr)=2.3 v(xlowpower_vbe_high.xcore.vr)=1.38 v(xlowpower_vbe_high.xcore.ve)=0.67 v(xlowpower_vbe_high.xcore.y)=3.2 v(xlowpower_vbe_high.xcore.z)=3.2 v(xlowpower_vbe_high.iref_op)=0.57
-.nodeset v(xlowpower_vbe_high.xcore.okb)=0 v(xlowpower_vbe_high.xcore.a)=0 v(xlowpower_vbe_high.xcore.b)=1.2 v(xlowpower_vbe_high.bias_ok)=1.2
-.nodeset v(xlowpower_ptat_low.xdut.d1a)=0.7 v(xlowpower_ptat_low.xdut.d1b)=0.7 v(xlowpower_ptat_low.xdut.mg)=0.7 v(xlowpower_ptat_low.xdut.x1)=0.7 v(xlowpower_ptat_low.xdut.tail)=2.2 v(xlowpower_ptat_low.xdut.pb)=2.3 v(xlowpower_ptat_low.x)=1.4 v(xlowpower_ptat_low.vg)=1.4
-.nodeset v(xlowpower_ptat_low.vbe_hi)=0.72 v(xlowpower_ptat_low.vbe_lo)=0.67 v(xlowpower_ptat_low.gnd_bjt)=0 v(xlowpower_ptat_low.y)=1.39 v(xlowpower_ptat_low.xcaps.vbe_bot)=1.39 v(xlowpower_ptat_low.xcaps.ptat_bot)=1.39
-.nodeset v(xlowpower_ptat_low.pbias)=1.9 v(xlowpower_ptat_low.xcore.n1)=1.52 v(xlowpower_ptat_low.xcore.e1)=0.67 v(xlowpower_ptat_low.xcore.e2)=0.61 v(xlowpower_ptat_low.xcore.e2r)=0.67 v(xlowpower_ptat_low.xcore.x)=0.89
-.nodeset v(xlowpower_ptat_low.xcore.vgr)=2.3 v(xlowpower_ptat_low.xcore.vr)=1.38 v(xlowpower_ptat_low.xcore.ve)=0.67 v(xlowpower_ptat_low.xcore.y)=3.2 v(xlowpower_ptat_low.xcore.z)=3.2 v(xlowpower_ptat_low.iref_op)=0.57
-.nodeset v(xlowpower_ptat_low.xcore.okb)=0 v(xlowpower_ptat_low.xcore.a)=0 v(xlowpower_ptat_low.xcore.b)=1.2 v(xlowpower_ptat_low.bias_ok)=1.2
-.nodeset v(xlowpower_ptat_high.xdut.d1a)=0.7 v(xlowpower_ptat_high.xdut.d1b)=0.7 v(xlowpower_ptat_high.xdut.mg)=0.7 v(xlowpower_ptat_high.xdut.x1)=0.7 v(xlowpower_ptat_high.xdut.tail)=2.2 v(xlowpower_ptat_high.xdut.pb)=2.3 v(xlowpower_ptat_high.x)=1.4 v(xlowpower_ptat_high.vg)=1.4
-.nodeset v(xlowpower_ptat_high.vbe_hi)=0.72 v(xlowpower_ptat_high.vbe_lo)=0.67 v(xlowpower_ptat_high.gnd_bjt)=0 v(xlowpower_ptat_high.y)=1.39 v(xlowpower_ptat_high.xcaps.vbe_bot)=1.39 v(xlowpower_ptat_high.xcaps.ptat_bot)=1.39
-.nodeset v(xlowpower_ptat_high.pbias)=1.9 v(xlowpower_ptat_high.xcore.n1)=1.52 v(xlowpower_ptat_high.xcore.e1)=0.67 v(xlowpower_ptat_high.xcore.e2)=0.61 v(xlowpower_ptat_high.xcore.e2r)=0.67 v(xlowpower_ptat_high.xcore.x)=0.89
-.nodeset v(xlowpower_ptat_high.xcore.vgr)=2.3 v(xlowpower_ptat_high.xcore.vr)=1.38 v(xlowpower_ptat_high.xcore.ve)=0.67 v(xlowpower_ptat_high.xcore.y)=3.2 v(xlowpower_ptat_high.xcore.z)=3.2 v(xlowpower_ptat_high.iref_op)=0.57
-.nodeset v(xlowpower_ptat_high.xcore.okb)=0 v(xlowpower_ptat_high.xcore.a)=0 v(xlowpower_ptat_high.xcore.b)=1.2 v(xlowpower_ptat_high.bias_ok)=1.2
+* these nodesets start Newton near the working point, and the PTAT core away from zero current.
+.nodeset v(xloop.xdut.d1a)=0.7 v(xloop.xdut.d1b)=0.7 v(xloop.xdut.mg)=0.7 v(xloop.xdut.x1)=0.7 v(xloop.xdut.tail)=2.2 v(xloop.xdut.pb)=2.3 v(xloop.x)=1.4 v(xloop.vg)=1.4
+.nodeset v(xloop.vbe_hi)=0.72 v(xloop.vbe_lo)=0.67 v(xloop.gnd_bjt)=0 v(xloop.y)=1.39 v(xloop.xcaps.vbe_bot)=1.39 v(xloop.xcaps.ptat_bot)=1.39
+.nodeset v(xloop.pbias)=1.9 v(xloop.xcore.n1)=1.52 v(xloop.xcore.e1)=0.67 v(xloop.xcore.e2)=0.61 v(xloop.xcore.e2r)=0.67 v(xloop.xcore.x)=0.89
+.nodeset v(xloop.xcore.vgr)=2.3 v(xloop.xcore.vr)=1.38 v(xloop.xcore.ve)=0.67 v(xloop.xcore.y)=3.2 v(xloop.xcore.z)=3.2 v(xloop.iref_op)=0.57
+.nodeset v(xloop.xcore.okb)=0 v(xloop.xcore.a)=0 v(xloop.xcore.b)=1.2 v(xloop.bias_ok)=1.2
 
 .control
-op
+set worst_out = 0
+set pm_fast = 1000
+set pm_lowpower = 1000
+set gbw_fast = 1e6
+set gbw_lowpower = 1e6
+set gain_fast = 1e6
+set gain_lowpower = 1e6
 
-* DC OUTPUT
-* The worst distance of the output from vcm over every loop shows a wrong or railed operating point.
-let worst_out = 0
-foreach mode fast lowpower
+* STATES
+* Gate levels in port order rst_b, v_top_gnd, v_top_hi, v_bot_cm_b, v_bot_vg_b, p_top_hi, p_top_lo,
+* p_bot_cm_b, p_bot_vg_b: reset (beta 1), phase-1 hold, VBE phase 2 and PTAT phase 2.
+foreach fast 1 0
+  if $fast = 1
+    set mode = fast
+  else
+    set mode = lowpower
+  end
+  let level = $fast * high
+  alter vfast_src dc = $&level
   foreach state reset hold vbe ptat
-    foreach chop low high
-      let distance = abs(v(x{$mode}_{$state}_{$chop}.x) - v(x{$mode}_{$state}_{$chop}.vcm))
-      if distance > worst_out
-        let worst_out = distance
+    set levels = ( 1 1 0 0 1 1 0 0 1 )
+    if $state = 'reset'
+      set levels = ( 0 1 0 0 1 1 0 0 1 )
+    end
+    if $state = 'vbe'
+      set levels = ( 1 0 1 1 0 1 0 0 1 )
+    end
+    if $state = 'ptat'
+      set levels = ( 1 1 0 0 1 0 1 1 0 )
+    end
+    let index = 0
+    foreach gate rst_b v_top_gnd v_top_hi v_bot_cm_b v_bot_vg_b p_top_hi p_top_lo p_bot_cm_b p_bot_vg_b
+      let index = index + 1
+      let level = $levels[$&index] * high
+      alter v{$gate}_src dc = $&level
+    end
+    foreach chop 0 1
+      let level = $chop * high
+      alter vchop_src dc = $&level
+      set name = {$mode}_{$state}_{$chop}
+
+      * DC OUTPUT
+      * A wrong or railed operating point shows as the output far from vcm.
+      op
+      let distance = 1e3 * abs(v(xloop.x) - v(xloop.vcm))
+      echo "out_error_{$name}_mv = $&distance"
+      if distance > $worst_out
+        set worst_out = "$&distance"
       end
-    end
-  end
-end
-let out_error_mv = 1e3*worst_out
-echo "out_error_mv = $&out_error_mv"
-echo "vcm_v = $&v(xfast_reset_low.vcm)"
 
-ac dec 40 1 1e9
-alterparam tian=1
-reset
-ac dec 40 1 1e9
+      * LOOP GAIN
+      * Tian's loop gain from a voltage-injection and a current-injection run
+      alter @v.xloop.vi[acmag] = 1
+      alter @i.xloop.ii[acmag] = 0
+      ac dec 40 1 1e9
+      set voltage_plot = $curplot
+      alter @v.xloop.vi[acmag] = 0
+      alter @i.xloop.ii[acmag] = 1
+      ac dec 40 1 1e9
+      let vx1 = {$voltage_plot}.v(xloop.x)
+      let ix1 = {$voltage_plot}.v.xloop.vi#branch
+      let vx2 = v(xloop.x)
+      let ix2 = v.xloop.vi#branch
+      let loop = -1/(1 - 1/(2*(ix1*vx2 - vx1*ix2) + vx1 + ix2))
 
-* LOOP GAIN
-* Tian's loop gain from the voltage-injection run (ac1) and the current-injection run (ac2)
-foreach mode fast lowpower
-  foreach state reset hold vbe ptat
-    foreach chop low high
-      let vx1 = ac1.v(x{$mode}_{$state}_{$chop}.x)
-      let ix1 = ac1.v.x{$mode}_{$state}_{$chop}.vi#branch
-      let vx2 = ac2.v(x{$mode}_{$state}_{$chop}.x)
-      let ix2 = ac2.v.x{$mode}_{$state}_{$chop}.vi#branch
-      let loop_{$mode}_{$state}_{$chop} = -1/(1 - 1/(2*(ix1*vx2 - vx1*ix2) + vx1 + ix2))
-    end
-  end
-end
-
-* PHASE MARGIN
-* The lowest over every state and chop state; a state without a crossing counts as -999.
-foreach mode fast lowpower
-  let worst = 1000
-  foreach state reset hold vbe ptat
-    foreach chop low high
-      let gain_db = db(loop_{$mode}_{$state}_{$chop})
-      let phase_deg = 180/pi*cph(loop_{$mode}_{$state}_{$chop})
+      * PHASE MARGIN
+      * A state without a crossing counts as -999.
+      let gain_db = db(loop)
+      let phase_deg = 180/pi*cph(loop)
       let ugf = -1
       meas ac ugf when gain_db=0 fall=1
       let margin = -999
@@ -208,37 +158,50 @@ foreach mode fast lowpower
         meas ac phase_at_ugf find phase_deg at=ugf
         let margin = 180 + phase_at_ugf
       else
-        echo "no crossing in state {$mode} {$state} chop {$chop}"
+        echo "no crossing in state $name"
       end
-      echo "pm_{$mode}_{$state}_{$chop}_deg = $&margin"
-      if margin < worst
-        let worst = margin
+      echo "pm_{$name}_deg = $&margin"
+      if $fast = 1 and margin < $pm_fast
+        set pm_fast = "$&margin"
       end
+      if $fast = 0 and margin < $pm_lowpower
+        set pm_lowpower = "$&margin"
+      end
+
+      * OPEN-LOOP FIGURES
+      * From the reset state, where beta is 1; the lower chop state counts.
+      if $state = 'reset'
+        let dc_gain = gain_db[0]
+        let f40 = -1
+        meas ac f40 when gain_db=40 fall=1
+        let gbw = 100*f40/1e6
+        if $fast = 1
+          if dc_gain < $gain_fast
+            set gain_fast = "$&dc_gain"
+          end
+          if gbw < $gbw_fast
+            set gbw_fast = "$&gbw"
+          end
+        else
+          if dc_gain < $gain_lowpower
+            set gain_lowpower = "$&dc_gain"
+          end
+          if gbw < $gbw_lowpower
+            set gbw_lowpower = "$&gbw"
+          end
+        end
+      end
+      destroy all
     end
   end
-  echo "pm_{$mode}_deg = $&worst"
 end
 
-* OPEN-LOOP FIGURES
-* From the reset state, where beta is 1; the lower chop state counts.
-foreach mode fast lowpower
-  let gbw_low = 1e6
-  let gain_low = 1e6
-  foreach chop low high
-    let gain_db = db(loop_{$mode}_reset_{$chop})
-    let dc_gain = gain_db[0]
-    if dc_gain < gain_low
-      let gain_low = dc_gain
-    end
-    let f40 = -1
-    meas ac f40 when gain_db=40 fall=1
-    let gbw = 100*f40/1e6
-    if gbw < gbw_low
-      let gbw_low = gbw
-    end
-  end
-  echo "dc_gain_{$mode}_db = $&gain_low"
-  echo "gbw_{$mode}_mhz = $&gbw_low"
-end
+echo "out_error_mv = $worst_out"
+echo "pm_fast_deg = $pm_fast"
+echo "pm_lowpower_deg = $pm_lowpower"
+echo "dc_gain_fast_db = $gain_fast"
+echo "dc_gain_lowpower_db = $gain_lowpower"
+echo "gbw_fast_mhz = $gbw_fast"
+echo "gbw_lowpower_mhz = $gbw_lowpower"
 .endc
 .end
