@@ -5,10 +5,12 @@ Gostherm 128-cycle fast conversion
 
 * The bridges of the compiled logic make ngspice cut trtol from 7 to 1 for the
 * whole circuit, which doubles the timepoints on the switching edges, so xtrtol
-* below puts back the analog default. KLU factors the matrix at slow_cold in a
-* tenth of the time of the default solver. At reltol 1e-3 the npn13G2
-* transistors stop the run in the supply ramp.
-.option method=gear reltol=1e-4 klu
+* puts back the analog default once the bias is up. KLU factors the matrix at
+* slow_cold in a tenth of the time of the default solver. At reltol 1e-3 the
+* npn13G2 transistors stop the run in the supply ramp. With KLU the PTAT core
+* start-up at fast_hot also needs gmin raised to 1e-11, which adds a few fA at
+* the millivolts that the switch junctions see.
+.option method=gear reltol=1e-4 klu gmin=1e-11
 .model conversion_control_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/conversion_control_128.vvp"]
 
 .control
@@ -16,8 +18,15 @@ save v(done) v(xmacro.run) v(xmacro.vbe_hi) v(xmacro.vbe_lo) v(xmacro.gnd_bjt)
 + v(code_0) v(code_1) v(code_2) v(code_3) v(code_4) v(code_5) v(code_6) v(code_7)
 + v(xmacro.v_top_hi) v(xmacro.v_bot_vg_b) v(xmacro.p_top_lo) v(xmacro.p_bot_vg_b)
 + v(xmacro.sel) v(xmacro.xdrive.run_hv) v(xmacro.xdrive.int_rst_hv) v(xmacro.chop_hv)
+* The supply ramp and the bias start-up run at the XSPICE trtol of 1, because
+* with 7 a PTAT core transistor stopped the run at 2.3 us at fast_hot. Steps of
+* up to 100 ns are allowed between the clock edges, because the front end is
+* read on a 20 ns grid at the phase ends, where it has settled.
+stop when time > 6u
+tran 20n 151u 0 100n
+delete all
 set xtrtol=7
-tran 20n 155u
+resume
 
 
 * CONVERSION WINDOW

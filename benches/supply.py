@@ -43,14 +43,17 @@ def macro_deck(fclk, mode, cycles):
 .include {os.environ['SIGNOFF_HEADER']}
 .include {os.environ['SIGNOFF_NETLIST']}
 .include {STDCELLS}
-.option method=gear reltol=1e-4 klu
+.option method=gear reltol=1e-4 klu gmin=1e-11
 .param fclk={fclk} duty=0.5 mode={mode} tstart=3u
 .include {ROOT}/benches/macro_fixture.spice
 .model conversion_control_model d_cosim simulation="ivlng" sim_args=["{ROOT}/build/logic/conversion_control_128.vvp"]
 .control
 save i(vdda_source) i(vddd_source) v(xmacro.run)
-set xtrtol=7
+stop when time > 6u
 tran {0.02 / fclk} {stop}
+delete all
+set xtrtol=7
+resume
 {window(fclk, "xmacro.run")}meas tran idda avg i(vdda_source) from=$&window_from to=$&window_to
 meas tran iddd avg i(vddd_source) from=$&window_from to=$&window_to
 let analog_ua = -1e6 * idda
@@ -147,7 +150,7 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     spiceinit(folder)
     runs = {}
-    with ThreadPoolExecutor(max_workers=4) as pool:
+    with ThreadPoolExecutor(max_workers=2) as pool:
         for mode, setting in MODES.items():
             cycles = MACRO_CYCLES[mode]
             runs[mode, "macro"] = pool.submit(simulate, folder, f"{mode}_macro", macro_deck(**setting, cycles=cycles),

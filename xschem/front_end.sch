@@ -25,13 +25,13 @@ C {lab_pin.sym} 380 0 0 0 {name=l6 lab=pbias}
 C {lab_pin.sym} 420 30 0 1 {name=l7 lab=vdda}
 C {lab_pin.sym} 420 0 0 1 {name=l8 lab=vdda}
 T {8 units for the 1:8 ratio} 440 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/npn13G2.sym} 0 400 0 0 {name=QL model=npn13G2 spiceprefix=X Nx=1}
+C {devices/npn13G2.sym} 0 400 0 0 {name=QL model=npn13G2 spiceprefix=X Nx=1 selft=0}
 C {lab_pin.sym} 20 370 0 1 {name=l9 lab=vbe_lo}
 C {lab_pin.sym} -20 400 0 0 {name=l10 lab=vbe_lo}
 C {lab_pin.sym} 20 430 0 1 {name=l11 lab=gnd_bjt}
 C {lab_pin.sym} 20 400 0 1 {name=l12 lab=vss}
 T {equal to QH} 40 440 0 0 0.15 0.15 {}
-C {sg13g2_pr/npn13G2.sym} 400 400 0 0 {name=QH model=npn13G2 spiceprefix=X Nx=1}
+C {devices/npn13G2.sym} 400 400 0 0 {name=QH model=npn13G2 spiceprefix=X Nx=1 selft=0}
 C {lab_pin.sym} 420 370 0 1 {name=l13 lab=vbe_hi}
 C {lab_pin.sym} 380 400 0 0 {name=l14 lab=vbe_hi}
 C {lab_pin.sym} 420 430 0 1 {name=l15 lab=gnd_bjt}

@@ -106,19 +106,19 @@ C {lab_pin.sym} 1820 570 0 1 {name=l55 lab=vcm}
 C {lab_pin.sym} 1820 630 0 1 {name=l56 lab=vss}
 T {2 pF, a larger value
 recovers slower} 1860 640 0 0 0.15 0.15 {}
-C {sg13g2_pr/npn13G2.sym} 0 900 0 0 {name=Q2[7:0] model=npn13G2 spiceprefix=X Nx=1}
+C {devices/npn13G2.sym} 0 900 0 0 {name=Q2[7:0] model=npn13G2 spiceprefix=X Nx=1 selft=0}
 C {lab_pin.sym} 20 870 0 1 {name=l57 lab=e2}
 C {lab_pin.sym} -20 900 0 0 {name=l58 lab=e2}
 C {lab_pin.sym} 20 930 0 1 {name=l59 lab=vss}
 C {lab_pin.sym} 20 900 0 1 {name=l60 lab=vss}
 T {8 units} 40 940 0 0 0.15 0.15 {}
-C {sg13g2_pr/npn13G2.sym} 300 900 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=1}
+C {devices/npn13G2.sym} 300 900 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=1 selft=0}
 C {lab_pin.sym} 320 870 0 1 {name=l61 lab=e1}
 C {lab_pin.sym} 280 900 0 0 {name=l62 lab=e1}
 C {lab_pin.sym} 320 930 0 1 {name=l63 lab=vss}
 C {lab_pin.sym} 320 900 0 1 {name=l64 lab=vss}
 T {1 unit} 340 940 0 0 0.15 0.15 {}
-C {sg13g2_pr/npn13G2.sym} 1200 900 0 0 {name=QV model=npn13G2 spiceprefix=X Nx=1}
+C {devices/npn13G2.sym} 1200 900 0 0 {name=QV model=npn13G2 spiceprefix=X Nx=1 selft=0}
 C {lab_pin.sym} 1220 870 0 1 {name=l65 lab=ve}
 C {lab_pin.sym} 1180 900 0 0 {name=l66 lab=ve}
 C {lab_pin.sym} 1220 930 0 1 {name=l67 lab=vss}
