@@ -19,7 +19,7 @@ save v(done) v(xmacro.run) v(xmacro.vbe_hi) v(xmacro.vbe_lo) v(xmacro.gnd_bjt)
 * The supply ramp and the bias start-up run at the XSPICE trtol of 1, because
 * with 7 a PTAT core transistor stopped the run at 2.3 us at fast_hot.
 stop when time > 6u
-tran 200n 1.6m 0 1u
+tran 200n 1.6m
 delete all
 set xtrtol=7
 resume
