@@ -17,9 +17,9 @@ xdrive vdda vddd vss clk run int_rst fast chop sel selb fast_hv chop_hv chop_hv_
 + v_top_gnd v_top_hi v_bot_cm_b v_bot_vg_b p_top_hi p_top_lo p_bot_cm_b p_bot_vg_b rst_b switch_driver
 xcomp vdda vddd vss cmp_clk vint vcm sel selb cmp comparator
 
-* Gates of the op-amp's input and mirror choppers, about 20 fF on each line
-xchop_gates chop_hv vss cparasitic c=20f
-xchop_gates_b chop_hv_b vss cparasitic c=20f
+* Chop lines from the switch driver to the op-amp, about 80 um each
+xchop_wire chop_hv vss cparasitic c=10f
+xchop_wire_b chop_hv_b vss cparasitic c=10f
 
 * CONTROL
 xcontrol clk rst_n start fast_mode bias_ok cmp
