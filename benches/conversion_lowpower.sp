@@ -14,7 +14,7 @@ Gostherm 128-cycle low-power conversion started from idle
 .model conversion_control_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/conversion_control_128.vvp"]
 
 .control
-save v(done) v(xmacro.run) v(xmacro.vint) v(xmacro.vbe_hi) v(xmacro.vbe_lo) v(xmacro.gnd_bjt)
+save v(done) v(xmacro.run) v(xmacro.xdrive.run_hv) v(xmacro.vint) v(xmacro.vbe_hi) v(xmacro.vbe_lo) v(xmacro.gnd_bjt)
 + v(code_0) v(code_1) v(code_2) v(code_3) v(code_4) v(code_5) v(code_6) v(code_7)
 * The supply ramp and the bias start-up run at the XSPICE trtol of 1, because
 * with 7 a PTAT core transistor stopped the run at 2.3 us at fast_hot.

@@ -1,14 +1,15 @@
 * Supplies, host drivers and pin loads around the Gostherm macro
-* The including deck sets fclk, duty, mode (1 fast, 0 low power) and tstart.
+* The including deck sets fclk, duty, mode (1 fast, 0 low power) and tstart, and may
+* delay the analog supply by tvdda after its own parameter line.
 
 .include spice/integrator.spice
 .include spice/gostherm.spice
 .include spice/conversion_logic_cosim.spice
 
-.param tclk={1/fclk} edge=2n ramp=5u trst={3/fclk} rhost=200 rsupply=1
+.param tclk={1/fclk} edge=2n ramp=5u trst={3/fclk} rhost=200 rsupply=1 tvdda=0
 
 * SUPPLIES
-vdda_source vdda_in 0 pwl(0 0 {ramp} {vdd})
+vdda_source vdda_in 0 pwl(0 0 {tvdda+1n} 0 {tvdda+ramp} {vdd})
 rdda vdda_in vdda {rsupply}
 vddd_source vddd_in 0 pwl(0 0 {ramp} {vddd})
 rddd vddd_in vddd {rsupply}
