@@ -23,7 +23,7 @@ save v(done) v(xmacro.run) v(xmacro.vint) v(xmacro.vbe_hi) v(xmacro.vbe_lo) v(xm
 * up to 100 ns are allowed between the clock edges, because the front end is
 * read on a 20 ns grid at the phase ends, where it has settled.
 stop when time > 6u
-tran 20n 151u 0 100n
+tran 20n 148.2u 0 100n
 delete all
 set xtrtol=7
 resume

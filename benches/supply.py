@@ -150,7 +150,7 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     spiceinit(folder)
     runs = {}
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=4) as pool:
         for mode, setting in MODES.items():
             cycles = MACRO_CYCLES[mode]
             runs[mode, "macro"] = pool.submit(simulate, folder, f"{mode}_macro", macro_deck(**setting, cycles=cycles),
