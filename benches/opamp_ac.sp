@@ -100,15 +100,19 @@ foreach fast 1 0
   end
   let level = $fast * high
   alter vfast_src dc = $&level
-  foreach state reset hold vbe ptat
+  foreach state hold reset vbe ptat
+    * Nutmeg's if compares numbers only, so the state names go through strcmp.
     set levels = ( 1 1 0 0 1 1 0 0 1 )
-    if $state = 'reset'
+    strcmp is_reset $state "reset"
+    strcmp is_vbe $state "vbe"
+    strcmp is_ptat $state "ptat"
+    if $is_reset = 0
       set levels = ( 0 1 0 0 1 1 0 0 1 )
     end
-    if $state = 'vbe'
+    if $is_vbe = 0
       set levels = ( 1 0 1 1 0 1 0 0 1 )
     end
-    if $state = 'ptat'
+    if $is_ptat = 0
       set levels = ( 1 1 0 0 1 0 1 1 0 )
     end
     let index = 0
@@ -170,7 +174,7 @@ foreach fast 1 0
 
       * OPEN-LOOP FIGURES
       * From the reset state, where beta is 1; the lower chop state counts.
-      if $state = 'reset'
+      if $is_reset = 0
         let dc_gain = gain_db[0]
         let f40 = -1
         meas ac f40 when gain_db=40 fall=1
