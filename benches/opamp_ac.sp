@@ -74,13 +74,46 @@ xloop vdda vddd 0 fast_hv chop_in rst_b v_top_gnd v_top_hi v_bot_cm_b v_bot_vg_b
 
 * The op-amp has a second, non-physical DC solution with the first stage far above the supply;
 * these nodesets start Newton near the working point, and the PTAT core away from zero current.
-.nodeset v(xloop.xdut.d1a)=0.7 v(xloop.xdut.d1b)=0.7 v(xloop.xdut.mg)=0.7 v(xloop.xdut.x1)=0.7 v(xloop.xdut.tail)=2.2 v(xloop.xdut.pb)=2.3 v(xloop.x)=1.4 v(xloop.vg)=1.4
-.nodeset v(xloop.vbe_hi)=0.72 v(xloop.vbe_lo)=0.67 v(xloop.gnd_bjt)=0 v(xloop.y)=1.39 v(xloop.xcaps.vbe_bot)=1.39 v(xloop.xcaps.ptat_bot)=1.39
-.nodeset v(xloop.pbias)=1.9 v(xloop.xcore.n1)=1.52 v(xloop.xcore.e1)=0.67 v(xloop.xcore.e2)=0.61 v(xloop.xcore.e2r)=0.67 v(xloop.xcore.x)=0.89
-.nodeset v(xloop.xcore.vgr)=2.3 v(xloop.xcore.vr)=1.38 v(xloop.xcore.ve)=0.67 v(xloop.xcore.y)=3.2 v(xloop.xcore.z)=3.2 v(xloop.iref_op)=0.57
-.nodeset v(xloop.xcore.okb)=0 v(xloop.xcore.a)=0 v(xloop.xcore.b)=1.2 v(xloop.bias_ok)=1.2
+* The values are for tt. They are replaced by the solution of the first case before the others run,
+* because at slow_cold they lie up to 0.3 V from the working point and Newton then fails.
+.param ns_d1a=0.7 ns_d1b=0.7 ns_mg=0.7 ns_x1=0.7 ns_tail=2.2 ns_pb=2.3
+.param ns_x=1.4 ns_vg=1.4 ns_vbe_hi=0.72 ns_vbe_lo=0.67 ns_gnd_bjt=0 ns_y=1.39
+.param ns_caps_vbe_bot=1.39 ns_caps_ptat_bot=1.39 ns_pbias=1.9 ns_core_n1=1.52 ns_core_e1=0.67 ns_core_e2=0.61
+.param ns_core_e2r=0.67 ns_core_x=0.89 ns_core_vgr=2.3 ns_core_vr=1.38 ns_core_ve=0.67 ns_core_y=3.2
+.param ns_core_z=3.2 ns_iref_op=0.57 ns_core_okb=0 ns_core_a=0 ns_core_b=1.2 ns_bias_ok=1.2
+.nodeset v(xloop.xdut.d1a)={ns_d1a} v(xloop.xdut.d1b)={ns_d1b} v(xloop.xdut.mg)={ns_mg} v(xloop.xdut.x1)={ns_x1}
+.nodeset v(xloop.xdut.tail)={ns_tail} v(xloop.xdut.pb)={ns_pb} v(xloop.x)={ns_x} v(xloop.vg)={ns_vg}
+.nodeset v(xloop.vbe_hi)={ns_vbe_hi} v(xloop.vbe_lo)={ns_vbe_lo} v(xloop.gnd_bjt)={ns_gnd_bjt} v(xloop.y)={ns_y}
+.nodeset v(xloop.xcaps.vbe_bot)={ns_caps_vbe_bot} v(xloop.xcaps.ptat_bot)={ns_caps_ptat_bot} v(xloop.pbias)={ns_pbias} v(xloop.xcore.n1)={ns_core_n1}
+.nodeset v(xloop.xcore.e1)={ns_core_e1} v(xloop.xcore.e2)={ns_core_e2} v(xloop.xcore.e2r)={ns_core_e2r} v(xloop.xcore.x)={ns_core_x}
+.nodeset v(xloop.xcore.vgr)={ns_core_vgr} v(xloop.xcore.vr)={ns_core_vr} v(xloop.xcore.ve)={ns_core_ve} v(xloop.xcore.y)={ns_core_y}
+.nodeset v(xloop.xcore.z)={ns_core_z} v(xloop.iref_op)={ns_iref_op} v(xloop.xcore.okb)={ns_core_okb} v(xloop.xcore.a)={ns_core_a}
+.nodeset v(xloop.xcore.b)={ns_core_b} v(xloop.bias_ok)={ns_bias_ok}
 
 .control
+
+* CORNER NODESETS
+* The hold state with chop low is solved from the tt nodesets, then every nodeset is moved to that
+* solution and the circuit is parsed again, so that each case starts Newton at its own corner.
+set nodes = ( xloop.xdut.d1a xloop.xdut.d1b xloop.xdut.mg xloop.xdut.x1 xloop.xdut.tail xloop.xdut.pb xloop.x xloop.vg xloop.vbe_hi xloop.vbe_lo xloop.gnd_bjt xloop.y xloop.xcaps.vbe_bot xloop.xcaps.ptat_bot xloop.pbias xloop.xcore.n1 xloop.xcore.e1 xloop.xcore.e2 xloop.xcore.e2r xloop.xcore.x xloop.xcore.vgr xloop.xcore.vr xloop.xcore.ve xloop.xcore.y xloop.xcore.z xloop.iref_op xloop.xcore.okb xloop.xcore.a xloop.xcore.b xloop.bias_ok )
+set params = ( ns_d1a ns_d1b ns_mg ns_x1 ns_tail ns_pb ns_x ns_vg ns_vbe_hi ns_vbe_lo ns_gnd_bjt ns_y ns_caps_vbe_bot ns_caps_ptat_bot ns_pbias ns_core_n1 ns_core_e1 ns_core_e2 ns_core_e2r ns_core_x ns_core_vgr ns_core_vr ns_core_ve ns_core_y ns_core_z ns_iref_op ns_core_okb ns_core_a ns_core_b ns_bias_ok )
+set levels = ( 1 1 0 0 1 1 0 0 1 )
+let index = 0
+foreach gate rst_b v_top_gnd v_top_hi v_bot_cm_b v_bot_vg_b p_top_hi p_top_lo p_bot_cm_b p_bot_vg_b
+  let index = index + 1
+  let level = $levels[$&index] * high
+  alter v{$gate}_src dc = $&level
+end
+op
+let index = 0
+foreach node $nodes
+  let index = index + 1
+  let value = v($node)
+  alterparam $params[$&index] = $&value
+end
+destroy all
+reset
+
 set worst_out = 0
 set pm_fast = 1000
 set pm_lowpower = 1000
