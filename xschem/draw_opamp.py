@@ -37,8 +37,6 @@ DEVICES = {
     "MCBD": ("d1b", "chop_hv", "mg", "vss", (0, 600), "mirror chopper, swapped state, M3b as diode"),
     "MCAX": ("d1a", "chop_hv", "x1", "vss", (300, 600), "mirror chopper, swapped state, M1a drives M2"),
 }
-WIRE_LOADS = {"tail": 3, "d1a": 3, "d1b": 3, "mg": 3, "x1": 4, "g1a": 3, "g1b": 3, "out": 6, "pb": 6,
-              "iref_op": 4, "nf": 2, "nc": 2, "chop_hv": 4, "chop_hv_b": 4}
 
 
 def diffusion(width, fingers):
@@ -119,14 +117,7 @@ def draw(sizes):
     sheet.label(1000, 230, "out")
     sheet.text(f"Miller capacitor, {cc['units']} units, {cc['value_pf']} pF", 1040, 200, 0.2)
 
-    # wire loads
-    for index, (net, femto) in enumerate(WIRE_LOADS.items()):
-        x = -800 + 150 * index
-        sheet.component("sg13g2_pr/cap_cpara.sym", x, 600, f"name=Cw{index + 1} model=cparasitic C={femto}f "
-                        "spiceprefix=X")
-        sheet.label(x, 570, net)
-        sheet.label(x, 630, "vss")
-    sheet.text("estimated wire loads", -800, 660, 0.2)
+    # Drawn in layout/opamp.tcl, so the wire loads come from extraction.
     return "\n".join(sheet.lines) + "\n"
 
 
