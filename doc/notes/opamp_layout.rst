@@ -1,0 +1,40 @@
+Op-amp layout against the kit's rules and the schematic
+=======================================================
+
+The op-amp is drawn by layout/opamp.tcl with the kit's Magic generators.
+The p-devices sit in three wells above a channel of metal5 buses (tail for the input pair, inp for the input chopper, vdda for the current sources), the n-devices in three rows below it, and the Cc array to the right.
+Every terminal reaches its bus on its own metal4 riser.
+The first runs of signoff's drc and lvs on it found four faults.
+
+Wire loads in the schematic
+---------------------------
+
+lvs refused the schematic because it held the estimated wire loads (cparasitic), which are ideal elements and can't be drawn.
+Now that extraction gives the real loads, xschem/draw_opamp.py no longer places them, as for sc_network.
+
+Lower gate pads
+---------------
+
+The generator puts a gate contact at both ends of every finger.
+The gates are joined by a metal2 bar at the upper pads only, so each lower pad (0.43 um by 0.29 um) was left under the Metal2 minimum area (M2.d, 39 places).
+A second metal2 bar now joins the lower pads of each device.
+
+Guard ring of Rz
+----------------
+
+The rppd generator's default guard ring put its contacts at a spacing to the salicide block that the kit's deck does not allow (Rppd.c, 38 places).
+Rz is now drawn with guard 0, and its body reaches vss through the substrate and the ptap strips of its row.
+lvs still finds the resistor with its three terminals.
+
+Cut enclosure at the end of a tap strip
+---------------------------------------
+
+Magic centres the contact cuts along a tap strip.
+On one strip the length was such that the cuts filled it to 0.03 um from each end, under the 0.07 um Activ enclosure (Cnt.c).
+Each strip's diffusion is now drawn 0.2 um beyond its contact area at both ends.
+
+Benches in the core configuration
+---------------------------------
+
+Once the op-amp's layout was judged, opamp_ac in signoff/core.toml stopped at 'unknown subckt' for ptat_core, because the core configuration lists only the two drawn cells and the bench biases each loop from its own PTAT core and front end.
+The configuration now includes the schematic netlists of ptat_core and front_end.
