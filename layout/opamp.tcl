@@ -75,8 +75,9 @@ proc place {cell x y} {
 }
 
 # BUS CHANNEL
-# Metal5 buses run along x between the rows. out and nc sit at the bottom, next to the Cc array.
-set nets {tail g1a g1b d1a d1b mg x1 pb iref_op nf fast_hv chop_hv chop_hv_b inp inn vdda vss out nc}
+# Metal5 buses run along x between the rows. Quiet nets lie between the sensitive ones, and out and
+# nc sit at the bottom, next to the Cc array.
+set nets {g1a vdda g1b pb tail iref_op d1a vss d1b nf mg fast_hv x1 chop_hv inp chop_hv_b inn out nc}
 set bus_pitch 1.6
 set bus {}
 set index 0
@@ -90,6 +91,7 @@ foreach net $nets {
 # share a grid line where their spans overlap.
 set slot 0.8
 set used {}
+set reached {}
 
 proc allocate {low high y1 y2 avoid} {
     global slot used
@@ -120,7 +122,8 @@ proc allocate {low high y1 y2 avoid} {
 }
 
 proc riser {x y net} {
-    global bus
+    global bus reached
+    dict lappend reached $net $x
     set bus_y [dict get $bus $net]
     rect metal4 [expr {$x - 0.25}] [expr {min($y, $bus_y) - 0.25}] [expr {$x + 0.25}] [expr {max($y, $bus_y) + 0.25}]
     square via4 $x $bus_y 0.25
@@ -334,20 +337,27 @@ rect metal6 [expr {$via_x - 1.5}] [expr {$via_y - 1.5}] [expr {$cap_x - 5.5}] [e
 rect metal6 [expr {$cap_x - 7.5}] [expr {[lindex $cap_rows 3] - 1.5}] [expr {$cap_x - 5.5}] [expr {[lindex $cap_rows 0] + 1.5}]
 
 # BUSES
+# Each bus ends at its last riser, and a port's bus starts at the left edge for its label.
 set left -2.0
+set ports {vdda vss fast_hv chop_hv chop_hv_b iref_op inp inn out}
 foreach net $nets {
     set y [dict get $bus $net]
-    set end $right
+    set xs [dict get $reached $net]
+    set start [expr {[tcl::mathfunc::min {*}$xs] - 0.4}]
+    set end [expr {[tcl::mathfunc::max {*}$xs] + 0.4}]
+    if {$net in $ports} {
+        set start $left
+    }
     if {$net eq "out"} {
         set end [expr {$cap_x - 4.0}]
     } elseif {$net eq "nc"} {
         set end [expr {$via_x + 0.4}]
     }
-    rect metal5 $left [expr {$y - 0.4}] $end [expr {$y + 0.4}]
+    rect metal5 $start [expr {$y - 0.4}] $end [expr {$y + 0.4}]
 }
 
 # PORTS
-foreach net {vdda vss fast_hv chop_hv chop_hv_b iref_op inp inn out} {
+foreach net $ports {
     pin metal5 [expr {$left + 1.0}] [dict get $bus $net] $net
 }
 
