@@ -38,3 +38,19 @@ Benches in the core configuration
 
 Once the op-amp's layout was judged, opamp_ac in signoff/core.toml stopped at 'unknown subckt' for ptat_core, because the core configuration lists only the two drawn cells and the bench biases each loop from its own PTAT core and front end.
 The configuration now includes the schematic netlists of ptat_core and front_end.
+
+Phase margin in low-power mode
+------------------------------
+
+In the first layout every bus ran the full width of the channel, and d1a, d1b and mg lay side by side.
+The extraction gave 46 fF from d1b to mg and 34 fF from d1a to mg, against the 3 fF per net that the schematic had carried.
+opamp_ac on that netlist at fast_hot met gbw_fast (13.26 MHz) and pm_fast (60.10 deg), but missed pm_lowpower with 59.89 deg in the reset state.
+
+Each bus now ends at its last riser, and the quiet nets (vdda, vss, pb, iref_op, nf, fast_hv) lie between the sensitive ones.
+The coupling between the mirror nets fell below the extraction's listing, and the total wiring capacitance went from 1362 fF to 1231 fF.
+The opamp_ac run on the new netlist was not repeated at any corner.
+A copy of the fast_hot deck cut down to the low-power reset loop gave 59.89 deg on the old netlist, as the full bench did, and 61.46 deg on the new one.
+The same cut-down deck gave 62.16 deg and 13.26 MHz for the fast reset loop.
+
+At tt the full bench on the old netlist did not finish within signoff's 30 minutes, because the operating point fell back to a transient one after gmin and source stepping failed.
+Single loops at tt on the new netlist converged and gave 65.0 deg and 11.13 MHz (fast, reset) and 63.4 deg and 1.18 MHz (low power, reset).
