@@ -93,5 +93,8 @@ let vbe_v = vbe_sum / 128
 let dvbe_v = ptat_sum / 128
 echo "vbe_v = $&vbe_v"
 echo "dvbe_v = $&dvbe_v"
+
+* RUN TIME
+rusage all
 .endc
 .end

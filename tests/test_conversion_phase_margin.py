@@ -1,28 +1,17 @@
 import re
 import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
+from waveforms import pwl, run_deck
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "conversion_fast.sp"
-HIGH = 3.3
-EDGE = 1e-9
 CYCLES = range(1, 10)  # clock cycles of 1 us; run covers 3 us to 8 us
 
 pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 
 
-def pwl(name, node, edges, start_high):
-    level = HIGH if start_high else 0.0
-    points = [(0.0, level)]
-    for time in sorted(edges):
-        points.append((time - EDGE / 2, level))
-        level = HIGH - level
-        points.append((time + EDGE / 2, level))
-    text = " ".join(f"{time:.6e} {value:g}" for time, value in points)
-    return f"{name} {node} 0 pwl({text})"
 
 
 def phase_two(cycles, close_ns=20, open_ns=500):
@@ -68,17 +57,7 @@ def deck(changes, vbe_top=None, ptat_top=None, ptat_bottom=None):
 
 
 def figures(text, folder):
-    path = folder / "margin.sp"
-    path.write_text(text)
-    run = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True, timeout=600)
-    output = run.stdout + run.stderr
-    values = {}
-    for name, value in re.findall(r"^(\w+) = (\S+)$", output, re.M):
-        try:
-            values[name] = float(value)
-        except ValueError:
-            pass
-    return values, output
+    return run_deck(text, folder / "margin.sp")
 
 
 def us(*times):

@@ -97,3 +97,12 @@ def test_unreadable_gds_fails(tmp_path):
     garbage.write_bytes(b"this is not a stream file\n" * 4)
     result = run(str(garbage))
     assert result.returncode == 1 and "unreadable" in result.stdout
+
+
+# DRAWN CORE
+@pytest.mark.parametrize("cell", ["opamp", "sc_network"])
+def test_drawn_core(cell):
+    gds = ROOT / f"build/gds/{cell}.gds"
+    result = run(str(gds))
+    assert result.returncode == 0, result.stdout
+    assert "layout rules PASS" in result.stdout

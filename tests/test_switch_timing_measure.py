@@ -1,30 +1,18 @@
 import json
 import re
 import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
+from waveforms import HIGH, pwl, run_deck
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "switch_timing.sp"
 CASES = json.loads((ROOT / "tests" / "cases" / "switch_timing_events.json").read_text())
-HIGH = 3.3
-EDGE = 1e-9
 
 pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 
 
-def pwl(name, node, edges, start_high):
-    """edges are the times (s) at which the level crosses half supply, alternating from start_high."""
-    level = HIGH if start_high else 0.0
-    points = [(0.0, level)]
-    for time in sorted(edges):
-        points.append((time - EDGE / 2, level))
-        level = HIGH - level
-        points.append((time + EDGE / 2, level))
-    text = " ".join(f"{time:.6e} {value:g}" for time, value in points)
-    return f"{name} {node} 0 pwl({text})"
 
 
 def switch_edges(branch):
@@ -73,17 +61,7 @@ def deck(case):
 
 
 def figures(text, folder):
-    path = folder / "measure.sp"
-    path.write_text(text)
-    run = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True, timeout=600)
-    output = run.stdout + run.stderr
-    values = {}
-    for name, value in re.findall(r"^(\w+) = (\S+)$", output, re.M):
-        try:
-            values[name] = float(value)
-        except ValueError:
-            pass
-    return values, output
+    return run_deck(text, folder / "measure.sp")
 
 
 @pytest.mark.parametrize("name", sorted(CASES))
