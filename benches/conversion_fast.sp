@@ -2,7 +2,6 @@ Gostherm 128-cycle fast conversion
 .param step_read=20n fclk=1meg duty=0.5 mode=1 tstart=3u
 .csparam half={vddd/2} half_hv={vdd/2} tclk={1/fclk} duty={duty} step_read={step_read}
 .include benches/macro_fixture.spice
-.param ramp=10u
 
 * The bridges of the compiled logic make ngspice cut trtol from 7 to 1 for the
 * whole circuit, which doubles the timepoints on the switching edges, so xtrtol
@@ -20,12 +19,11 @@ save v(done) v(xmacro.run) v(xmacro.vint) v(xmacro.vbe_hi) v(xmacro.vbe_lo) v(xm
 + v(xmacro.v_top_hi) v(xmacro.v_bot_vg_b) v(xmacro.p_top_lo) v(xmacro.p_bot_vg_b)
 + v(xmacro.sel) v(xmacro.xdrive.run_hv) v(xmacro.xdrive.int_rst_hv) v(xmacro.chop_hv)
 * The supply ramp and the bias start-up run at the XSPICE trtol of 1, because
-* with 7 a PTAT core transistor stopped the run at 2.3 us at fast_hot. The ramp
-* takes 10 us, because with KLU the PTAT core stopped in a 5 us ramp at
-* slow_cold. Steps of up to 100 ns are allowed between the clock edges, because
-* the front end is read on a 20 ns grid at the phase ends, where it has settled.
-stop when time > 11u
-tran 20n 153u 0 100n
+* with 7 a PTAT core transistor stopped the run at 2.3 us at fast_hot. Steps of
+* up to 100 ns are allowed between the clock edges, because the front end is
+* read on a 20 ns grid at the phase ends, where it has settled.
+stop when time > 6u
+tran 20n 151u 0 100n
 delete all
 set xtrtol=7
 resume

@@ -22,12 +22,12 @@ Findings on the plan
      - Integrator settling budgeted only at tt with a 50% clock; at 60% duty and 5 MHz the PTAT charge lost 1.8%, moving the reading by 1 to 6 K with duty, mode and corner.
      - high
      - Clock duty 45 to 55%, C_int = 16Cu, Iu = 1 uA, VBE at the 8 uA node, GBW floors of 8 and 0.8 MHz at every corner, trim stored per mode.
-     - Not run yet: conversion_fast at slow_cold with 45% and 55% duty and the integrator step-ratio run come with the corner work.
+     - Not run yet: conversion_fast at slow_cold with 45% and 55% duty and the integrator step-ratio run in both modes. The 128-cycle conversion first had to come within its run time (DR17), and the duty runs did not fit after it. integrator_charge (tt, schematic) gives the packet error of each branch at 50% duty, 0.16 mV a PTAT packet and 0.08 mV a VBE packet.
    * - DR2
      - The comparator fired on the clock edge that ends phase 2, so ``sel`` could flip while a phase-2 switch was still closed; ``run`` and ``int_rst`` raced the same edge.
      - high
      - Comparator clocked from the non-overlapped phase 1; ``run`` and ``int_rst`` retimed in the 3.3 V domain; the unselected branch holds its phase-1 state.
-     - switch_timing (design run, schematic): the shortest time from the last phase-2 switch opening to a change of ``sel``, ``run_hv`` or ``int_rst_hv`` is 21.7 ns at tt, 25.5 ns at slow_cold and 19.0 ns at fast_hot, against 5 ns. Met. The same figure inside conversion_fast is not measured yet.
+     - switch_timing (design run, schematic): the shortest time from the last phase-2 switch opening to a change of ``sel``, ``run_hv`` or ``int_rst_hv`` is 21.7 ns at tt, 25.5 ns at slow_cold and 19.0 ns at fast_hot, against 5 ns. Met. conversion_fast now measures the same margin over every change of ``sel``, ``run_hv``, ``int_rst_hv`` and ``chop_hv`` around ``run``: 18.2 ns at tt, 21.3 ns at slow_cold and 15.9 ns at fast_hot (schematic op-amp, extracted sc_network). Met.
    * - DR3
      - Phase margin set at beta = 0.75, while the integrator holds at 0.84 to 0.94 and resets at beta = 1, where the margin fell to 52 to 57 degrees.
      - medium
@@ -42,12 +42,12 @@ Findings on the plan
      - The start-up wait counted from ``rst_n``, so with vdda late and ``start`` high a conversion ran on an unbiased front end and still gave ``done``.
      - medium
      - ``bias_ok`` gates the start-up wait; a conversion under way when it falls ends without ``done``.
-     - Logic sequence test in Icarus (tests/rtl): with ``start`` held high and ``bias_ok`` late, nothing integrates before ``bias_ok``, and the first ``done`` carries a full conversion; a loss of ``bias_ok`` ends the conversion without ``done``. Passed. Not run yet: the transistor-level macro run with vdda rising 100 us after ``rst_n`` comes with the corner work.
+     - Logic sequence test in Icarus (tests/rtl): with ``start`` held high and ``bias_ok`` late, nothing integrates before ``bias_ok``, and the first ``done`` carries a full conversion; a loss of ``bias_ok`` ends the conversion without ``done``. Passed. late_supply (tt, schematic op-amp, extracted sc_network) runs the macro on transistors with ``start`` high and vdda rising 100 us after ``rst_n``: ``bias_ok`` rises 4 us into the ramp, ``run`` 19.5 us after it, for exactly 128 cycles, and the first ``done`` gives code 45, the code of conversion_fast at tt. Met.
    * - DR6
      - A mode and clock change during back-to-back conversions ran one conversion at 1 MHz on the low-power op-amp and gave a wrong code with ``done``.
      - medium
      - A change of ``fast_mode`` while busy abandons the conversion without ``done`` and restarts in the new mode.
-     - Logic sequence test in Icarus: a change of ``fast_mode`` mid-conversion gives no ``done`` for that conversion, restarts under the new mode, and the restarted conversion counts a full 128 cycles. Passed. Not run yet: the transistor run that toggles ``fast_mode`` mid-conversion comes with the corner work.
+     - Logic sequence test in Icarus: a change of ``fast_mode`` mid-conversion gives no ``done`` for that conversion, restarts under the new mode, and the restarted conversion counts a full 128 cycles. Passed. Not run yet: the transistor run that toggles ``fast_mode`` mid-conversion, which needs a host clock that changes with the mode, did not fit after the run-time work.
    * - DR7
      - One supply run with the logic as standard-cell transistors over both modes would take 76 to 135 minutes on one thread.
      - high
@@ -57,7 +57,7 @@ Findings on the plan
      - The -40 C residual after trim moves about 1.7 K per unit of alpha, and an rhigh core resistor doubles the curvature error.
      - medium
      - rppd core resistor; alpha = 7.5 as 15Cu over 2Cu, final ratio from a curvature sweep.
-     - The core resistor is rppd (ptat_core). Not run yet: model_trim at alpha 7, 7.5 and 8 comes with the model.
+     - The core resistor is rppd (ptat_core). front_end_curvature (tt, schematic) sweeps the front end from -40 to 125 C: the largest error after a 25/105 C trim is 0.97, 0.18, -0.58 and -1.31 K at alpha 6.5, 7, 7.5 and 8, so C_ptat is 14 units and alpha is 7 (see the note on the capacitor ratio). Not run yet: model_trim at the built alpha and one unit either side comes with the model.
    * - DR9
      - The dead-zone estimate was off by two, 1.5e-4 in mu (0.11 K) where under 0.05 K was booked.
      - low
@@ -93,3 +93,59 @@ A second reading of the plan raised four cases, each checked here against the de
      - A one-cycle ``start`` during the bias wait is lost while ``busy`` reads low, so the host waits for a ``done`` that never comes.
      - ``busy`` is high whenever ``start`` would not be accepted, including reset and every bias wait. ``busy`` falling without ``done`` means the conversion was abandoned.
      - Fixed. The Icarus sequence test refuses a ``start`` during the bias wait with ``busy`` high, ignores a one-cycle ``start`` in the last busy cycle, and accepts one in the first idle cycle. Passed.
+
+Review at the first landing
+---------------------------
+
+The first landed design was measured on the schematic, and the chopped op-amp that it led to was read once more against the specification and the plan.
+The rows below keep what the later runs gave.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run, and result
+   * - DR10
+     - The vg-side PMOS switches sit in n-wells at vcm, so the op-amp offset biases their junctions. sc_leakage gave 287 fA into vg at 3 mV of offset at fast_hot, booked as 2.9 fC a low-power cycle and about 8 K after trim.
+     - high
+     - The op-amp is chopped once per conversion. ``chop`` is high for the second half of ``run``, carried through the switch driver and retimed on phase 1.
+     - Built. The charge of the finding is 287 fA over 10 us, which is 2.9 aC and not 2.9 fC, so the error is about a thousandth of the one booked. leakage_drift (project row, fast_hot, low-power mode, held integrator, 30 mismatch samples, schematic op-amp and extracted sc_network) reads the drift of vint in each half of a 2 ms hold: worst 0.0066 K after chopping, against the row's 0.2 K. The sample nearest 3 sigma (-3.77 mV) takes 812 fA (0.029 K) with ``chop`` held low and -36 fA (0.0013 K) chopped. Met.
+   * - DR11
+     - A chopper that swaps the pair's drains between a fixed mirror diode and the M2 gate leaves the mirror's mismatch unchopped.
+     - high
+     - A mirror chopper keeps each pair drain on its own mirror device and swaps which drain drives the mirror gates and which drives M2. The unchopped offset is held to about 20 uV.
+     - Built. opamp_offset (tt, 30 samples, schematic) reports both chop states in both modes: offset sigma 1.40 mV fast (``offset_mv``, chop low) and 1.67 mV low-power. Half the sum of the two states is -33 to -73 uV fast and +38 to +62 uV low-power, against about 20 uV in the plan. The second stage is sized to match the mirror's gate voltage within 7.2 mV, which took the systematic part from 197 uV (see the note on the op-amp's systematic offset). Open against the plan's 20 uV; the leakage it leaves is inside the leakage_drift figure of DR10.
+   * - DR12
+     - After chopping, the even part of the junction current at 4.5 mV (3 sigma) is still five to six times the 5 fA budget, and the input chopper adds diffusions to vg.
+     - high
+     - The current into vg may rise at most 17 fA per mV of vg - vcm at fast_hot, counting the chopper's diffusions, or the offset must fall.
+     - sc_leakage at fast_hot, vg at vcm +/- 4.5 mV, drawn sc_network with a stand-in for the chopper's two vg diffusions: 75, 91 and 136 fA/mV in the hold, VBE phase 2 and PTAT phase 2 states (126 to 206 before the switches were matched), 10.8 fA of even part over a cycle. Not met. The current follows the kit junction model's gate-edge term, about 7.5 fA/mV per um of switch width on vg, so the switches cannot shrink far enough and still settle. The 5 fA budget comes from the charge of DR10, so it is a thousand times tighter than the leakage share of the error after trim (0.2 C, about 5 pA). Listed as pending (leakage_slope).
+   * - DR13
+     - No bench could see the leakage, and a miswired chopper would pass every row.
+     - medium
+     - The fixed-seed integrator run of DR10, opamp_offset in both chop states, and a planted chopper fault that moves a figure of the model.
+     - leakage_drift and opamp_offset as in DR10 and DR11. signoff picks the mismatch seeds of a row, so the single seed near 3 sigma is taken as the nearest of 30 samples. Not built yet: the model and its chopper fault come with the model.
+   * - DR14
+     - At the 8 MHz floor the fast phase 2 leaves 3.5e-4 of settling error, and the input chopper adds resistance in the loop and capacitance at vg.
+     - low
+     - GBW floor 9.5 MHz at every corner with the chopper in place, phase margin with its resistance and capacitance.
+     - The geometric program carries the chopper's resistance and capacitance, with targets of 11.5 and 1.15 MHz. opamp_ac (schematic): fast GBW 11.36, 9.20 and 13.55 MHz, low-power 1.20, 0.97 and 1.44 MHz at tt, slow_cold and fast_hot; lowest phase margin 69.3, 70.5 and 66.6 degrees fast, 67.1, 68.1 and 65.5 low-power. The specification's rows are met. The plan's 9.5 MHz floor is missed by 0.3 MHz at slow_cold.
+   * - DR15
+     - The 128-cycle code was 48 against 128 mu = 46.42 at tt, and at least 0.58 count was taken for a charge error of the loop.
+     - high
+     - The conversion benches print the analog error, the code plus the integrator's residue against 128 mu, with a budget of 0.5 count at every corner.
+     - Built. The cause was unequal bottom-plate switches on C_ptat (8 um on vg against 4 um on vcm): integrator_charge gave 1.66 counts over 128 cycles. Matched switches give 0.13 (see the note on the charge error of the PTAT bottom-plate switches). conversion_fast on the whole macro (schematic op-amp, extracted sc_network): analog error ANALOG_TT counts at tt, ANALOG_FH at fast_hot, ANALOG_SC at slow_cold; conversion_lowpower ANALOG_LP at tt. The 0.58 count of the finding came from a residue read after the next conversion's reset.
+   * - DR16
+     - opamp_ac biased the op-amp from a stand-in, built its own capacitor network and reached its operating point through the transient fallback.
+     - medium
+     - opamp_ac takes the bias from ptat_core and front_end, loads the op-amp with sc_network in each integrator state and chop state, with the integrator's gate levels.
+     - Built. One loop is set to each of four states, two chop states and two modes in turn. Each operating point is reached without the transient fallback at tt, slow_cold and fast_hot, after the nodesets are moved to the first solution at each corner. A 15 MOhm rhigh resistor from the output plate to vg holds the DC point with the reset switch open, with its pole near 7 kHz. Figures as in DR14; extracted figures in the core configuration.
+   * - DR17
+     - A 128-cycle conversion took 19 CPU minutes at tt, ran past 40 minutes at slow_cold and stopped at fast_hot, and CI took 2,441 s.
+     - high
+     - At most 10 CPU minutes for a 128-cycle conversion at every corner.
+     - Two bursts of timepoints at each clock edge instead of four, the clock through a kit buffer, xtrtol 7 once the bias is up (ngspice lowers trtol to 1 for the whole circuit when XSPICE bridges are present), KLU, npn13G2 self-heating off (see the note on BJT self-heating), and an 8-cycle bias wait in the 128-cycle control. CPU times are in the README. At tt, xtrtol 7 against trtol 1 gives the same code, VBE within 1 uV and the residue within 0.008 count.
