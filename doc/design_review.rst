@@ -118,7 +118,7 @@ The rows below keep what the later runs gave.
      - A chopper that swaps the pair's drains between a fixed mirror diode and the M2 gate leaves the mirror's mismatch unchopped.
      - high
      - A mirror chopper keeps each pair drain on its own mirror device and swaps which drain drives the mirror gates and which drives M2. The unchopped offset is held to about 20 uV.
-     - Built. opamp_offset (tt, 30 samples, schematic) reports both chop states in both modes: offset sigma 1.40 mV fast (``offset_mv``, chop low) and 1.67 mV low-power. Half the sum of the two states is -33 to -73 uV fast and +38 to +62 uV low-power, against about 20 uV in the plan. The second stage is sized to match the mirror's gate voltage within 7.2 mV, which took the systematic part from 197 uV (see the note on the op-amp's systematic offset). Open against the plan's 20 uV; the leakage it leaves is inside the leakage_drift figure of DR10.
+     - Built. opamp_offset (tt, 30 samples, schematic) reports both chop states in both modes: offset sigma 1.40 mV fast (``offset_mv``, chop low) and 1.67 mV low-power. With the drawn op-amp extracted (CI), offset sigma is 1.16 mV and half the sum of the two states is -39 to -70 uV fast and +38 to +53 uV low-power, against about 20 uV in the plan. The second stage is sized to match the mirror's gate voltage within 7.2 mV, which took the systematic part from 197 uV (see the note on the op-amp's systematic offset). Open against the plan's 20 uV; the leakage it leaves is inside the leakage_drift figure of DR10.
    * - DR12
      - After chopping, the even part of the junction current at 4.5 mV (3 sigma) is still five to six times the 5 fA budget, and the input chopper adds diffusions to vg.
      - high
@@ -138,14 +138,14 @@ The rows below keep what the later runs gave.
      - The 128-cycle code was 48 against 128 mu = 46.42 at tt, and at least 0.58 count was taken for a charge error of the loop.
      - high
      - The conversion benches print the analog error, the code plus the integrator's residue against 128 mu, with a budget of 0.5 count at every corner.
-     - Built. The cause was unequal bottom-plate switches on C_ptat (8 um on vg against 4 um on vcm): integrator_charge gave 1.66 counts over 128 cycles. Matched switches give 0.13 (see the note on the charge error of the PTAT bottom-plate switches). conversion_fast on the whole macro (schematic op-amp, extracted sc_network): analog error ANALOG_TT counts at tt, ANALOG_FH at fast_hot, ANALOG_SC at slow_cold; conversion_lowpower ANALOG_LP at tt. The 0.58 count of the finding came from a residue read after the next conversion's reset.
+     - Built. The cause was unequal bottom-plate switches on C_ptat (8 um on vg against 4 um on vcm): integrator_charge gave 1.66 counts over 128 cycles. Matched switches give 0.13 (see the note on the charge error of the PTAT bottom-plate switches). conversion_fast on the whole macro with the drawn op-amp and sc_network extracted: analog error 0.041 count at tt, 0.048 at slow_cold and 0.038 at fast_hot. Met. conversion_lowpower at tt: 0.084 count. Met. The 0.58 count of the finding came from a residue read after the next conversion's reset.
    * - DR16
      - opamp_ac biased the op-amp from a stand-in, built its own capacitor network and reached its operating point through the transient fallback.
      - medium
      - opamp_ac takes the bias from ptat_core and front_end, loads the op-amp with sc_network in each integrator state and chop state, with the integrator's gate levels.
-     - Built. One loop is set to each of four states, two chop states and two modes in turn. Each operating point is reached without the transient fallback at tt, slow_cold and fast_hot, after the nodesets are moved to the first solution at each corner. A 15 MOhm rhigh resistor from the output plate to vg holds the DC point with the reset switch open, with its pole near 7 kHz. Figures as in DR14; extracted figures in the core configuration.
+     - Built. One loop is set to each of four states, two chop states and two modes in turn. On the schematic, each operating point is reached without the transient fallback at tt, slow_cold and fast_hot, after the nodesets are moved to the first solution at each corner. On the extracted op-amp at slow_cold, the first solution (hold, chop low), from which the nodesets are moved, came through the transient fallback, and the sixteen cases after it converged without it. A 15 MOhm rhigh resistor from the output plate to vg holds the DC point with the reset switch open, with its pole near 7 kHz. Figures as in DR14; extracted figures in the core configuration.
    * - DR17
      - A 128-cycle conversion took 19 CPU minutes at tt, ran past 40 minutes at slow_cold and stopped at fast_hot, and CI took 2,441 s.
      - high
      - At most 10 CPU minutes for a 128-cycle conversion at every corner.
-     - Two bursts of timepoints at each clock edge instead of four, the clock through a kit buffer, xtrtol 7 once the bias is up (ngspice lowers trtol to 1 for the whole circuit when XSPICE bridges are present), KLU, npn13G2 self-heating off (see the note on BJT self-heating), and an 8-cycle bias wait in the 128-cycle control. CPU times are in the README. At tt, xtrtol 7 against trtol 1 gives the same code, VBE within 1 uV and the residue within 0.008 count.
+     - Not met. The 128-cycle fast conversion takes 13.0, 13.4 and 13.1 minutes at tt, slow_cold and fast_hot inside CI, with 69,064 to 71,254 accepted timepoints, after two bursts of timepoints at each clock edge instead of four, the clock through a kit buffer, xtrtol 7 once the bias is up (ngspice lowers trtol to 1 for the whole circuit when XSPICE bridges are present), KLU, npn13G2 self-heating off (see the note on BJT self-heating), and an 8-cycle bias wait in the 128-cycle control. It stands on the pending list as conversion_run_time. At tt, xtrtol 7 against trtol 1 gives the same code, VBE within 1 uV and the residue within 0.008 count.

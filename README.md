@@ -18,21 +18,21 @@ Gostherm is a die-temperature sensor macro for IHP SG13G2. Two npn13G2 transisto
 
 ## Results
 
-Each figure names its corner and the run that made it. "Extracted" means the drawn op-amp and capacitor network are simulated from their extracted layouts (capacitance), with the other blocks as schematics; "schematic" means transistor netlists from xschem with estimated wire loads. The real-number model is not built yet. Rows that are not met or not built stand in `signoff/pending`.
+Each figure names its corner and the run that made it; all come from the `.ci/run` of this landing unless the run column says otherwise. "Extracted" means the drawn op-amp and capacitor network are simulated from their extracted layouts (capacitance), with the other blocks as schematics; "schematic" means transistor netlists from xschem with estimated wire loads. The real-number model is not built yet. Rows that are not met or not built stand in `signoff/pending`.
 
 | row | limit | tt | slow_cold | fast_hot | source | run |
 |---|---|---|---|---|---|---|
-| conversion_fast, code error of a 128-cycle fast conversion | at most 2 counts | CF_TT | CF_SC | CF_FH | extracted | `signoff sim signoff/gostherm.toml conversion_fast --corner CORNER` |
-| analog error of the same conversion (code plus residue against 128·μ) | plan: 0.5 count | AE_TT | AE_SC | AE_FH | extracted | as above |
-| conversion_lowpower, the same in low-power mode | at most 2 counts | CL_TT | | | extracted | `signoff sim signoff/gostherm.toml conversion_lowpower --corner tt` |
+| conversion_fast, code error of a 128-cycle fast conversion | at most 2 counts | 0.559 (45 against 44.44) | 0.239 (35 against 34.76) | 0.603 (60 against 59.40) | extracted | `signoff sim signoff/gostherm.toml conversion_fast --corner CORNER` |
+| analog error of the same conversion (code plus residue against 128·μ) | plan: 0.5 count | 0.041 | 0.048 | 0.038 | extracted | as above |
+| conversion_lowpower, the same in low-power mode | at most 2 counts | 0.565 (45 against 44.44), analog error 0.084 | | | extracted | `signoff sim signoff/gostherm.toml conversion_lowpower --corner tt` |
 | gbw_fast, fast-mode gain-bandwidth into 2 pF | at least 5 MHz | 11.13 MHz | 9.04 MHz | 13.26 MHz | extracted | `signoff sim signoff/core.toml opamp_ac --corner CORNER` |
 | pm_fast, lowest phase margin over the integrator and chop states | at least 60 degrees | 65.0 | 66.5 | 62.2 | extracted | as above |
 | pm_lowpower, the same in low-power mode | at least 60 degrees | 63.2 | 64.5 | 61.3 | extracted | as above |
-| offset_sigma, op-amp input offset, chop low, 30 mismatch samples | at most 3 mV | 1.40 mV | | | schematic | `signoff sim signoff/gostherm.toml opamp_offset --corner tt --samples 30` |
-| startup, PTAT core settled after the supply ramp | at most 20 us | 3.29 to 6.68 us over 2.97/3.63 V and -40/125 C | | | schematic | `signoff sim signoff/gostherm.toml ptat_startup --corner tt` |
-| supply_fast, both supplies summed | at most 120 uA | SF_TT | | | extracted | `signoff sim signoff/gostherm.toml supply --corner tt` |
-| supply_lowpower, both supplies summed | at most 30 uA | SL_TT | | | extracted | as above |
-| leakage_drift (project row), error from leakage into vg after chopping, 30 samples | at most 0.2 K | | | 0.0066 K | schematic op-amp, extracted sc_network | `signoff sim signoff/gostherm.toml leakage_drift --corner fast_hot` |
+| offset_sigma, op-amp input offset, chop low, 30 mismatch samples | at most 3 mV | 1.16 mV | | | extracted | `signoff sim signoff/gostherm.toml opamp_offset --corner tt --samples 30` |
+| startup, PTAT core settled after the supply ramp, at 2.97/3.63 V and -40/125 C | at most 20 us | 4.27 to 5.24 us | 6.68 us worst | 3.29 to 4.09 us | schematic bias with the extracted op-amp as its load | `signoff sim signoff/gostherm.toml ptat_startup --corner tt` |
+| supply_fast, both supplies summed | at most 120 uA | 99.6 uA (vdda 98.51, vddd 1.09) | | | extracted | `signoff sim signoff/gostherm.toml supply --corner tt` |
+| supply_lowpower, both supplies summed | at most 30 uA | 24.5 uA (vdda 24.38, vddd 0.14) | | | extracted | as above |
+| leakage_drift (project row), error from leakage into vg after chopping, 30 samples | at most 0.2 K | | | 0.0061 K | extracted | `signoff sim signoff/gostherm.toml leakage_drift --corner fast_hot` |
 | trim_error, model_match, logic rows, flow rows | | not built | | | | listed in `signoff/pending` |
 
 The conversion rows compare the code with 128·μ, where μ = α·ΔVBE / (VBE + α·ΔVBE) takes VBE and ΔVBE from the same run at the ends of the phases and α = 7 from the capacitors in the netlist (14 units over 2, from the curvature sweep of the front end). The code error of a 128-cycle conversion is mostly quantisation, and the analog error (the code plus the integrator's residue against 128·μ) is the part that the loop adds.
@@ -54,13 +54,16 @@ The pictures are generated from the GDS by `layout/snapshot.py` (`make layout/op
 
 ## Run time
 
-Each figure is the CPU time of one ngspice run on one thread, on a shared 8-core machine, with the drawn cells extracted.
+Each figure is the elapsed time that ngspice reports (`rusage`) for one run on one thread, inside the `.ci/run` of this landing, where eight runs share the 8 cores, so it stands close to the CPU time. The drawn cells are extracted.
 
 | run | corner | CPU time | timepoints |
 |---|---|---|---|
-RUNTIME_ROWS
+| conversion_fast (128 cycles at 1 MHz) | tt | 13.0 min | 69,064 |
+| conversion_fast | slow_cold | 13.4 min | 71,254 |
+| conversion_fast | fast_hot | 13.1 min | 69,328 |
+| conversion_lowpower (128 cycles at 100 kHz) | tt | 15.0 min | 82,423 |
 
-WALL_LINE
+The fast conversion is over the plan's 10-minute budget by about 3 minutes at every corner, and stands on the pending list as conversion_run_time. The supply bench runs its four simulations at once, so it takes about as long as its slowest, the logic alone as kit standard cells in fast mode. The whole `.ci/run` on a fresh clone with an empty HOME took CI_WALL of wall time on 8 cores.
 
 ## Set-up and use
 
