@@ -7,12 +7,10 @@ Gostherm 128-cycle low-power conversion started from idle
 * whole circuit, which doubles the timepoints on the switching edges, so xtrtol
 * puts back the analog default once the bias is up. KLU factors the matrix at
 * slow_cold in a tenth of the time of the default solver. At reltol 1e-3 the
-* npn13G2 transistors stop the run in the supply ramp. With KLU the PTAT core
-* start-up at fast_hot also needs gmin raised to 1e-11, which adds a few fA at
-* the millivolts that the switch junctions see.
-* This deck runs at tt alone and keeps the kit's gmin. With gmin raised to 1e-11,
-* as the fast deck needs at fast_hot, ngspice stopped here with 'timestep too
-* small' in the supply ramp or on a clock edge after run.
+* npn13G2 transistors stop the run in the supply ramp. This deck runs at tt
+* alone and keeps the kit's gmin. With gmin raised to 1e-11, as the fast deck
+* needs at fast_hot, ngspice stopped here with 'timestep too small' in the
+* supply ramp or on a clock edge after run.
 .option method=gear reltol=1e-4 klu
 .model conversion_control_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/conversion_control_128.vvp"]
 

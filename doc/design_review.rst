@@ -113,12 +113,12 @@ The rows below keep what the later runs gave.
      - The vg-side PMOS switches sit in n-wells at vcm, so the op-amp offset biases their junctions. sc_leakage gave 287 fA into vg at 3 mV of offset at fast_hot, booked as 2.9 fC a low-power cycle and about 8 K after trim.
      - high
      - The op-amp is chopped once per conversion. ``chop`` is high for the second half of ``run``, carried through the switch driver and retimed on phase 1.
-     - Built. The charge of the finding is 287 fA over 10 us, which is 2.9 aC and not 2.9 fC, so the error is about a thousandth of the one booked. leakage_drift (project row, fast_hot, low-power mode, held integrator, 30 mismatch samples, schematic op-amp and extracted sc_network) reads the drift of vint in each half of a 2 ms hold: worst 0.0066 K after chopping, against the row's 0.2 K. The sample nearest 3 sigma (-3.77 mV) takes 812 fA (0.029 K) with ``chop`` held low and -36 fA (0.0013 K) chopped. Met.
+     - Built. The charge of the finding is 287 fA over 10 us, which is 2.9 aC and not 2.9 fC, so the error is about a thousandth of the one booked. leakage_drift (project row, fast_hot, low-power mode, held integrator, 30 mismatch samples, schematic op-amp and extracted sc_network) reads the drift of vint in each half of a 2 ms hold: worst 0.0066 K after chopping on the schematic op-amp and 0.0061 K with the drawn op-amp extracted (CI), against the row's 0.2 K. The sample nearest 3 sigma (-3.77 mV) takes 812 fA (0.029 K) with ``chop`` held low and -36 fA (0.0013 K) chopped. Met.
    * - DR11
      - A chopper that swaps the pair's drains between a fixed mirror diode and the M2 gate leaves the mirror's mismatch unchopped.
      - high
      - A mirror chopper keeps each pair drain on its own mirror device and swaps which drain drives the mirror gates and which drives M2. The unchopped offset is held to about 20 uV.
-     - Built. opamp_offset (tt, 30 samples, schematic) reports both chop states in both modes: offset sigma 1.40 mV fast (``offset_mv``, chop low) and 1.67 mV low-power. With the drawn op-amp extracted (CI), offset sigma is 1.16 mV and half the sum of the two states is -39 to -70 uV fast and +38 to +53 uV low-power, against about 20 uV in the plan. The second stage is sized to match the mirror's gate voltage within 7.2 mV, which took the systematic part from 197 uV (see the note on the op-amp's systematic offset). Open against the plan's 20 uV; the leakage it leaves is inside the leakage_drift figure of DR10.
+     - Built. opamp_offset (tt, 30 samples, schematic) reports both chop states in both modes: offset sigma 1.40 mV fast (``offset_mv``, chop low) and 1.67 mV low-power. With the drawn op-amp extracted (CI), offset sigma is 1.16 mV and half the sum of the two states is -39 to -70 uV fast and +38 to +53 uV low-power, against about 20 uV in the plan. The second stage is sized to match the mirror's gate voltage within 7.2 mV, which took the systematic part from 197 uV (see the note on the op-amp's systematic offset). Open against the plan's 20 uV and listed as pending (offset_unchopped); the leakage it leaves is inside the leakage_drift figure of DR10.
    * - DR12
      - After chopping, the even part of the junction current at 4.5 mV (3 sigma) is still five to six times the 5 fA budget, and the input chopper adds diffusions to vg.
      - high
@@ -133,7 +133,7 @@ The rows below keep what the later runs gave.
      - At the 8 MHz floor the fast phase 2 leaves 3.5e-4 of settling error, and the input chopper adds resistance in the loop and capacitance at vg.
      - low
      - GBW floor 9.5 MHz at every corner with the chopper in place, phase margin with its resistance and capacitance.
-     - The geometric program carries the chopper's resistance and capacitance, with targets of 11.5 and 1.15 MHz. opamp_ac (schematic): fast GBW 11.36, 9.20 and 13.55 MHz, low-power 1.20, 0.97 and 1.44 MHz at tt, slow_cold and fast_hot; lowest phase margin 69.3, 70.5 and 66.6 degrees fast, 67.1, 68.1 and 65.5 low-power. The specification's rows are met. The plan's 9.5 MHz floor is missed by 0.3 MHz at slow_cold.
+     - The geometric program carries the chopper's resistance and capacitance, with targets of 11.5 and 1.15 MHz. opamp_ac (schematic): fast GBW 11.36, 9.20 and 13.55 MHz, low-power 1.20, 0.97 and 1.44 MHz at tt, slow_cold and fast_hot; lowest phase margin 69.3, 70.5 and 66.6 degrees fast, 67.1, 68.1 and 65.5 low-power. On the extracted op-amp (core configuration): fast GBW 11.13, 9.04 and 13.26 MHz, lowest phase margin 65.0, 66.5 and 62.2 degrees fast and 63.2, 64.5 and 61.3 low-power. The specification's rows are met. The plan's 9.5 MHz floor is missed at slow_cold, by 0.3 MHz on the schematic and 0.5 MHz extracted, and stands on the pending list as gbw_floor.
    * - DR15
      - The 128-cycle code was 48 against 128 mu = 46.42 at tt, and at least 0.58 count was taken for a charge error of the loop.
      - high

@@ -29,7 +29,7 @@ Each figure names its corner and the run that made it; all come from the `.ci/ru
 | pm_fast, lowest phase margin over the integrator and chop states | at least 60 degrees | 65.0 | 66.5 | 62.2 | extracted | as above |
 | pm_lowpower, the same in low-power mode | at least 60 degrees | 63.2 | 64.5 | 61.3 | extracted | as above |
 | offset_sigma, op-amp input offset, chop low, 30 mismatch samples | at most 3 mV | 1.16 mV | | | extracted | `signoff sim signoff/gostherm.toml opamp_offset --corner tt --samples 30` |
-| startup, PTAT core settled after the supply ramp, at 2.97/3.63 V and -40/125 C | at most 20 us | 4.27 to 5.24 us | 6.68 us worst | 3.29 to 4.09 us | schematic bias with the extracted op-amp as its load | `signoff sim signoff/gostherm.toml ptat_startup --corner tt` |
+| startup, PTAT core settled after the supply ramp, at 2.97/3.63 V and -40/125 C | at most 20 us | 4.27 to 5.24 us | 5.26 to 6.68 us | 3.29 to 4.09 us | schematic bias with the extracted op-amp as its load | `signoff sim signoff/gostherm.toml ptat_startup --corner tt` |
 | supply_fast, both supplies summed | at most 120 uA | 99.6 uA (vdda 98.51, vddd 1.09) | | | extracted | `signoff sim signoff/gostherm.toml supply --corner tt` |
 | supply_lowpower, both supplies summed | at most 30 uA | 24.5 uA (vdda 24.38, vddd 0.14) | | | extracted | as above |
 | leakage_drift (project row), error from leakage into vg after chopping, 30 samples | at most 0.2 K | | | 0.0061 K | extracted | `signoff sim signoff/gostherm.toml leakage_drift --corner fast_hot` |
@@ -56,14 +56,14 @@ The pictures are generated from the GDS by `layout/snapshot.py` (`make layout/op
 
 Each figure is the elapsed time that ngspice reports (`rusage`) for one run on one thread, inside the `.ci/run` of this landing, where eight runs share the 8 cores, so it stands close to the CPU time. The drawn cells are extracted.
 
-| run | corner | CPU time | timepoints |
+| run | corner | elapsed time | accepted timepoints |
 |---|---|---|---|
 | conversion_fast (128 cycles at 1 MHz) | tt | 13.0 min | 69,064 |
 | conversion_fast | slow_cold | 13.4 min | 71,254 |
 | conversion_fast | fast_hot | 13.1 min | 69,328 |
-| conversion_lowpower (128 cycles at 100 kHz) | tt | 15.0 min | 82,423 |
+| conversion_lowpower (128 cycles at 100 kHz) | tt | 14.7 min | 82,423 |
 
-The fast conversion is over the plan's 10-minute budget by about 3 minutes at every corner, and stands on the pending list as conversion_run_time. The supply bench runs its four simulations at once, so it takes about as long as its slowest, the logic alone as kit standard cells in fast mode. The whole `.ci/run` on a fresh clone with an empty HOME took CI_WALL of wall time on 8 cores.
+Both conversions are over the plan's 10-minute budget, the fast one by about 3 minutes at every corner, and stand on the pending list as conversion_run_time. The supply bench runs its four simulations at once, so it takes about as long as its slowest, the logic alone as kit standard cells in fast mode. The whole `.ci/run` on a fresh clone with an empty HOME took 1,026 s of wall time on 8 cores, ending SIGNOFF PASS on the core configuration and SIGNOFF OPEN on the macro's.
 
 ## Set-up and use
 
