@@ -63,7 +63,7 @@ Each figure is the elapsed time that ngspice reports (`rusage`) for one run on o
 | conversion_fast | fast_hot | 13.1 min | 69,328 |
 | conversion_lowpower (128 cycles at 100 kHz) | tt | 14.7 min | 82,423 |
 
-Both conversions are over the plan's 10-minute budget, the fast one by about 3 minutes at every corner, and stand on the pending list as conversion_run_time. The supply bench runs its four simulations at once, so it takes about as long as its slowest, the logic alone as kit standard cells in fast mode. The whole `.ci/run` on a fresh clone with an empty HOME took 1,026 s of wall time on 8 cores, ending SIGNOFF PASS on the core configuration and SIGNOFF OPEN on the macro's.
+Both conversions are over the plan's 10-minute budget, the fast one by about 3 minutes at every corner, and stand on the pending list as conversion_run_time. The supply bench runs its four simulations at once, so it takes about as long as its slowest, the logic alone as kit standard cells in fast mode. The whole `.ci/run` on a fresh clone with an empty HOME took 1,098 s of wall time on 8 cores (1,026 s on the run before it), ending SIGNOFF PASS on the core configuration and SIGNOFF OPEN on the macro's.
 
 ## Set-up and use
 
