@@ -74,13 +74,15 @@ xloop vdda vddd 0 fast_hv chop_in rst_b v_top_gnd v_top_hi v_bot_cm_b v_bot_vg_b
 
 * The op-amp has a second, non-physical DC solution with the first stage far above the supply;
 * these nodesets start Newton near the working point, and the PTAT core away from zero current.
-* The values are for tt. They are replaced by the solution of the first case before the others run,
-* because at slow_cold they lie up to 0.3 V from the working point and Newton then fails.
-.param ns_d1a=0.7 ns_d1b=0.7 ns_mg=0.7 ns_x1=0.7 ns_tail=2.2 ns_pb=2.3
+* The values are for tt. The nodes that sit a fixed drop below vdda follow {vdd}, because from the
+* tt values Newton and both gmin steppings failed at slow_cold on the extracted op-amp, and the
+* transient fallback then left the servo unsettled. Every value is replaced by the solution of the
+* first case before the others run.
+.param ns_d1a=0.7 ns_d1b=0.7 ns_mg=0.7 ns_x1=0.7 ns_tail={vdd-1.1} ns_pb={vdd-1.0}
 .param ns_x=1.4 ns_vg=1.4 ns_vbe_hi=0.72 ns_vbe_lo=0.67 ns_gnd_bjt=0 ns_y=1.39
-.param ns_caps_vbe_bot=1.39 ns_caps_ptat_bot=1.39 ns_pbias=1.9 ns_core_n1=1.52 ns_core_e1=0.67 ns_core_e2=0.61
-.param ns_core_e2r=0.67 ns_core_x=0.89 ns_core_vgr=2.3 ns_core_vr=1.38 ns_core_ve=0.67 ns_core_y=3.2
-.param ns_core_z=3.2 ns_iref_op=0.57 ns_core_okb=0 ns_core_a=0 ns_core_b=1.2 ns_bias_ok=1.2
+.param ns_caps_vbe_bot=1.39 ns_caps_ptat_bot=1.39 ns_pbias={vdd-1.4} ns_core_n1=1.52 ns_core_e1=0.67 ns_core_e2=0.61
+.param ns_core_e2r=0.67 ns_core_x=0.89 ns_core_vgr=2.3 ns_core_vr=1.38 ns_core_ve=0.67 ns_core_y={vdd-0.1}
+.param ns_core_z={vdd-0.1} ns_iref_op=0.57 ns_core_okb=0 ns_core_a=0 ns_core_b=1.2 ns_bias_ok=1.2
 .nodeset v(xloop.xdut.d1a)={ns_d1a} v(xloop.xdut.d1b)={ns_d1b} v(xloop.xdut.mg)={ns_mg} v(xloop.xdut.x1)={ns_x1}
 .nodeset v(xloop.xdut.tail)={ns_tail} v(xloop.xdut.pb)={ns_pb} v(xloop.x)={ns_x} v(xloop.vg)={ns_vg}
 .nodeset v(xloop.vbe_hi)={ns_vbe_hi} v(xloop.vbe_lo)={ns_vbe_lo} v(xloop.gnd_bjt)={ns_gnd_bjt} v(xloop.y)={ns_y}

@@ -34,12 +34,15 @@ proc device {kind width length fingers} {
     return $name
 }
 
+set rz_length 3.2
+
 proc resistor {} {
+    global rz_length
     load rppd_rz
     box 0 0 0 0
     set params [sg13g2::rppd_defaults]
     dict set params w 0.5
-    dict set params l 4
+    dict set params l $rz_length
     dict set params bar 0
     dict set params guard 0
     sg13g2::rppd_draw $params
@@ -77,7 +80,7 @@ proc place {cell x y} {
 # BUS CHANNEL
 # Metal5 buses run along x between the rows. Quiet nets lie between the sensitive ones, and out and
 # nc sit at the bottom, next to the Cc array.
-set nets {g1a vdda g1b pb tail iref_op d1a vss d1b nf mg fast_hv x1 chop_hv inp chop_hv_b inn out nc}
+set nets {g1a vdda g1b pb tail iref_op d1a vss d1b nf mg fast_hv x1 g2s fast_b chop_hv inp chop_hv_b inn out nc}
 set bus_pitch 1.6
 set bus {}
 set index 0
@@ -219,12 +222,12 @@ proc tie {layer x1 x2 y net} {
 # M1a and M1b are split in halves and placed ABBA, with a dummy at each end, in a well at tail.
 set p_pair 16.0
 set pair [list \
-    {pmos 9.95 0.65 1 tail tail tail} \
-    {pmos 9.95 0.65 5 tail d1a g1a} \
-    {pmos 9.95 0.65 5 tail d1b g1b} \
-    {pmos 9.95 0.65 5 tail d1b g1b} \
-    {pmos 9.95 0.65 5 tail d1a g1a} \
-    {pmos 9.95 0.65 1 tail tail tail}]
+    {pmos 9.3 0.55 1 tail tail tail} \
+    {pmos 9.3 0.55 6 tail d1a g1a} \
+    {pmos 9.3 0.55 6 tail d1b g1b} \
+    {pmos 9.3 0.55 6 tail d1b g1b} \
+    {pmos 9.3 0.55 6 tail d1a g1a} \
+    {pmos 9.3 0.55 1 tail tail tail}]
 set pair_left 4.0
 set pair_right [expr {[row $pair_left $p_pair $pair] - $gap}]
 rect nwell [expr {$pair_left - 3.0}] 6.0 [expr {$pair_right + 3.0}] 23.0
@@ -242,25 +245,27 @@ rect nwell [expr {$chopper_left - 3.0}] 6.0 [expr {$chopper_right + 3.0}] 23.0
 tie ntapc [expr {$chopper_left - 2.0}] [expr {$chopper_right + 2.0}] 7.0 inp
 
 # CURRENT SOURCES
-# M4 is split in halves on either side of M5 and MB3, in one well at vdda.
-set p_source 36.0
+# M4 is split in halves on either side of M5 and MB3, in one well at vdda, and the mode inverter's
+# PMOS MIP shares the well.
+set p_source 37.5
 set sources [list \
-    {pmos 7.25 3.95 8 vdda out pb} \
-    {pmos 7.25 3.95 4 vdda tail pb} \
-    {pmos 7.25 3.95 1 vdda pb pb} \
-    {pmos 7.25 3.95 8 vdda out pb}]
+    {pmos 10.9 4.35 7 vdda out pb} \
+    {pmos 10.9 4.35 4 vdda tail pb} \
+    {pmos 10.9 4.35 1 vdda pb pb} \
+    {pmos 10.9 4.35 7 vdda out pb} \
+    {pmos 2 0.45 1 vdda fast_b fast_hv}]
 set source_left 4.0
 set source_right [expr {[row $source_left $p_source $sources] - $gap}]
-rect nwell [expr {$source_left - 3.0}] 28.0 [expr {$source_right + 3.0}] 44.0
+rect nwell [expr {$source_left - 3.0}] 28.0 [expr {$source_right + 3.0}] 46.5
 tie ntapc [expr {$source_left - 2.0}] [expr {$source_right + 2.0}] 29.0 vdda
 
 # SECOND STAGE, MIRROR AND MIRROR CHOPPER
 # The mirror is interdigitated ABAB BABA in single fingers, with a dummy at each end.
 set n_main -48.5
-set mirror_a {nmos 8.75 1.9 1 vss d1a mg}
-set mirror_b {nmos 8.75 1.9 1 vss d1b mg}
-set mirror_dummy {nmos 8.75 1.9 1 vss vss vss}
-set main [list {nmos 20.1 0.85 11 vss out x1} $mirror_dummy \
+set mirror_a {nmos 8.8 1.8 1 vss d1a mg}
+set mirror_b {nmos 8.8 1.8 1 vss d1b mg}
+set mirror_dummy {nmos 8.8 1.8 1 vss vss vss}
+set main [list {nmos 10 0.85 8 vss out g2s} {nmos 9.85 0.85 16 vss out x1} $mirror_dummy \
     $mirror_a $mirror_b $mirror_a $mirror_b $mirror_b $mirror_a $mirror_b $mirror_a \
     $mirror_dummy \
     {nmos 4 0.45 2 d1a mg chop_hv_b} \
@@ -273,7 +278,8 @@ set main_right [row $main_left $n_main $main]
 # Rz
 set rz_x [expr {$main_right + 4.0}]
 place rppd_rz $rz_x $n_main
-foreach {end net side} {2.24 x1 1 -2.24 nc -1} {
+set rz_end [expr {$rz_length / 2.0 + 0.24}]
+foreach {end net side} [list $rz_end x1 1 [expr {-$rz_end}] nc -1] {
     set y [expr {$n_main + $end}]
     square via2 $rz_x $y 0.25
     if {$side > 0} {
@@ -286,14 +292,18 @@ foreach {end net side} {2.24 x1 1 -2.24 nc -1} {
 set main_right [expr {$rz_x + 6.0}]
 
 # BIAS
-# MB2F is split in three, and its switch MSF sits at the end of the second row.
+# MB2F is split in three. Its switch MSF, the M2S gate switch and pull-down (MSW, MSP) and the mode
+# inverter's NMOS MIN sit at the end of the second row.
 set n_bias1 -66.5
 set n_bias2 -75.5
-set bias1 [list {nmos 2.4 4 16 nf pb iref_op} {nmos 2.4 4 16 nf pb iref_op}]
-set bias2 [list {nmos 2.4 4 15 nf pb iref_op} \
-    {nmos 2.4 4 14 vss iref_op iref_op} \
-    {nmos 2.4 4 4 vss pb iref_op} \
-    {nmos 4 0.5 1 vss nf fast_hv}]
+set bias1 [list {nmos 4.2 4 12 nf pb iref_op} {nmos 4.2 4 12 nf pb iref_op}]
+set bias2 [list {nmos 4.2 4 12 nf pb iref_op} \
+    {nmos 4.2 4 8 vss iref_op iref_op} \
+    {nmos 4.2 4 3 vss pb iref_op} \
+    {nmos 4 0.5 1 vss nf fast_hv} \
+    {nmos 2 0.45 1 g2s x1 fast_b} \
+    {nmos 2 0.45 1 vss g2s fast_hv} \
+    {nmos 2 0.45 1 vss fast_b fast_hv}]
 set bias_left 4.0
 set bias1_right [row $bias_left $n_bias1 $bias1]
 set bias2_right [row $bias_left $n_bias2 $bias2]
@@ -305,14 +315,15 @@ foreach y {-35.0 -62.0 -71.0 -80.0} {
 }
 
 # CC ARRAY
-# Twenty units in four rows of five. The bottom plates are out on metal5 and the top plates nc on
+# Twenty-five units in five rows of five. The bottom plates are out on metal5 and the top plates nc on
 # TopMetal1.
 set right [expr {max($n_right, $pair_right, $chopper_right, $source_right) + 8.0}]
 set cap_pitch 11.0
 set out_y [dict get $bus out]
 set nc_y [dict get $bus nc]
 set cap_x [expr {$right + 14.0}]
-set cap_rows [list [expr {$out_y + 16.5}] [expr {$out_y + 5.5}] [expr {$out_y - 5.5}] [expr {$out_y - 16.5}]]
+set cap_rows [list [expr {$out_y + 16.5}] [expr {$out_y + 5.5}] [expr {$out_y - 5.5}] [expr {$out_y - 16.5}] \
+    [expr {$out_y - 27.5}]]
 foreach y $cap_rows {
     for {set column 0} {$column < 5} {incr column} {
         set x [expr {$cap_x + $column * $cap_pitch}]
@@ -322,7 +333,7 @@ foreach y $cap_rows {
     rect metal6 [expr {$cap_x - 7.5}] [expr {$y - 1.5}] [expr {$cap_x + 4 * $cap_pitch}] [expr {$y + 1.5}]
 }
 set cap_end [expr {$cap_x + 4 * $cap_pitch + 4.6}]
-foreach y [list $out_y [expr {$out_y + 11.0}] [expr {$out_y - 11.0}]] {
+foreach y [list $out_y [expr {$out_y + 11.0}] [expr {$out_y - 11.0}] [expr {$out_y - 22.0}]] {
     rect metal5 [expr {$cap_x - 4.6}] [expr {$y - 1.0}] $cap_end [expr {$y + 1.0}]
 }
 
@@ -334,7 +345,7 @@ square metal5 $via_x $via_y 1.5
 square via5 $via_x $via_y 1.2
 square metal6 $via_x $via_y 1.5
 rect metal6 [expr {$via_x - 1.5}] [expr {$via_y - 1.5}] [expr {$cap_x - 5.5}] [expr {$via_y + 1.5}]
-rect metal6 [expr {$cap_x - 7.5}] [expr {[lindex $cap_rows 3] - 1.5}] [expr {$cap_x - 5.5}] [expr {[lindex $cap_rows 0] + 1.5}]
+rect metal6 [expr {$cap_x - 7.5}] [expr {[lindex $cap_rows end] - 1.5}] [expr {$cap_x - 5.5}] [expr {[lindex $cap_rows 0] + 1.5}]
 
 # BUSES
 # Each bus ends at its last riser, and a port's bus starts at the left edge for its label.
@@ -364,7 +375,7 @@ foreach net $ports {
 # Magic writes no EXTBlock over rppd, so a mask hint draws it over Rz.
 box 0 0 1um 1um
 set unit [lindex [box values] 2]
-set block [list [expr {$rz_x - 1.4}] [expr {$n_main - 3.6}] [expr {$rz_x + 1.4}] [expr {$n_main + 3.6}]]
+set block [list [expr {$rz_x - 1.4}] [expr {$n_main - $rz_end - 1.36}] [expr {$rz_x + 1.4}] [expr {$n_main + $rz_end + 1.36}]]
 set hint {}
 foreach value $block {
     lappend hint [expr {int(round($value * $unit))}]

@@ -16,13 +16,22 @@ MODES = ("fast", "lowpower")
 # Units inside the program: um, uA, pF, V, MOhm, us (so uA/pF is V/us and 1/(MOhm pF) is rad/us)
 TARGETS = {
     "load_pf": 2.0,
-    "gbw_mhz": {"fast": 11.5, "lowpower": 1.15},  # floors 9.5 and 0.95 at every corner; slow_cold reads 11% below tt
-    "phase_margin_deg": 61.0,       # 60 in the specification, 1 held back for rounding
+    "wiring_pf": {"first": 0.20, "mirror": 0.19, "output": 0.13, "miller": 0.04},  # from extraction
+    # Floors 9.5 and 0.95 MHz at every corner. On the extracted op-amp opamp_ac reads slow_cold 19% below
+    # tt and tt 2% below this model, so the targets sit 4% above the floors over both.
+    "gbw_mhz": {"fast": 12.3, "lowpower": 1.23},
+    # Phase budget at beta = 1, linear in each pole (atan x <= x) and without the lead of the LHP zero.
+    # With the extracted wiring, the exact model of the rounded design then reads about 10 degrees
+    # higher, and within 1 degree of opamp_ac at fast_hot, so 54.5 holds it near 62.5 degrees.
+    "phase_margin_deg": 54.5,
     "dc_gain_db": 85.0,             # 80 at every corner; the Early model is taken at one bias
     "offset_sigma_v": 1.5e-3,
     "slew_v_per_us": {"fast": 2.0, "lowpower": 0.2},
     "vdsat_max_v": {"M5": 0.3, "M4": 0.5, "M2": 0.5},
     "input_inversion_max": 20.0,
+    # x1 less mg that opamp_offset gave at tt without mismatch, less the model's own figure, for the
+    # sizing before this one; the model leaves out M2's drain voltage, which is x1 and not mg
+    "m2_gate_shift_mv": {"fast": -3.27, "lowpower": 0.60},
     "rz_gm2_fast": 2.0,             # Rz gm2 in fast mode; above 1 the zero is in the LHP, whose lead is not counted
     "budget_ua": {"fast": 30.0, "lowpower": 3.5},
     "reference_ua": 1.0,
@@ -171,9 +180,17 @@ def miller_program(params, targets=TARGETS, guesses=None):
     pair_gate = pmos.gate(w1, l1) + 2 * pmos.drain * w_ci
 
     # NODE CAPACITANCES
-    first = nmos.gate(w2, l2) + pmos.drain * w1 + nmos.drain * w3 + 4 * nmos.drain * w_cm
-    output = targets["load_pf"] + nmos.drain * w2 + pmos.drain * w4
-    mirror = 2 * nmos.gate(w3, l3) + nmos.drain * w3 + pmos.drain * w1 + 4 * nmos.drain * w_cm
+    # M2 is wider in low-power mode by a segment whose gate is switched to x1, so that its gate voltage
+    # matches the mirror's in both modes (see `inversion_ratio`).
+    wiring = targets["wiring_pf"]
+    w2_low = var("W2 lowpower")
+    program.at_most_one("M2 segment", w2 / w2_low)
+    program.at_most_one("W2 lowpower max", w2_low / high_w)
+    widths2 = {"fast": w2, "lowpower": w2_low}
+    output = targets["load_pf"] + nmos.drain * w2_low + pmos.drain * w4 + wiring["output"]
+    mirror = (2 * nmos.gate(w3, l3) + nmos.drain * w3 + pmos.drain * w1 + 4 * nmos.drain * w_cm
+              + wiring["mirror"])
+    miller = cc + wiring["miller"]
 
     sigma = targets["offset_sigma_v"]
 
@@ -189,7 +206,9 @@ def miller_program(params, targets=TARGETS, guesses=None):
         # current, size and inversion
         program.equal_one(f"M1 inversion {mode}", branch * l1 / (pmos.specific_per_square(l1) * w1 * if1))
         program.equal_one(f"M3 inversion {mode}", branch * l3 / (nmos.specific_per_square(l3) * w3 * if3))
-        program.equal_one(f"M2 inversion {mode}", second * l2 / (nmos.specific_per_square(l2) * w2 * if2))
+        program.equal_one(f"M2 inversion {mode}", second * l2 / (nmos.specific_per_square(l2) * widths2[mode] * if2))
+        first = (nmos.gate(widths2[mode], l2) + pmos.drain * w1 + nmos.drain * w3 + 4 * nmos.drain * w_cm
+                 + wiring["first"])
         program.equal_one(f"M4 inversion {mode}", second * lp / (pmos.specific_per_square(lp) * w4 * if4))
         program.equal_one(f"M5 inversion {mode}", tail * lp / (pmos.specific_per_square(lp) * w5 * if5))
 
@@ -205,16 +224,16 @@ def miller_program(params, targets=TARGETS, guesses=None):
         ceiling1 = gm_over_id_ceiling(pmos, l1, if1, guesses.get(f"if1 {mode}", 1.0), phi_t)
         ceiling3 = gm_over_id_ceiling(nmos, l3, if3, guesses.get(f"if3 {mode}", 1.0), phi_t)
 
-        # equal inversion in M3 and M2 avoids systematic offset
+        # M2 at the inversion level where its gate voltage equals the mirror's avoids systematic offset
+        program.equal_one(f"M2 matches M3 {mode}", guesses.get(f"rho {mode}", 1.0) * if3 / if2)
         if mode == "fast":
-            # one mode is enough, since every current scales by the same k; a second copy would be
+            # one mode is enough, since both currents scale by the same k; a second copy would be
             # a redundant equality that stalls the solver
-            program.equal_one("M3 matches M2", if3 / if2)
             program.equal_one("M4 matches M5", if4 / if5)
 
         gm1, gm2 = g1 * branch, g2 * second
         omega = 2 * math.pi * targets["gbw_mhz"][mode]
-        program.at_most_one(f"GBW {mode}", omega * cc / gm1)
+        program.at_most_one(f"GBW {mode}", omega * miller / gm1)
         gm1 = ceiling1 * branch
 
         # phase budget at beta = 1 with atan(x) <= x
@@ -252,9 +271,14 @@ def miller_program(params, targets=TARGETS, guesses=None):
 
 
 def solve(params, targets=TARGETS, passes=40):
-    """Solve, then move the ceilings to the optimum's inversion levels and solve again until they settle."""
-    guesses = {}
-    start = {"W1": 10, "L1": 2, "W3": 2, "L3": 2, "W2": 10, "L2": 1, "W4": 10, "W5": 5, "Lp": 2,
+    """Solve, then move the ceilings to the optimum's inversion levels and M2's inversion to the
+    mirror's gate voltage, and solve again until they settle."""
+    # M2's inversion starts below M3's, as the threshold against length asks; at equal ratios in both
+    # modes the segment would vanish and the program would be degenerate.
+    guesses = {"rho fast": 0.5, "rho lowpower": 0.35}
+    nmos = Device(params, "nmos")
+    table = params_table(nmos)
+    start = {"W1": 10, "L1": 2, "W3": 2, "L3": 2, "W2": 10, "W2 lowpower": 12, "L2": 1, "W4": 10, "W5": 5, "Lp": 2,
              "Cc": 1, "Rz": 0.01, "k": 10,
              "Wci": 2, "Wcm": 2}
     for mode, scale in (("fast", 10.0), ("lowpower", 1.0)):
@@ -263,9 +287,13 @@ def solve(params, targets=TARGETS, passes=40):
     for _ in range(passes):
         program, nmos, pmos = miller_program(params, targets, guesses)
         values = program.solve(start=start)
-        moved = [name for name in values if name.startswith(("if1 ", "if3 "))
-                 and abs(math.log(values[name] / guesses.get(name, 1.0))) > 1e-4]
-        guesses = {name: values[name] for name in values if name.startswith(("if1 ", "if3 "))}
+        update = {name: values[name] for name in values if name.startswith(("if1 ", "if3 "))}
+        for mode in MODES:
+            update[f"rho {mode}"] = inversion_ratio(nmos, params["thermal_voltage_v"], table, values["L2"],
+                                                    values["L3"], values[f"if3 {mode}"],
+                                                    1e-3 * targets["m2_gate_shift_mv"][mode])
+        moved = [name for name in update if abs(math.log(update[name] / guesses.get(name, 1.0))) > 1e-4]
+        guesses = update
         start = values
         if not moved:
             return program, values, nmos, pmos
@@ -313,30 +341,44 @@ def gate_voltage(device, phi_t, table, length, inversion):
     return threshold(table, length) + device.slope(length) * phi_t * (root - 2 + math.log(root - 1))
 
 
-def matched_width(mirror, second, fingers, nmos, phi_t, grid=TARGETS["grid_um"]):
-    """M2 width whose gate voltage equals the mirror's in both modes, as nearly as one width can.
+def inversion_ratio(device, phi_t, table, length, mirror_length, mirror_inversion, shift=0.0):
+    """Inversion level of M2 over M3's at which their gate voltages are equal, after `shift` (V)."""
+    target = gate_voltage(device, phi_t, table, mirror_length, mirror_inversion) - shift
+    low, high = math.log(mirror_inversion) - 6, math.log(mirror_inversion) + 6
+    for _ in range(60):
+        middle = (low + high) / 2
+        if gate_voltage(device, phi_t, table, length, math.exp(middle)) < target:
+            low = middle
+        else:
+            high = middle
+    return math.exp((low + high) / 2) / mirror_inversion
+
+
+def matched_width(mirror, second, mode, fingers, nmos, phi_t, base=0.0, shift=0.0, grid=TARGETS["grid_um"]):
+    """Width to add to `base` so that M2's gate voltage equals the mirror's in `mode`.
 
     The threshold falls with length, so equal inversion in M2 and M3 leaves tens of millivolts between
-    their gate voltages and, through the first stage's gain, a systematic offset of some hundred
-    microvolts that chopping does not remove. The width is chosen where the worse mode is smallest.
-    `mirror` and `second` are (width, length, {mode: current in uA}) of M3 and M2.
+    their gate voltages and, through the first stage's gain, a systematic offset of some ten
+    microvolts that chopping does not remove. No one width matches both modes, so M2 is matched in
+    fast mode and its low-power segment adds the width that matches low-power mode.
+    `mirror` and `second` are (width, length, {mode: current in uA}) of M3 and M2, and `shift` (V) is
+    what the simulated gate voltages differ by beyond the model.
     """
     table = params_table(nmos)
 
     def inversion(width, length, current):
         return current / (nmos.specific_per_square(length) * width / length)
 
-    def worst(width):
+    def error(width):
         w3, l3, mirror_currents = mirror
         _, l2, second_currents = second
-        return max(abs(gate_voltage(nmos, phi_t, table, l2, inversion(width, l2, second_currents[mode]))
-                       - gate_voltage(nmos, phi_t, table, l3, inversion(w3, l3, mirror_currents[mode])))
-                   for mode in MODES)
+        return (gate_voltage(nmos, phi_t, table, l2, inversion(base + width, l2, second_currents[mode]))
+                - gate_voltage(nmos, phi_t, table, l3, inversion(w3, l3, mirror_currents[mode])) + shift)
 
     step = grid * fingers
     candidates = [step * count for count in range(1, int(400 / step) + 1)]
-    width = min(candidates, key=worst)
-    return round(width, 6), worst(width)
+    width = min(candidates, key=lambda width: abs(error(width)))
+    return round(width, 6), error(width)
 
 
 def build(values, nmos, pmos, phi_t, targets=TARGETS):
@@ -373,15 +415,22 @@ def build(values, nmos, pmos, phi_t, targets=TARGETS):
     ng1, w1 = fingers(values["W1"])
     ng3, w3 = fingers(values["W3"])
     ng2, w2 = fingers(values["W2"])
+    ng2s, _ = fingers(values["W2 lowpower"] - values["W2"])
     l1, l3, l2 = snap(values["L1"]), snap(values["L3"]), snap(values["L2"])
-    w2, gate_error = matched_width((w3, l3, {mode: 2 * bias[mode] for mode in MODES}),
-                                   (w2, l2, {mode: output_units * bias[mode] for mode in MODES}),
-                                   ng2, nmos, phi_t)
+    mirror_currents = (w3, l3, {mode: 2 * bias[mode] for mode in MODES})
+    second_currents = (w2, l2, {mode: output_units * bias[mode] for mode in MODES})
+    shift = {mode: 1e-3 * targets["m2_gate_shift_mv"][mode] for mode in MODES}
+    w2, fast_error = matched_width(mirror_currents, second_currents, "fast", ng2, nmos, phi_t,
+                                   shift=shift["fast"])
+    w2s, low_error = matched_width(mirror_currents, second_currents, "lowpower", ng2s, nmos, phi_t, base=w2,
+                                   shift=shift["lowpower"])
+    gate_error = {"fast": fast_error, "lowpower": low_error}
     for name in ("M1a", "M1b"):
         devices[name] = {"model": "sg13_hv_pmos", "w_um": w1, "l_um": l1, "ng": ng1}
     for name in ("M3a", "M3b"):
         devices[name] = {"model": "sg13_hv_nmos", "w_um": w3, "l_um": l3, "ng": ng3}
     devices["M2"] = {"model": "sg13_hv_nmos", "w_um": w2, "l_um": l2, "ng": ng2}
+    devices["M2S"] = {"model": "sg13_hv_nmos", "w_um": w2s, "l_um": l2, "ng": ng2s}
     devices["M4"] = {"model": "sg13_hv_pmos", "w_um": output_units * unit_width, "l_um": length_p,
                      "ng": output_units}
     devices["M5"] = {"model": "sg13_hv_pmos", "w_um": 4 * unit_width, "l_um": length_p, "ng": 4}
@@ -392,6 +441,13 @@ def build(values, nmos, pmos, phi_t, targets=TARGETS):
     devices["MB2F"] = {"model": "sg13_hv_nmos", "w_um": (fast_total - low_units) * unit_n, "l_um": length_b,
                        "ng": fast_total - low_units}
     devices["MSF"] = {"model": "sg13_hv_nmos", "w_um": 4.0, "l_um": 0.5, "ng": 1}
+
+    # M2S gate switch and pull-down, and the inverter that gives their low-power level, at 2 um so that
+    # the drawn source and drain tracks keep their spacing
+    devices["MSW"] = {"model": "sg13_hv_nmos", "w_um": 2.0, "l_um": 0.45, "ng": 1}
+    devices["MSP"] = {"model": "sg13_hv_nmos", "w_um": 2.0, "l_um": 0.45, "ng": 1}
+    devices["MIP"] = {"model": "sg13_hv_pmos", "w_um": 2.0, "l_um": 0.45, "ng": 1}
+    devices["MIN"] = {"model": "sg13_hv_nmos", "w_um": 2.0, "l_um": 0.45, "ng": 1}
 
     # chopper switches as two fingers, so that vg and the pair gate take the shared middle diffusion
     switch_length = targets["chopper_length_um"]
@@ -419,8 +475,9 @@ def build(values, nmos, pmos, phi_t, targets=TARGETS):
     for mode in MODES:
         tail = 4 * bias[mode]
         second = output_units * bias[mode]
+        share = 1.0 if mode == "fast" else w2 / (w2 + w2s)
         for name, current in (("M1a", tail / 2), ("M1b", tail / 2), ("M3a", tail / 2), ("M3b", tail / 2),
-                              ("M2", second), ("M4", second), ("M5", tail), ("MB3", bias[mode]),
+                              ("M2", share * second), ("M2S", (1 - share) * second), ("M4", second), ("M5", tail), ("MB3", bias[mode]),
                               ("MB1", reference), ("MB2", bias["lowpower"]),
                               ("MB2F", bias[mode] - bias["lowpower"])):
             device = devices[name]
@@ -440,7 +497,8 @@ def build(values, nmos, pmos, phi_t, targets=TARGETS):
             "rz": {"w_um": RPPD_WIDTH_UM, "l_um": rz_length, "value_kohm": round(rz_built / 1e3, 3)},
             "bias": {"reference_ua": reference, "diode_units": diode_units, "lowpower_units": low_units,
                      "fast_units": fast_total, "output_units": output_units},
-            "operating": operating, "m2_gate_error_mv": round(1e3 * gate_error, 3)}
+            "operating": operating,
+            "m2_gate_error_mv": {mode: round(1e3 * gate_error[mode], 3) for mode in MODES}}
 
 
 def modelled_figures(built, nmos, pmos, phi_t, targets=TARGETS):
@@ -451,20 +509,22 @@ def modelled_figures(built, nmos, pmos, phi_t, targets=TARGETS):
     figures = {}
     m1, m3, m2, m4 = devices["M1a"], devices["M3a"], devices["M2"], devices["M4"]
     w_ci, w_cm = devices["MCAN"]["w_um"], devices["MCAD"]["w_um"]
-    first = (nmos.gate(m2["w_um"], m2["l_um"]) + pmos.drain * m1["w_um"] + nmos.drain * m3["w_um"]
-             + 4 * nmos.drain * w_cm)
-    output = targets["load_pf"] + nmos.drain * m2["w_um"] + pmos.drain * m4["w_um"]
+    wiring = targets["wiring_pf"]
+    widths2 = {"fast": m2["w_um"], "lowpower": m2["w_um"] + devices["M2S"]["w_um"]}
+    output = targets["load_pf"] + nmos.drain * widths2["lowpower"] + pmos.drain * m4["w_um"] + wiring["output"]
     mirror = (2 * nmos.gate(m3["w_um"], m3["l_um"]) + nmos.drain * m3["w_um"] + pmos.drain * m1["w_um"]
-              + 4 * nmos.drain * w_cm)
+              + 4 * nmos.drain * w_cm + wiring["mirror"])
     input_switch = SWITCH_OHM_UM["pmos"] * 1e-6 / w_ci
     mirror_switch = SWITCH_OHM_UM["nmos"] * 1e-6 / w_cm
     pair_gate = pmos.gate(m1["w_um"], m1["l_um"]) + 2 * pmos.drain * w_ci
     for mode in MODES:
+        first = (nmos.gate(widths2[mode], m2["l_um"]) + pmos.drain * m1["w_um"] + nmos.drain * m3["w_um"]
+                 + 4 * nmos.drain * w_cm + wiring["first"])
         g1, g2, g3 = m1[f"gm_over_id_{mode}"], m2[f"gm_over_id_{mode}"], m3[f"gm_over_id_{mode}"]
         gm1 = g1 * m1[f"current_{mode}_ua"]
-        gm2 = g2 * m2[f"current_{mode}_ua"]
+        gm2 = g2 * m4[f"current_{mode}_ua"]
         gm3 = g3 * m3[f"current_{mode}_ua"]
-        omega = gm1 / cc
+        omega = gm1 / (cc + wiring["miller"])
         p2 = gm2 * cc / (first * output + cc * (first + output))
         zero = gm2 / (cc * (1 - gm2 * rz)) if gm2 * rz != 1 else math.inf
         phase = math.degrees(math.atan(omega / p2) + math.atan(omega * rz * first)
@@ -523,7 +583,8 @@ def main():
           f"Rz rppd l {built['rz']['l_um']} um = {built['rz']['value_kohm']} kOhm")
     for mode in MODES:
         print(f"  {mode:9s} " + "  ".join(f"{key} {value}" for key, value in figures[mode].items()))
-    print(f"  M2 against M3 gate voltage, worse mode: {built['m2_gate_error_mv']} mV")
+    print("  M2 against M3 gate voltage: " + ", ".join(f"{mode} {error} mV"
+                                                       for mode, error in built["m2_gate_error_mv"].items()))
     print("BUDGET (op-amp branches, without the reference current from the PTAT core)")
     for mode in MODES:
         supply = figures[mode]["supply_ua"] - TARGETS["reference_ua"]

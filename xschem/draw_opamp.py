@@ -20,7 +20,12 @@ DEVICES = {
     "M1b": ("d1b", "g1b", "tail", "tail", (300, 0), "input pair, gate area for offset"),
     "M3a": ("d1a", "mg", "vss", "vss", (0, 200), "mirror, inversion equal to M2"),
     "M3b": ("d1b", "mg", "vss", "vss", (300, 200), "mirror, inversion equal to M2"),
-    "M2": ("out", "x1", "vss", "vss", (700, 200), "second stage, gm for the second pole"),
+    "M2": ("out", "x1", "vss", "vss", (700, 200), "second stage, gm for the second pole, gate voltage of the mirror in fast mode"),
+    "M2S": ("out", "g2s", "vss", "vss", (900, 200), "second-stage segment, low power only, gate voltage of the mirror"),
+    "MSW": ("x1", "fast_b", "g2s", "vss", (900, 400), "segment gate switch, no DC current"),
+    "MSP": ("g2s", "fast_hv", "vss", "vss", (900, 600), "segment off in fast mode"),
+    "MIP": ("fast_b", "fast_hv", "vdda", "vdda", (-700, -400), "mode inverter"),
+    "MIN": ("fast_b", "fast_hv", "vss", "vss", (-700, -600), "mode inverter"),
     "M4": ("out", "pb", "vdda", "vdda", (700, -200), "second-stage source"),
     "M5": ("tail", "pb", "vdda", "vdda", (150, -200), "tail, 4 units"),
     "MB3": ("pb", "pb", "vdda", "vdda", (-400, -200), "bias diode, 1 unit"),
@@ -104,18 +109,18 @@ def draw(sizes):
 
     # compensation: x1 - Rz - nc - Cc - out
     cc, rz = sizes["cc"], sizes["rz"]
-    sheet.component("sg13g2_pr/rppd.sym", 1000, 0,
+    sheet.component("sg13g2_pr/rppd.sym", 1200, 0,
                     f"name=Rz w={number(rz['w_um'])}e-6 l={number(rz['l_um'])}e-6 model=rppd body=vss "
                     f"spiceprefix=X b=0 m=1")
-    sheet.label(1000, -30, "x1")
-    sheet.label(1000, 30, "nc")
-    sheet.text(f"zero moved off the RHP in fast mode\\n{rz['value_kohm']} kOhm", 1040, 0, 0.2)
-    sheet.component("sg13g2_pr/cap_cmim.sym", 1000, 200,
+    sheet.label(1200, -30, "x1")
+    sheet.label(1200, 30, "nc")
+    sheet.text(f"zero moved off the RHP in fast mode\\n{rz['value_kohm']} kOhm", 1240, 0, 0.2)
+    sheet.component("sg13g2_pr/cap_cmim.sym", 1200, 200,
                     f"name=Cc[{cc['units'] - 1}:0] model=cap_cmim w={number(cc['w_um'])}e-6 "
                     f"l={number(cc['l_um'])}e-6 m=1 spiceprefix=X")
-    sheet.label(1000, 170, "nc")
-    sheet.label(1000, 230, "out")
-    sheet.text(f"Miller capacitor, {cc['units']} units, {cc['value_pf']} pF", 1040, 200, 0.2)
+    sheet.label(1200, 170, "nc")
+    sheet.label(1200, 230, "out")
+    sheet.text(f"Miller capacitor, {cc['units']} units, {cc['value_pf']} pF", 1240, 200, 0.2)
 
     # Drawn in layout/opamp.tcl, so the wire loads come from extraction.
     return "\n".join(sheet.lines) + "\n"
