@@ -37,6 +37,10 @@ xwire_b chop_hv_b vss cparasitic C=20f
 xwire chop_hv vss cparasitic C=20f
 .ends
 
+* The fast reset state with chop low needed more than the default 100 Newton iterations at tt on
+* the schematic, and came through the transient fallback without them.
+.option itl1=1000
+
 * SUPPLIES AND GATE LEVELS
 * Each gate level comes from its own source through a kit resistor, so that one loop can be set to
 * every state in turn. One loop at a time converges by plain Newton at every corner, where sixteen
@@ -83,6 +87,7 @@ xloop vdda vddd 0 fast_hv chop_in rst_b v_top_gnd v_top_hi v_bot_cm_b v_bot_vg_b
 .param ns_caps_vbe_bot=1.39 ns_caps_ptat_bot=1.39 ns_pbias={vdd-1.4} ns_core_n1=1.52 ns_core_e1=0.67 ns_core_e2=0.61
 .param ns_core_e2r=0.67 ns_core_x=0.89 ns_core_vgr=2.3 ns_core_vr=1.38 ns_core_ve=0.67 ns_core_y={vdd-0.1}
 .param ns_core_z={vdd-0.1} ns_iref_op=0.57 ns_core_okb=0 ns_core_a=0 ns_core_b=1.2 ns_bias_ok=1.2
+.param ns_g2s=0 ns_fast_b=0
 .nodeset v(xloop.xdut.d1a)={ns_d1a} v(xloop.xdut.d1b)={ns_d1b} v(xloop.xdut.mg)={ns_mg} v(xloop.xdut.x1)={ns_x1}
 .nodeset v(xloop.xdut.tail)={ns_tail} v(xloop.xdut.pb)={ns_pb} v(xloop.x)={ns_x} v(xloop.vg)={ns_vg}
 .nodeset v(xloop.vbe_hi)={ns_vbe_hi} v(xloop.vbe_lo)={ns_vbe_lo} v(xloop.gnd_bjt)={ns_gnd_bjt} v(xloop.y)={ns_y}
@@ -91,14 +96,15 @@ xloop vdda vddd 0 fast_hv chop_in rst_b v_top_gnd v_top_hi v_bot_cm_b v_bot_vg_b
 .nodeset v(xloop.xcore.vgr)={ns_core_vgr} v(xloop.xcore.vr)={ns_core_vr} v(xloop.xcore.ve)={ns_core_ve} v(xloop.xcore.y)={ns_core_y}
 .nodeset v(xloop.xcore.z)={ns_core_z} v(xloop.iref_op)={ns_iref_op} v(xloop.xcore.okb)={ns_core_okb} v(xloop.xcore.a)={ns_core_a}
 .nodeset v(xloop.xcore.b)={ns_core_b} v(xloop.bias_ok)={ns_bias_ok}
+.nodeset v(xloop.xdut.g2s)={ns_g2s} v(xloop.xdut.fast_b)={ns_fast_b}
 
 .control
 
 * CORNER NODESETS
 * The hold state with chop low is solved from the tt nodesets, then every nodeset is moved to that
 * solution and the circuit is parsed again, so that each case starts Newton at its own corner.
-set nodes = ( xloop.xdut.d1a xloop.xdut.d1b xloop.xdut.mg xloop.xdut.x1 xloop.xdut.tail xloop.xdut.pb xloop.x xloop.vg xloop.vbe_hi xloop.vbe_lo xloop.gnd_bjt xloop.y xloop.xcaps.vbe_bot xloop.xcaps.ptat_bot xloop.pbias xloop.xcore.n1 xloop.xcore.e1 xloop.xcore.e2 xloop.xcore.e2r xloop.xcore.x xloop.xcore.vgr xloop.xcore.vr xloop.xcore.ve xloop.xcore.y xloop.xcore.z xloop.iref_op xloop.xcore.okb xloop.xcore.a xloop.xcore.b xloop.bias_ok )
-set params = ( ns_d1a ns_d1b ns_mg ns_x1 ns_tail ns_pb ns_x ns_vg ns_vbe_hi ns_vbe_lo ns_gnd_bjt ns_y ns_caps_vbe_bot ns_caps_ptat_bot ns_pbias ns_core_n1 ns_core_e1 ns_core_e2 ns_core_e2r ns_core_x ns_core_vgr ns_core_vr ns_core_ve ns_core_y ns_core_z ns_iref_op ns_core_okb ns_core_a ns_core_b ns_bias_ok )
+set nodes = ( xloop.xdut.d1a xloop.xdut.d1b xloop.xdut.mg xloop.xdut.x1 xloop.xdut.tail xloop.xdut.pb xloop.x xloop.vg xloop.vbe_hi xloop.vbe_lo xloop.gnd_bjt xloop.y xloop.xcaps.vbe_bot xloop.xcaps.ptat_bot xloop.pbias xloop.xcore.n1 xloop.xcore.e1 xloop.xcore.e2 xloop.xcore.e2r xloop.xcore.x xloop.xcore.vgr xloop.xcore.vr xloop.xcore.ve xloop.xcore.y xloop.xcore.z xloop.iref_op xloop.xcore.okb xloop.xcore.a xloop.xcore.b xloop.bias_ok xloop.xdut.g2s xloop.xdut.fast_b )
+set params = ( ns_d1a ns_d1b ns_mg ns_x1 ns_tail ns_pb ns_x ns_vg ns_vbe_hi ns_vbe_lo ns_gnd_bjt ns_y ns_caps_vbe_bot ns_caps_ptat_bot ns_pbias ns_core_n1 ns_core_e1 ns_core_e2 ns_core_e2r ns_core_x ns_core_vgr ns_core_vr ns_core_ve ns_core_y ns_core_z ns_iref_op ns_core_okb ns_core_a ns_core_b ns_bias_ok ns_g2s ns_fast_b )
 set levels = ( 1 1 0 0 1 1 0 0 1 )
 let index = 0
 foreach gate rst_b v_top_gnd v_top_hi v_bot_cm_b v_bot_vg_b p_top_hi p_top_lo p_bot_cm_b p_bot_vg_b
@@ -113,6 +119,7 @@ foreach node $nodes
   let value = v($node)
   alterparam $params[$&index] = $&value
 end
+let x1_first = v(xloop.xdut.x1)
 destroy all
 reset
 
@@ -132,9 +139,11 @@ foreach fast 1 0
     set mode = fast
   else
     set mode = lowpower
+    * In low-power mode the M2 segment's gate follows x1 and the mode inverter's output is high.
+    alterparam ns_g2s = $&x1_first
+    let fast_b_level = high
+    alterparam ns_fast_b = $&fast_b_level
   end
-  let level = $fast * high
-  alter vfast_src dc = $&level
   foreach state hold reset vbe ptat
     * Nutmeg's if compares numbers only, so the state names go through strcmp.
     set levels = ( 1 1 0 0 1 1 0 0 1 )
@@ -150,15 +159,21 @@ foreach fast 1 0
     if $is_ptat = 0
       set levels = ( 1 1 0 0 1 0 1 1 0 )
     end
-    let index = 0
-    foreach gate rst_b v_top_gnd v_top_hi v_bot_cm_b v_bot_vg_b p_top_hi p_top_lo p_bot_cm_b p_bot_vg_b
-      let index = index + 1
-      let level = $levels[$&index] * high
-      alter v{$gate}_src dc = $&level
-    end
     foreach chop 0 1
+      * Each case is parsed afresh, so that Newton starts from the nodesets and not from the case
+      * before it. After a fallback in one case at tt, the next ones converged with the output up to
+      * 0.8 mV from vcm.
+      reset
+      let level = $fast * high
+      alter vfast_src dc = $&level
       let level = $chop * high
       alter vchop_src dc = $&level
+      let index = 0
+      foreach gate rst_b v_top_gnd v_top_hi v_bot_cm_b v_bot_vg_b p_top_hi p_top_lo p_bot_cm_b p_bot_vg_b
+        let index = index + 1
+        let level = $levels[$&index] * high
+        alter v{$gate}_src dc = $&level
+      end
       set name = {$mode}_{$state}_{$chop}
 
       * DC OUTPUT
