@@ -17,7 +17,7 @@ Newton, both gmin steppings and source stepping failed in most cases, and the np
 reported NaN. Whether a case converged depended on the vector left by the analyses before it, so
 the failures moved between cases as the run order changed.
 
-The bench therefore solves the hold state with chop low from the tt nodesets first, which converges
+The bench therefore solves the hold state with chop low from the tt nodesets first, which converged
 at every corner. Each nodeset is a parameter, and the bench moves it to that solution with
 ``alterparam`` and parses the circuit again with ``reset``. Every case then starts Newton at its own
 corner. With the slow_cold solution as nodesets, plain Newton converged in the two cases tried alone
@@ -27,6 +27,27 @@ The op-amp has no fault in the chop-high state at slow_cold. In that state the t
 and now Newton, give the input gates at their levels (g1a at vcm within 0.2 µV), d1b as the
 mirror diode at 0.729 V, d1a driving the second stage at 0.724 V and the output within 0.06 mV of
 vcm. The op-amp's own nodesets set d1a, d1b, mg and x1 to one value, so they suit both chop states.
+
+Drawn op-amp at slow_cold
+-------------------------
+
+On the extracted op-amp at slow_cold the first solve still failed Newton, both gmin steppings and
+source stepping, and came through the transient fallback. Its vector was not settled: the output
+lay at 1.4345 V with vcm at 1.2910 V, because the servo's pole near 7 kHz is far slower than the
+fallback's run. The later cases converged from nodesets taken from it, so their figures stood, but
+only by chance.
+
+The nodes that sit a fixed drop below vdda (the tail, pb, pbias and the PTAT core's y and z) now
+have nodesets that follow ``{vdd}``, with the tt values at 3.3 V. From those the first solve at
+slow_cold converges after dynamic gmin stepping and gives the output within 0.02 mV of vcm.
+
+Resizing the op-amp (see the note on the GBW floor) added the M2 segment's gate g2s and the mode
+inverter's output fast_b. They get nodesets of 0 in fast mode and of x1 and vdda in low-power mode.
+At tt on the schematic the fast reset state with chop low then fell back to a transient, and the
+cases after it converged from its vector with the output up to 0.8 mV from vcm. Two changes mend
+that. Each case is parsed afresh with ``reset``, so that it starts from the nodesets and never from
+the case before it, and ``itl1`` is raised to 1000 Newton iterations. Starting that case from the
+converged hold state, or making the reset state the first solve, did not help.
 
 State selection
 ---------------
@@ -39,16 +60,17 @@ transient fallback in a hold case, not in the reset state.
 Results
 -------
 
-The figures come from opamp_ac runs on the schematic. No run printed 'Transient op'. At tt and
-slow_cold every case converges by plain Newton. At fast_hot true gmin stepping is needed in 19 of
-the 49 operating points (each ``ac`` run solves its own).
+The figures come from opamp_ac runs on the extracted op-amp of the resized design, with the
+schematic in brackets. No run printed 'Transient op'. At tt every operating point converges by
+plain Newton, at slow_cold the first solve needs dynamic gmin stepping, and at fast_hot it needs
+true gmin stepping.
 
-========== ========= ============== ========= ============= ============ ========
-Corner     GBW, fast GBW, low power PM, fast  PM, low power Output error CPU time
-========== ========= ============== ========= ============= ============ ========
-tt         11.4 MHz  1.20 MHz       69.3 deg  67.1 deg      0.059 mV     5 s
-slow_cold  9.2 MHz   0.97 MHz       70.5 deg  68.1 deg      0.051 mV     6 s
-fast_hot   13.6 MHz  1.44 MHz       66.6 deg  65.5 deg      0.115 mV     42 s
-========== ========= ============== ========= ============= ============ ========
+========== ================= ================= =========== ============= ============ ===========
+Corner     GBW, fast         GBW, low power    PM, fast    PM, low power Output error CPU time
+========== ================= ================= =========== ============= ============ ===========
+tt         11.92 (12.17) MHz 1.247 (1.267) MHz 66.3 (71.9) 64.2 (69.0)   0.003 mV     15 s
+slow_cold  9.64 (9.82) MHz   1.007 (1.023) MHz 67.6 (72.9) 65.4 (69.8)   0.021 mV     17 s (7 s)
+fast_hot   14.26 (14.58) MHz 1.499 (1.526) MHz 63.5 (69.5) 62.4 (67.5)   0.026 mV     21 s (9 s)
+========== ================= ================= =========== ============= ============ ===========
 
 The lowest phase margin is in the reset state at every corner.

@@ -54,3 +54,17 @@ The same cut-down deck gave 62.16 deg and 13.26 MHz for the fast reset loop.
 
 At tt the full bench on the old netlist did not finish within signoff's 30 minutes, because the operating point fell back to a transient one after gmin and source stepping failed.
 Single loops at tt on the new netlist converged and gave 65.0 deg and 11.13 MHz (fast, reset) and 63.4 deg and 1.18 MHz (low power, reset).
+
+Resized op-amp
+--------------
+
+The resizing for the GBW floor changed every row. The input pair is now 12 fingers of 9.3 um at
+0.55 um, the sources row holds M4 in two groups of 7 units beside M5 and MB3, with the mode
+inverter's PMOS MIP at its end, and the main n-row starts with the low-power segment M2S (8
+fingers) beside M2 (16 fingers). MSW, MSP and the inverter's NMOS MIN sit at the end of the second
+bias row, and the Cc array has a fifth row of five units. The bus channel carries two more nets,
+g2s beside x1 and fast_b among the quiet ones. Switches and the inverter are 2 um wide, because at
+1 um the source and drain tracks of a one-finger device would lie under the metal3 spacing.
+
+signoff's drc and lvs pass on the new layout, and the extraction gives 44 fF of Miller wiring
+(out to nc and to x1) against 40 fF before.
