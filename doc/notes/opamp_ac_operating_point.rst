@@ -18,7 +18,7 @@ reported NaN. Whether a case converged depended on the vector left by the analys
 the failures moved between cases as the run order changed.
 
 The bench therefore solves the hold state with chop low from the tt nodesets first, which converged
-at every corner. Each nodeset is a parameter, and the bench moves it to that solution with
+at every corner on the schematic. Each nodeset is a parameter, and the bench moves it to that solution with
 ``alterparam`` and parses the circuit again with ``reset``. Every case then starts Newton at its own
 corner. With the slow_cold solution as nodesets, plain Newton converged in the two cases tried alone
 (the hold state with chop high and the reset state with chop low), which had failed before.
