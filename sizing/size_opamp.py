@@ -18,7 +18,7 @@ TARGETS = {
     "load_pf": 2.0,
     "wiring_pf": {"first": 0.20, "mirror": 0.19, "output": 0.13, "miller": 0.04},  # from extraction
     # Floors 9.5 and 0.95 MHz at every corner. On the extracted op-amp opamp_ac reads slow_cold 19% below
-    # tt and tt 2% below this model, so the targets sit 4% above the floors over both.
+    # tt and tt 2% below this model, so the targets sit 3% above the floors over both.
     "gbw_mhz": {"fast": 12.3, "lowpower": 1.23},
     # Phase budget at beta = 1, linear in each pole (atan x <= x) and without the lead of the LHP zero.
     # With the extracted wiring, the exact model of the rounded design then reads about 10 degrees

@@ -26,7 +26,7 @@ degrees, so the model with the wiring tracks the worst corner within about 1 deg
 Fix
 ---
 
-- The GBW targets are 12.3 and 1.23 MHz, which puts slow_cold 4% above the floors after the 19%
+- The GBW targets are 12.3 and 1.23 MHz, which puts slow_cold 3% above the floors after the 19%
   and the 2% above.
 - The extracted capacitances are program inputs (``wiring_pf``). The Miller wiring adds to Cc in
   the GBW constraint, and the rest adds to the first-stage, mirror and output nodes of the phase
@@ -70,7 +70,8 @@ slow_cold  9.64 (9.82) MHz    1.007 (1.023) MHz  67.6 (72.9)  65.4 (69.8)   84.1
 fast_hot   14.26 (14.58) MHz  1.499 (1.526) MHz  63.5 (69.5)  62.4 (67.5)   82.9 dB
 ========== ================== ================== ============ ============= =============
 
-Both floors are met at every corner, the fast one by 1.4% at slow_cold. The phase margins rose at
+Both floors are met at every corner, the fast one by 1.4% at slow_cold, partly because the rounded
+design's model reads 12.2 MHz against the 12.3 MHz target. The phase margins rose at
 every corner. The supply bench was not run after the change. Adding the op-amp's measured increase
 to the last figures gives about 115 uA against 120 in fast mode and 25.7 uA against 30 in low-power
 mode.
