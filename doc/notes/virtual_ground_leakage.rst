@@ -38,16 +38,30 @@ Until the op-amp carries its input chopper, the bench stands in for it with two 
      - 8.2
      - 91 / 10.3
      - 136 / 16.1
+   * - PTAT bottom-plate pair at 2 um (2, 2, 1, 1, 1 um)
+     - 62
+     - 7.3
+     - 78 / 9.2
+     - 93 / 11.2
+   * - VBE pair and reset switch at 0.5 um (2, 2, 0.5, 0.5, 0.5 um)
+     - 54
+     - 6.3
+     - 63 / 7.7
+     - 86 / 10.4
 
 Without the chopper the first schematic gave 96 fA/mV, and the chopper stand-in adds about 30.
 The drawn network alone is about 45 fA/mV in the hold.
 
-The slope is still more than four times the plan's 17 fA/mV, and the switches cannot shrink that far.
-MPBV sets the PTAT settling together with the 26 kOhm of vbe_lo, and MPBC must match it to keep the charge error down (see the note on the charge error of the PTAT bottom-plate switches).
-The chopper alone takes 30 fA/mV at 1 um.
+The widths in the first columns are MPBV, MPBC, MVBV, MVBC and MRST.
+The last two rows narrow the switches as far as settling allows.
+MPBV at 2 um adds 9 kOhm at slow_cold to the 26 kOhm of vbe_lo, MVBV at 0.5 um gives 7 ns into C_vbe, and MRST at 0.5 um still clears C_int within a reset cycle.
+Each vcm switch keeps the width of its vg twin, so that their charges cancel (see the note on the charge error of the PTAT bottom-plate switches).
 
-Averaged over a cycle at fast_hot (half in the hold, the phase 2 split by mu = 0.46), the even part is 10.8 fA at 4.5 mV.
-It grows with the square of the offset, so 5 fA needs at most 3.1 mV at 3 sigma, a sigma of 1.0 mV for each chop state, where the plan designs for 1.5 mV.
+The slope is still more than three times the plan's 17 fA/mV.
+The chopper stand-in alone takes about 30 fA/mV at 1 um, and every switch that touches vg is now at or near the narrowest width that settles.
+
+Averaged over a cycle at fast_hot (half in the hold, the phase 2 split by mu = 0.46), the even part is 7.6 fA at 4.5 mV with the narrowest network, against 10.8 fA before.
+It grows with the square of the offset, so 5 fA needs at most 3.6 mV at 3 sigma, a sigma of 1.2 mV for each chop state, where the plan designs for 1.5 mV.
 The measured even part is about a third of the ideal-diode estimate Is (Vos/VT)^2 / 2 for the same slope, which is why the slope target of the plan is stricter than the 5 fA that it stands for.
 
 The figures in this note come from sc_leakage runs at fast_hot, on the schematic for the first network and on the extracted layout for the drawn one.
