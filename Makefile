@@ -7,9 +7,11 @@ PYTHON := $(VENV)/bin/python
 KIT_CELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 CELLS := ptat_core front_end opamp sc_network switch_driver comparator
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+# The crossings configuration is a design run outside CI
+CONFIGS := $(filter-out %.limits.toml signoff/crossings.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all build python netlists logic conversion check tests signoff pending clean
+.PHONY: design_runs duty_runs ratio_runs late_supply mode_change crossings
 
 all: conversion
 
@@ -69,6 +71,37 @@ tests: build
 
 signoff: build
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+# DESIGN RUNS
+# Long runs of the design review and the crossings, outside CI. Each run keeps its own folder
+# under build/design_runs, and the results are recorded in the design-run note.
+RUNS := build/design_runs
+CROSSINGS := slow_cold_high,fast_hot_low,tt_passives_high,tt_passives_low
+CROSSING_BENCHES := ptat_startup opamp_ac opamp_offset comparator_decision switch_timing sc_leakage vcm_kick integrator_charge
+
+design_runs: duty_runs ratio_runs late_supply mode_change
+
+duty_runs: build
+	@for duty in 0.45 0.55; do \
+	  signoff sim signoff/gostherm.toml conversion_fast --corner slow_cold --at duty=$$duty --out $(RUNS)/duty_$$duty; \
+	done
+
+ratio_runs: build
+	@for mode in 1 0; do for duty in 0.45 0.5 0.55; do \
+	  signoff sim signoff/gostherm.toml integrator_ratio --corner slow_cold --at mode=$$mode --at duty=$$duty \
+	    --out $(RUNS)/ratio_$${mode}_$$duty; \
+	done; done
+
+late_supply: build
+	signoff sim signoff/gostherm.toml late_supply --corner tt --out $(RUNS)/late_supply
+
+mode_change: build
+	signoff sim signoff/gostherm.toml mode_change --corner tt --out $(RUNS)/mode_change
+
+crossings: build
+	@for bench in $(CROSSING_BENCHES); do \
+	  signoff sim signoff/crossings.toml $$bench --corner $(CROSSINGS) --out $(RUNS)/crossings_$$bench; \
+	done
 
 pending:
 	@echo "signoff/pending:"

@@ -29,6 +29,10 @@ xrun_buffer run run_in vddd 0 sg13g2_buf_2
 vfast_source fast_ideal 0 {mode*vddd}
 rfast fast_ideal fast_in 1k
 xfast_buffer fast fast_in vddd 0 sg13g2_buf_2
+* chop held low, as in the first half of a conversion
+vchop_source chop_ideal 0 0
+rchop chop_ideal chop_in 1k
+xchop_buffer chop chop_in vddd 0 sg13g2_buf_2
 
 * BRANCH PATTERN
 * In place of the comparator's latch, sel steers one VBE cycle in three from cycle 14 on, changing
@@ -42,12 +46,14 @@ rselb selb_ideal selb 2k
 xbias vdda vddd 0 pbias iref_op vcm bias_ok ptat_core
 xfront vdda 0 pbias vbe_hi vbe_lo gnd_bjt front_end
 xkelvin gnd_bjt 0 Rparasitic r=0.5
-xint vdda 0 fast_hv iref_op vcm vbe_hi vbe_lo gnd_bjt vint
+xint vdda 0 fast_hv chop_hv chop_hv_b iref_op vcm vbe_hi vbe_lo gnd_bjt vint
 + v_top_gnd v_top_hi v_bot_cm_b v_bot_vg_b p_top_hi p_top_lo p_bot_cm_b p_bot_vg_b rst_b integrator
-xdrive vdda vddd 0 clk run int_rst fast sel selb fast_hv cmp_clk
+xdrive vdda vddd 0 clk run int_rst fast chop sel selb fast_hv chop_hv chop_hv_b cmp_clk
 + v_top_gnd v_top_hi v_bot_cm_b v_bot_vg_b p_top_hi p_top_lo p_bot_cm_b p_bot_vg_b rst_b switch_driver
 xcomp vdda vddd 0 cmp_clk vint vcm sel_comparator selb_comparator cmp comparator
 xload_cmp cmp 0 cparasitic C=5f
+xchop_wire chop_hv 0 cparasitic c=10f
+xchop_wire_b chop_hv_b 0 cparasitic c=10f
 
 .control
 save v(vint) v(vbe_hi) v(vbe_lo) v(gnd_bjt) v(xdrive.run_hv)

@@ -1,0 +1,133 @@
+Ratio of the PTAT and VBE steps of the integrator against the clock duty, either mode, fixed branch pattern
+.param mode=1 duty=0.5 cycles=24 edge=2n
+.param fclk={mode > 0.5 ? 1e6 : 1e5}
+.csparam tclk={1/fclk} cycles={cycles} duty={duty} half_hv={vdd/2}
+.include spice/integrator.spice
+
+* As in integrator_charge: with gear, the npn13G2 thermal node stops the run at slow_cold.
+.option method=trap reltol=1e-4
+
+* SUPPLIES
+vdda_source vdda_ideal 0 pwl(0 0 5u {vdd})
+rdda vdda_ideal vdda 1
+vddd_source vddd_ideal 0 pwl(0 0 5u {vddd})
+rddd vddd_ideal vddd 1
+
+* LOGIC OUTPUTS
+* clk rises at half a period and every period after, and is high for duty of each period.
+* int_rst is high over cycles 10 to 13 and run over the next {cycles}, both changing a fifth of a
+* period after the clock edge at a whole period, which lies in phase 2 at 45 to 55% duty.
+vclk_source clk_ideal 0 pulse(0 {vddd} {0.5/fclk} {edge} {edge} {duty/fclk-edge} {1/fclk})
+rclk clk_ideal clk_in 1k
+xclk_buffer clk clk_in vddd 0 sg13g2_buf_2
+vreset_source reset_ideal 0 pwl(0 0 {10.2/fclk} 0 {10.2/fclk+edge} {vddd}
++ {14.2/fclk} {vddd} {14.2/fclk+edge} 0)
+rreset reset_ideal reset_in 1k
+xreset_buffer int_rst reset_in vddd 0 sg13g2_buf_2
+vrun_source run_ideal 0 pwl(0 0 {14.2/fclk} 0 {14.2/fclk+edge} {vddd}
++ {(14.2+cycles)/fclk} {vddd} {(14.2+cycles)/fclk+edge} 0)
+rrun run_ideal run_in 1k
+xrun_buffer run run_in vddd 0 sg13g2_buf_2
+vfast_source fast_ideal 0 {mode*vddd}
+rfast fast_ideal fast_in 1k
+xfast_buffer fast fast_in vddd 0 sg13g2_buf_2
+* chop held low, as in the first half of a conversion
+vchop_source chop_ideal 0 0
+rchop chop_ideal chop_in 1k
+xchop_buffer chop chop_in vddd 0 sg13g2_buf_2
+
+* BRANCH PATTERN
+* In place of the comparator's latch, sel steers one VBE cycle in three from cycle 14 on, changing
+* a tenth of a period into each phase 1 as the latch would.
+vsel_source sel_ideal 0 pulse(0 {vdd} {14.6/fclk} {edge} {edge} {1/fclk-edge} {3/fclk})
+rsel sel_ideal sel 2k
+vselb_source selb_ideal 0 pulse({vdd} 0 {14.6/fclk} {edge} {edge} {1/fclk-edge} {3/fclk})
+rselb selb_ideal selb 2k
+
+* BLOCKS
+xbias vdda vddd 0 pbias iref_op vcm bias_ok ptat_core
+xfront vdda 0 pbias vbe_hi vbe_lo gnd_bjt front_end
+xkelvin gnd_bjt 0 Rparasitic r=0.5
+xint vdda 0 fast_hv chop_hv chop_hv_b iref_op vcm vbe_hi vbe_lo gnd_bjt vint
++ v_top_gnd v_top_hi v_bot_cm_b v_bot_vg_b p_top_hi p_top_lo p_bot_cm_b p_bot_vg_b rst_b integrator
+xdrive vdda vddd 0 clk run int_rst fast chop sel selb fast_hv chop_hv chop_hv_b cmp_clk
++ v_top_gnd v_top_hi v_bot_cm_b v_bot_vg_b p_top_hi p_top_lo p_bot_cm_b p_bot_vg_b rst_b switch_driver
+xcomp vdda vddd 0 cmp_clk vint vcm sel_comparator selb_comparator cmp comparator
+xload_cmp cmp 0 cparasitic C=5f
+xchop_wire chop_hv 0 cparasitic c=10f
+xchop_wire_b chop_hv_b 0 cparasitic c=10f
+
+.control
+save v(vint) v(vbe_hi) v(vbe_lo) v(gnd_bjt) v(xdrive.run_hv)
+let stop = (16 + cycles) * tclk
+let print_step = tclk / 100
+tran $&print_step $&stop
+
+* STEERED WINDOW
+meas tran steer_start when v(xdrive.run_hv)=half_hv rise=1
+meas tran steer_end when v(xdrive.run_hv)=half_hv fall=1
+let first = floor(steer_start / tclk - 0.5)
+let last = floor(steer_end / tclk - 0.5)
+let steered = last - first
+if steered <> cycles
+  echo "steered $&steered phases 2 against $&cycles"
+  quit 1
+end
+
+* STEPS
+* Phase 1 ends on the falling clock edge and phase 2 on the rising one. vint and the front end
+* are read a fiftieth of a period before each end, settled and before the switches open.
+let units_vbe = 2
+let units_ptat = 14
+let units_int = 16
+let read = tclk / 50
+let cycle = 0
+let vbe_step = 0
+let ptat_step = 0
+let vbe_packet = 0
+let ptat_packet = 0
+let vbe_count = 0
+let ptat_count = 0
+while cycle < cycles
+  let end1 = (first + cycle + 0.5 + duty) * tclk - read
+  let end2 = (first + cycle + 1.5) * tclk - read
+  let next1 = (first + cycle + 1.5 + duty) * tclk - read
+  meas tran hi1 find v(vbe_hi) at=end1
+  meas tran ground1 find v(gnd_bjt) at=end1
+  meas tran hi2 find v(vbe_hi) at=end2
+  meas tran lo2 find v(vbe_lo) at=end2
+  meas tran vint1 find v(vint) at=end1
+  meas tran vint2 find v(vint) at=next1
+  if (cycle % 3) = 0
+    let vbe_step = vbe_step - (vint2 - vint1)
+    let vbe_packet = vbe_packet + (hi2 - ground1) * units_vbe / units_int
+    let vbe_count = vbe_count + 1
+  else
+    let ptat_step = ptat_step + (vint2 - vint1)
+    let ptat_packet = ptat_packet + (hi1 - lo2) * units_ptat / units_int
+    let ptat_count = ptat_count + 1
+  end
+  let cycle = cycle + 1
+end
+
+* RATIOS
+* step_ratio is the mean PTAT step over the mean VBE step of vint, and packet_ratio the same
+* ratio of the ideal packets from the front-end voltages. Their quotient is 1 for a loop that
+* moves each branch's charge with the same error.
+let vbe_step_mv = vbe_step / vbe_count * 1e3
+let ptat_step_mv = ptat_step / ptat_count * 1e3
+let vbe_packet_mv = vbe_packet / vbe_count * 1e3
+let ptat_packet_mv = ptat_packet / ptat_count * 1e3
+let step_ratio = ptat_step_mv / vbe_step_mv
+let packet_ratio = ptat_packet_mv / vbe_packet_mv
+let ratio_gain = step_ratio / packet_ratio
+echo "vbe_step_mv = $&vbe_step_mv"
+echo "ptat_step_mv = $&ptat_step_mv"
+echo "vbe_packet_mv = $&vbe_packet_mv"
+echo "ptat_packet_mv = $&ptat_packet_mv"
+echo "step_ratio = $&step_ratio"
+echo "packet_ratio = $&packet_ratio"
+echo "ratio_gain = $&ratio_gain"
+rusage all
+.endc
+.end
