@@ -4,8 +4,9 @@ Ratio of the PTAT and VBE steps of the integrator against the clock duty, either
 .csparam tclk={1/fclk} cycles={cycles} duty={duty} half_hv={vdd/2}
 .include spice/integrator.spice
 
-* As in integrator_charge: with gear, the npn13G2 thermal node stops the run at slow_cold.
-.option method=trap reltol=1e-4
+* With trapezoidal steps, as in integrator_charge, the PTAT core stopped the run at slow_cold
+* on a clock edge. The conversion decks' gear with KLU and gmin of 1e-11 is taken instead.
+.option method=gear reltol=1e-4 klu gmin=1e-11
 
 * SUPPLIES
 vdda_source vdda_ideal 0 pwl(0 0 5u {vdd})
