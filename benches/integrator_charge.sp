@@ -3,8 +3,11 @@ Charge moved by each integration cycle against the ideal packets, fast mode, fix
 .csparam tclk={1/fclk} cycles={cycles} half_hv={vdd/2}
 .include spice/integrator.spice
 
-* As in the conversion benches: with gear, the npn13G2 thermal node stops the run at slow_cold.
-.option method=trap reltol=1e-4
+* The PTAT core's Q2 stopped the run with 'timestep too small' in the supply ramp or on a clock
+* edge, with trapezoidal steps at tt and either passive extreme, and with gear at the default
+* trtol at tt with low passives and at ss with -40 C. The conversion decks run their start-up
+* at trtol 1, and so does this deck, over the whole run.
+.option method=gear reltol=1e-4 klu gmin=1e-11 trtol=1
 
 * SUPPLIES
 vdda_source vdda_ideal 0 pwl(0 0 5u {vdd})

@@ -3,8 +3,8 @@ Charge moved by each integration cycle against the ideal packets, fast mode, com
 .csparam tclk={1/fclk} cycles={cycles} half_hv={vdd/2}
 .include spice/integrator.spice
 
-* As in the conversion benches: with gear, the npn13G2 thermal node stops the run at slow_cold.
-.option method=trap reltol=1e-4
+* As in integrator_charge, whose trapezoidal steps stopped on the PTAT core's Q2.
+.option method=gear reltol=1e-4 klu gmin=1e-11 trtol=1
 
 * SUPPLIES
 vdda_source vdda_ideal 0 pwl(0 0 5u {vdd})

@@ -4,8 +4,8 @@ Ratio of the PTAT and VBE steps of the integrator against the clock duty, either
 .csparam tclk={1/fclk} cycles={cycles} duty={duty} half_hv={vdd/2}
 .include spice/integrator.spice
 
-* With trapezoidal steps, as in integrator_charge, the PTAT core stopped the run at slow_cold
-* on a clock edge. The conversion decks' gear with KLU and gmin of 1e-11 is taken instead.
+* With trapezoidal steps the PTAT core's Q2 stopped the run on a clock edge at slow_cold, so the
+* deck takes the conversion decks' gear with KLU and gmin of 1e-11.
 .option method=gear reltol=1e-4 klu gmin=1e-11
 
 * SUPPLIES
