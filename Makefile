@@ -82,7 +82,7 @@ CROSSING_BENCHES := ptat_startup opamp_ac opamp_offset comparator_decision switc
 design_runs: duty_runs ratio_runs late_supply mode_change
 
 duty_runs: build
-	@for duty in 0.45 0.55; do \
+	@for duty in 0.45 0.5 0.55; do \
 	  signoff sim signoff/gostherm.toml conversion_fast --corner slow_cold --at duty=$$duty --out $(RUNS)/duty_$$duty; \
 	done
 

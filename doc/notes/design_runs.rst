@@ -1,0 +1,160 @@
+Design runs outside CI
+======================
+
+These runs answer findings of the design review and the crossings of the specification's ranges.
+They are too long for CI, or sit at corners that CI does not run.
+Each was run once with ``signoff sim`` on one ngspice thread, on a machine shared with other jobs.
+The drawn op-amp and sc_network are extracted wherever a bench uses them (the ``[[cell]]`` layout keys), and the other blocks are schematics.
+CPU times are ngspice's own where the deck prints them, and the user time of the run otherwise.
+``make design_runs`` and ``make crossings`` repeat the runs into build/design_runs.
+
+Clock duty
+----------
+
+The fast conversion ran at slow_cold with the clock duty at 45%, 50% and 54.9%.
+The code is 35 in all three.
+The figure that follows the duty finely is the code plus the integrator's residue at the end of ``run``, which we convert to counts with the packet size of the 50% run (0.13696 V a count) so that the three share one scale.
+
+=====  ====  ==========  ================  ==============  =========  ===========
+duty   code  residue     code + residue    against 50%     CPU time   timepoints
+=====  ====  ==========  ================  ==============  =========  ===========
+45%    35    -0.1829     34.817            +2.4e-4         903 s      71,592
+50%    35    -0.1912     34.809                            901 s      71,254
+54.9%  35    -0.2178     34.782            -7.6e-4         911 s      71,039
+=====  ====  ==========  ================  ==============  =========  ===========
+
+The readings agree within 1e-3 of each other, which meets the design review's bound.
+In the ratio μ the spread is 2.7e-4, or 0.035 count of 128.
+The analog error at 50% is 0.048 count, as in CI, and 0.041 count at 54.9%.
+
+The run at exactly 55% stopped with 'timestep too small' at 39.5 us, on Q2 of the PTAT core (``xbias.xq2[7]``), after 395 s of transient analysis.
+The 54.9% run stands in for it.
+
+Note that conversion_fast reads ΔVBE one step before a whole clock period, which is the end of phase 1 only at 50% duty.
+At 45% that read falls 30 ns into phase 2, so the deck printed ΔVBE as 20.8 mV and a code error of 15.2 counts.
+The code and the residue are read at the duty's own phase ends and are not affected, and the table above does not use the deck's ΔVBE.
+
+Step ratio
+----------
+
+integrator_ratio runs the front end, the integrator, the switch driver and the comparator with a fixed branch pattern (one VBE cycle in three) over 24 cycles.
+It reads each step of vint and divides the mean PTAT step by the mean VBE step.
+It also gives the same ratio of the ideal packets from the front-end voltages at the phase ends, and the quotient of the two.
+The runs are at slow_cold, where the op-amp and the front end are slowest.
+
+=========  =====  ==========  ============  ===========  ==============  ========
+mode       duty   step ratio  packet ratio  quotient     against 50%     CPU time
+=========  =====  ==========  ============  ===========  ==============  ========
+fast       45%    0.37282     0.37275       1.0002       +7.5e-4         185 s
+fast       50%    0.37254     0.37258       0.99988                      193 s
+fast       55%    0.37211     0.37224       0.99964      -1.15e-3        200 s
+low power  45%    0.37323     0.37293       1.0008       -3e-5           221 s
+low power  50%    0.37324     0.37293       1.0008                       201 s
+low power  55%    0.37324     0.37293       1.0008       0               202 s
+=========  =====  ==========  ============  ===========  ==============  ========
+
+In low-power mode the ratio does not move with the duty.
+In fast mode it moves by -1.15e-3 from 50% to 55%, which misses the 1e-3 bound.
+About four fifths of that comes from the front end, because the packet ratio moves by -0.91e-3 and the integrator's quotient by -0.24e-3.
+The PTAT packet falls by 33 uV (38 uV of ΔVBE) when phase 2 shortens, so vbe_lo has not settled to the plan's 10 uV at the end of a 55% phase 2 at slow_cold.
+In the reading this is 2.3e-4 of μ, or 0.03 count of 128, which agrees with the 54.9% conversion above.
+
+The fixed pattern moves more VBE charge than PTAT charge at slow_cold, so vint ends about 0.3 V below vcm, which is a harder case for the op-amp than the conversion.
+Both steps are 0.5 to 0.6% below their ideal packets in every case, a gain error that is common to the two branches and leaves the ratio alone.
+With the trapezoidal steps of integrator_charge this bench stopped on Q2 of the PTAT core at 36.5 us, so it runs with gear and KLU as the conversion decks do.
+
+Late analog supply
+------------------
+
+late_supply ran at tt with the drawn op-amp and sc_network extracted.
+vdda starts to rise 100 us after ``rst_n`` with ``start`` high.
+``bias_ok`` rises 4.0 us into the ramp and ``run`` 19.50 us after the ramp starts, for 128 cycles.
+The first ``done`` gives code 45, the code of conversion_fast at tt.
+The run took 1,088 s on one thread (the deck prints no CPU time).
+
+Mode change during a conversion
+-------------------------------
+
+mode_change runs the macro at tt with a host clock that follows ``fast_mode``, 1 MHz in fast mode and 100 kHz in low-power mode, picked in the host's own logic and fed through a kit buffer as in the conversion decks.
+Both changes of clock fall where both host clocks are low.
+The host settles the bias in fast mode, drops to low power at 17.25 us and raises ``start``, and goes back to fast mode at 83.25 us, while the low-power conversion runs.
+
+=============================================  =======================
+event                                          result
+=============================================  =======================
+low-power ``run``                              57.5 to 83.5 us (2.6 cycles)
+``done`` before the restarted conversion ends  none
+restarted ``run``                              87.5 to 215.5 us, 128 cycles, ``fast`` high
+first ``done``                                 216.5 us, code 45
+code against the front end's own ratio         0.56 count (44.44 expected)
+analog error                                   0.041 count
+=============================================  =======================
+
+The conversion is abandoned without ``done``, restarts under the new mode and gives the code of conversion_fast at tt.
+The run took 930 s and 76,193 timepoints.
+
+Crossings
+---------
+
+signoff/crossings.toml holds four corners that cross the ranges of the locked ones.
+
+================  =======  =====  =====  ======  ========================
+corner            process  vdda   vddd   temp    res, cap, hbt
+================  =======  =====  =====  ======  ========================
+slow_cold_high    ss       3.63   1.08   -40 C   wcs
+fast_hot_low      ff       2.97   1.32   125 C   bcs
+tt_passives_high  tt       3.3    1.2    25 C    res and cap wcs, hbt typ
+tt_passives_low   tt       3.3    1.2    25 C    res and cap bcs, hbt typ
+================  =======  =====  =====  ======  ========================
+
+Each block's shortest bench ran once at each of them.
+opamp_offset ran without mismatch, so it gives the systematic offset, which chopping does not remove.
+
+The table gives each figure at slow_cold_high, fast_hot_low, tt_passives_high and tt_passives_low, in that order, with the bound that judges it.
+"Specification" is one of its rows and "plan" a figure of the plan.
+
+=====================  ==========================  ================================  ======================  ========
+bench                  figure                      values                            bound                   result
+=====================  ==========================  ================================  ======================  ========
+ptat_startup           settling time               5.93, 3.56, 5.63, 3.74 us         20 us, specification    met
+opamp_ac               GBW, fast                   9.65, 12.72, 9.47, 13.28 MHz      5 MHz, specification    met
+opamp_ac               GBW, fast                   as above                          9.5 MHz, plan           missed at tt_passives_high
+opamp_ac               GBW, low power              1.04, 1.35, 0.99, 1.44 MHz        0.95 MHz, plan          met
+opamp_ac               phase margin, fast          67.0, 61.8, 67.5, 62.2 degrees    60, specification       met
+opamp_ac               phase margin, low power     64.4, 61.4, 64.8, 61.3 degrees    60, specification       met
+opamp_ac               DC gain, fast               85.8, 84.2, 85.4, 85.2 dB         80 dB, plan             met
+opamp_ac               DC gain, low power          88.2, 87.1, 88.1, 88.0 dB         80 dB, plan             met
+opamp_offset           systematic offset, fast     -35, -105, -49, -65 uV            about 20 uV, plan       missed
+opamp_offset           systematic offset, low pwr  49, 44, 47, 44 uV                 about 20 uV, plan       missed
+comparator_decision    decision time, 1 mV         1.31, 1.68, 1.41, 1.33 ns         100 ns, plan            met
+switch_timing          non-overlap gap             18.1, 14.9, 19.1, 14.0 ns         10 to 40 ns, plan       met
+switch_timing          phase-2 margin              19.6, 17.4, 20.9, 15.8 ns         5 ns, plan              met
+switch_timing          vdda current, fast          2.95, 2.17, 2.61, 2.30 uA         8 uA, plan              met
+sc_leakage             current into vg, hold       0.15, 0.15, 0.15, 0.15 fA         5 fA, plan              met
+sc_leakage             slope at vcm +/- 4.5 mV     0.05, 134, 0.02, 0.02 fA/mV       17 fA/mV, plan          missed at fast_hot_low
+sc_leakage             even part at 4.5 mV         0.13, 16.0, 0.11, 0.11 fA         5 fA, plan              missed at fast_hot_low
+vcm_kick               error 400 ns after 80 fC    9, 27, 10, 25 uV                  50 uV, vcm follower     met
+vcm_kick               error 400 ns after 150 fC   18, 53, 19, 49 uV                 none                    recorded
+integrator_charge      charge error of 128 cycles  -0.025, -0.060, -0.035, -0.064       0.5 count, plan         met
+=====================  ==========================  ================================  ======================  ========
+
+The op-amp is extracted in opamp_ac and opamp_offset, and sc_network in sc_leakage.
+The sc_leakage slope and even part are the worst of the hold, VBE phase-2 and PTAT phase-2 states (72.8, 88.7 and 134.1 fA/mV at fast_hot_low).
+The misses at the crossings are the ones that the locked corners already show (the plan's GBW floor, the unchopped offset and the leakage slope), and none is new in kind.
+The 9.47 MHz at tt_passives_high comes with the high resistors, which take the PTAT core current down (0.91 uA a unit in ptat_startup), and the high capacitors.
+The systematic offset is largest at fast_hot_low, at -105 uV fast.
+
+integrator_charge at tt gives -0.054 count with sc_network extracted and -0.025 count on the schematic.
+Each packet error is larger extracted (0.57 mV a VBE packet and -0.39 mV a PTAT packet, against 0.04 and -0.06 mV on the schematic) because both packets come out 0.6 to 0.8% short, a gain error that the two branches share and that leaves μ alone.
+
+The integrator benches needed two changes before they ran.
+integrator_charge and integrator_loop had not followed the chopper, so they lacked the ``chop`` input of the switch driver and the ``chop_hv`` lines of the op-amp, and ngspice refused them.
+They now hold ``chop`` low through a kit buffer, with the 10 fF chop lines of the macro.
+With trapezoidal steps, Q2 of the PTAT core then stopped the run with 'timestep too small' at tt with either passive extreme (at 1.16 and 22.0 us) and at slow_cold_high (38.0 us), and integrator_loop stopped at tt in the supply ramp.
+With gear and KLU at the default trtol the stops moved to tt_passives_low (1.18 us) and slow_cold_high (10.5 us).
+The conversion decks run their start-up at trtol 1, and with gear, KLU, gmin of 1e-11 and trtol 1 over the whole run integrator_charge runs at tt and at the four crossings and integrator_loop at tt, at about 1.5 times the CPU time.
+integrator_loop at tt now gives 0.57 mV a VBE packet, -0.39 mV a PTAT packet and -0.054 count.
+
+CPU times were 3 to 30 s for ptat_startup, opamp_ac, opamp_offset, comparator_decision and vcm_kick, about 1 s for sc_leakage, 208 to 388 s for switch_timing (the longest at slow_cold_high) and 266 to 302 s for integrator_charge.
+
+The figures in this note come from the runs named above, with the op-amp and sc_network extracted and the other blocks on the schematic.
