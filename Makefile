@@ -81,26 +81,27 @@ CROSSING_BENCHES := ptat_startup opamp_ac opamp_offset comparator_decision switc
 
 design_runs: duty_runs ratio_runs late_supply mode_change
 
+# The 55% run stops with 'timestep too small' on the PTAT core's Q2, so 54.9% is run as well
 duty_runs: build
-	@for duty in 0.45 0.5 0.55; do \
-	  signoff sim signoff/gostherm.toml conversion_fast --corner slow_cold --at duty=$$duty --out $(RUNS)/duty_$$duty; \
+	@for duty in 0.45 0.5 0.549 0.55; do \
+	  signoff sim -j 1 signoff/gostherm.toml conversion_fast --corner slow_cold --at duty=$$duty --out $(RUNS)/duty_$$duty; \
 	done
 
 ratio_runs: build
 	@for mode in 1 0; do for duty in 0.45 0.5 0.55; do \
-	  signoff sim signoff/gostherm.toml integrator_ratio --corner slow_cold --at mode=$$mode --at duty=$$duty \
+	  signoff sim -j 1 signoff/gostherm.toml integrator_ratio --corner slow_cold --at mode=$$mode --at duty=$$duty \
 	    --out $(RUNS)/ratio_$${mode}_$$duty; \
 	done; done
 
 late_supply: build
-	signoff sim signoff/gostherm.toml late_supply --corner tt --out $(RUNS)/late_supply
+	signoff sim -j 1 signoff/gostherm.toml late_supply --corner tt --out $(RUNS)/late_supply
 
 mode_change: build
-	signoff sim signoff/gostherm.toml mode_change --corner tt --out $(RUNS)/mode_change
+	signoff sim -j 1 signoff/gostherm.toml mode_change --corner tt --out $(RUNS)/mode_change
 
 crossings: build
 	@for bench in $(CROSSING_BENCHES); do \
-	  signoff sim signoff/crossings.toml $$bench --corner $(CROSSINGS) --out $(RUNS)/crossings_$$bench; \
+	  signoff sim -j 1 signoff/crossings.toml $$bench --corner $(CROSSINGS) --out $(RUNS)/crossings_$$bench; \
 	done
 
 pending:
