@@ -58,6 +58,7 @@ In fast mode it moves by -1.15e-3 from 50% to 55%, which misses the 1e-3 bound.
 About four fifths of that comes from the front end, because the packet ratio moves by -0.91e-3 and the integrator's quotient by -0.24e-3.
 The PTAT packet falls by 33 uV (38 uV of ΔVBE) when phase 2 shortens, so vbe_lo has not settled to the plan's 10 uV at the end of a 55% phase 2 at slow_cold.
 In the reading this is 2.3e-4 of μ, or 0.03 count of 128, which agrees with the 54.9% conversion above.
+At tt the same step from 50% to 55% duty moves the fast-mode ratio by -2.8e-4 (0.53067 to 0.53052, 186 and 184 s), which meets the bound.
 
 The fixed pattern moves more VBE charge than PTAT charge at slow_cold, so vint ends about 0.3 V below vcm, which is a harder case for the op-amp than the conversion.
 Both steps are 0.5 to 0.6% below their ideal packets in every case, a gain error that is common to the two branches and leaves the ratio alone.
