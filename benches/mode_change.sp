@@ -8,7 +8,8 @@ Gostherm conversion abandoned by a change to fast mode and restarted, with the h
 
 .param tclk={1/fclk} edge=2n ramp=5u trst={3/fclk} rhost=200 rsupply=1
 
-* As in the fast conversion deck, whose fixture has a fixed clock and mode.
+* Options as in the fast conversion deck. The deck carries its own host, because the macro
+* fixture's clock and mode are fixed.
 .option method=gear reltol=1e-4 klu gmin=1e-11
 .model conversion_control_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/conversion_control_128.vvp"]
 
