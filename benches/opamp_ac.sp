@@ -119,7 +119,9 @@ foreach node $nodes
   let value = v($node)
   alterparam $params[$&index] = $&value
 end
-let x1_first = v(xloop.xdut.x1)
+* destroy all drops every vector, so the first x1 is kept as a variable
+let x1_level = v(xloop.xdut.x1)
+set x1_first = "$&x1_level"
 destroy all
 reset
 
@@ -140,7 +142,7 @@ foreach fast 1 0
   else
     set mode = lowpower
     * In low-power mode the M2 segment's gate follows x1 and the mode inverter's output is high.
-    alterparam ns_g2s = $&x1_first
+    alterparam ns_g2s = $x1_first
     let fast_b_level = high
     alterparam ns_fast_b = $&fast_b_level
   end

@@ -47,8 +47,8 @@ foreach old [glob -nocomplain *.mag] {
 unit_cell
 device nmos_1 nmos 1 1
 device nmos_2 nmos 2 1
-device pmos_half pmos 0.5 1
-device pmos_2 pmos 1 2
+device pmos_1 pmos 1 1
+device pmos_4 pmos 2 2
 
 load sc_network
 box 0 0 0 0
@@ -141,34 +141,31 @@ set row_p 44
 set vcm_y 36
 set vint_y 38
 set switches_p {
-    MRST pmos_half 0 vg vint rst_b
-    MVBV pmos_half 8 vbe_bot vg v_bot_vg_b
-    MVBC pmos_half 16 vbe_bot vcm v_bot_cm_b
-    MPBV pmos_2 24 ptat_bot vg p_bot_vg_b
-    MPBC pmos_2 32 ptat_bot vcm p_bot_cm_b
+    MRST pmos_1 0 vg vint rst_b
+    MVBV pmos_1 8 vbe_bot vg v_bot_vg_b
+    MVBC pmos_1 16 vbe_bot vcm v_bot_cm_b
+    MPBV pmos_4 24 ptat_bot vg p_bot_vg_b
+    MPBC pmos_4 32 ptat_bot vcm p_bot_cm_b
 }
 rect nwell -3 [expr {$row_p - 2}] 35.3 [expr {$row_p + 4.2}]
 rect metal4 -2 [expr {$vcm_y - 0.5}] 35 [expr {$vcm_y + 0.5}]
 
 foreach {name cell x plate other gate} $switches_p {
     place $cell $x $row_p $name
-    if {$cell eq "pmos_half"} {
+    if {$cell eq "pmos_1"} {
         set plate_x [expr {$x - 0.415}]
         set other_x [expr {$x + 0.415}]
-        gate_pads $x $row_p 0.47
-        gate_label $x [expr {$row_p + 0.47}] $gate
-        # The diffusion pads of a 0.5 um finger are under the metal2 minimum area, so each grows outward.
-        rect metal2 [expr {$plate_x - 0.385}] [expr {$row_p - 0.15}] [expr {$plate_x + 0.12}] [expr {$row_p + 0.15}]
-        rect metal2 [expr {$other_x - 0.12}] [expr {$row_p - 0.15}] [expr {$other_x + 0.385}] [expr {$row_p + 0.15}]
+        gate_pads $x $row_p 0.72
+        gate_label $x [expr {$row_p + 0.72}] $gate
         terminal $plate_x $row_p [dict get $top_bus $plate]
     } else {
         # outer diffusions take the plate and join on metal4, the middle one takes vg or vcm
         set plate_x [expr {$x - 0.83}]
         set right_x [expr {$x + 0.83}]
         set other_x $x
-        set gate_y [expr {$row_p + 1.05}]
-        gate_pads [expr {$x - 0.415}] $row_p 0.72
-        gate_pads [expr {$x + 0.415}] $row_p 0.72
+        set gate_y [expr {$row_p + 1.55}]
+        gate_pads [expr {$x - 0.415}] $row_p 1.22
+        gate_pads [expr {$x + 0.415}] $row_p 1.22
         rect metal2 [expr {$x - 0.53}] [expr {$gate_y - 0.12}] [expr {$x + 0.53}] [expr {$gate_y + 0.12}]
         pin metal2 $x $gate_y $gate
         terminal $plate_x $row_p [dict get $top_bus $plate]

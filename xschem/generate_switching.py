@@ -40,16 +40,16 @@ def sc_network():
     # bottom-plate, virtual-ground and reset switches in the vcm well
     # Each vcm switch matches its vg twin: the charge that the vcm switch leaves on the bottom plate
     # as it opens enters vg, and the charge that the vg switch leaves there as it opens is lost.
-    sch.mos("MVBC", "pmos", "vbe_bot", "v_bot_cm_b", "vcm", "vcm", 0.5, 0.45,
+    sch.mos("MVBC", "pmos", "vbe_bot", "v_bot_cm_b", "vcm", "vcm", 1, 0.45,
             note="as MVBV, so their charges cancel")
-    sch.mos("MVBV", "pmos", "vbe_bot", "v_bot_vg_b", "vg", "vcm", 0.5, 0.45,
-            note="Ron 36k at slow_cold into 0.2 pF, 7 ns; its width leaks into vg")
-    sch.mos("MPBC", "pmos", "ptat_bot", "p_bot_cm_b", "vcm", "vcm", 2, 0.45, fingers=2,
+    sch.mos("MVBV", "pmos", "vbe_bot", "v_bot_vg_b", "vg", "vcm", 1, 0.45,
+            note="Ron 18k at slow_cold into 0.2 pF, 4 ns; its width leaks into vg")
+    sch.mos("MPBC", "pmos", "ptat_bot", "p_bot_cm_b", "vcm", "vcm", 4, 0.45, fingers=2,
             note="as MPBV, so their charges cancel")
-    sch.mos("MPBV", "pmos", "ptat_bot", "p_bot_vg_b", "vg", "vcm", 2, 0.45, fingers=2,
-            note="Ron 9k at slow_cold, small beside 26k of vbe_lo; its width leaks into vg")
-    sch.mos("MRST", "pmos", "vint", "rst_b", "vg", "vcm", 0.5, 0.45,
-            note="clears C_int in 60 ns, reset lasts 4 cycles; its width leaks into vg")
+    sch.mos("MPBV", "pmos", "ptat_bot", "p_bot_vg_b", "vg", "vcm", 4, 0.45, fingers=2,
+            note="Ron 4.6k at slow_cold, in series with 26k of vbe_lo; its width leaks into vg")
+    sch.mos("MRST", "pmos", "vint", "rst_b", "vg", "vcm", 1, 0.45,
+            note="clears C_int in 30 ns, reset lasts 4 cycles")
 
     # Drawn in layout/sc_network.tcl, so the wire loads come from extraction.
     sch.write(FOLDER)

@@ -52,16 +52,24 @@ Until the op-amp carries its input chopper, the bench stands in for it with two 
 Without the chopper the first schematic gave 96 fA/mV, and the chopper stand-in adds about 30.
 The drawn network alone is about 45 fA/mV in the hold.
 
-The widths in the first columns are MPBV, MPBC, MVBV, MVBC and MRST.
-The last two rows narrow the switches as far as settling allows.
-MPBV at 2 um adds 9 kOhm at slow_cold to the 26 kOhm of vbe_lo, MVBV at 0.5 um gives 7 ns into C_vbe, and MRST at 0.5 um still clears C_int within a reset cycle.
+The widths in the first column are MPBV, MPBC, MVBV, MVBC and MRST.
 Each vcm switch keeps the width of its vg twin, so that their charges cancel (see the note on the charge error of the PTAT bottom-plate switches).
 
-The slope is still more than three times the plan's 17 fA/mV.
-The chopper stand-in alone takes about 30 fA/mV at 1 um, and every switch that touches vg is now at or near the narrowest width that settles.
+The last two rows were tried and taken back, and the drawn network stays at 4, 4, 1, 1 and 1 um.
 
-Averaged over a cycle at fast_hot (half in the hold, the phase 2 split by mu = 0.46), the even part is 7.6 fA at 4.5 mV with the narrowest network, against 10.8 fA before.
-It grows with the square of the offset, so 5 fA needs at most 3.6 mV at 3 sigma, a sigma of 1.2 mV for each chop state, where the plan designs for 1.5 mV.
+- With the PTAT pair at 2 um, MPBV adds 9 kOhm at slow_cold to the 26 kOhm of vbe_lo.
+  The step-ratio run of the design runs (integrator_ratio, slow_cold, fast mode, drawn op-amp of the GBW-floor sizing) then moved by -1.5e-3 from 50% to 55% duty, against -1.15e-3 with 4 um and a bound of 1e-3.
+- With the reset switch at 0.5 um, its resistance and C_int put a pole-zero pair near the low-power crossover in the reset state.
+  opamp_ac on the extracted cells gave 60.95 degrees of low-power phase margin at fast_hot, against 62.4 with 1 um and a limit of 60.
+- The VBE pair at 0.5 um alone would take about 4 fA/mV off the hold and 8 off the VBE phase 2, which is not worth a new settling case.
+
+The conversion_fast run at tt with the narrowest network gave code 45 and an analog error of 0.035 count, and the same run at slow_cold stopped with 'timestep too small' on Q2 of the PTAT core at 116.5 us.
+
+The slope stays more than four times the plan's 17 fA/mV.
+The chopper stand-in alone takes about 30 fA/mV at 1 um, and the switches that touch vg are at the narrowest widths that settle and keep the phase margin.
+
+Averaged over a cycle at fast_hot (half in the hold, the phase 2 split by mu = 0.46), the even part is 10.8 fA at 4.5 mV with the drawn network (7.6 fA with the narrowest one).
+It grows with the square of the offset, so 5 fA needs at most 3.1 mV at 3 sigma, a sigma of 1.0 mV for each chop state, where the plan designs for 1.5 mV.
 The measured even part is about a third of the ideal-diode estimate Is (Vos/VT)^2 / 2 for the same slope, which is why the slope target of the plan is stricter than the 5 fA that it stands for.
 
-The figures in this note come from sc_leakage runs at fast_hot, on the schematic for the first network and on the extracted layout for the drawn one.
+The leakage figures in this note come from sc_leakage runs at fast_hot, on the schematic for the first network and on the extracted layout for the others.
