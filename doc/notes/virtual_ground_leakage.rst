@@ -58,7 +58,7 @@ Each vcm switch keeps the width of its vg twin, so that their charges cancel (se
 The last two rows were tried and taken back, and the drawn network stays at 4, 4, 1, 1 and 1 um.
 
 - With the PTAT pair at 2 um, MPBV adds 9 kOhm at slow_cold to the 26 kOhm of vbe_lo.
-  The step-ratio run of the design runs (integrator_ratio, slow_cold, fast mode, drawn op-amp of the GBW-floor sizing) then moved by -1.5e-3 from 50% to 55% duty, against -1.15e-3 with 4 um and a bound of 1e-3.
+  With the narrowest network, the step-ratio run of the design runs (integrator_ratio, slow_cold, fast mode) moved by -1.5e-3 from 50% to 55% duty, against a bound of 1e-3, and most of the move was in the PTAT packet.
 - With the reset switch at 0.5 um, its resistance and C_int put a pole-zero pair near the low-power crossover in the reset state.
   opamp_ac on the extracted cells gave 60.95 degrees of low-power phase margin at fast_hot, against 62.4 with 1 um and a limit of 60.
 - The VBE pair at 0.5 um alone would take about 4 fA/mV off the hold and 8 off the VBE phase 2, which is not worth a new settling case.
