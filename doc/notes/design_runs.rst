@@ -60,6 +60,21 @@ The PTAT packet falls by 33 uV (38 uV of ΔVBE) when phase 2 shortens, so vbe_lo
 In the reading this is 2.3e-4 of μ, or 0.03 count of 128, which agrees with the 54.9% conversion above.
 At tt the same step from 50% to 55% duty moves the fast-mode ratio by -2.8e-4 (0.53067 to 0.53052, 186 and 184 s), which meets the bound.
 
+The fast-mode runs at slow_cold were repeated for three changes that aim at the 55% figure.
+
+==========================================================  ==================  ==================  ==========
+design                                                      ratio at 50%        ratio at 55%        move
+==========================================================  ==================  ==================  ==========
+op-amp resized for the GBW floor, drawn network             0.37302             0.37263             -1.05e-3
+the same with MPBV and MPBC at 2 um, MVBV, MVBC, MRST 0.5   0.37280             0.37223             -1.53e-3
+the same op-amp with MPBV and MPBC at 8 um                  0.37328             0.37296             -0.86e-3
+==========================================================  ==================  ==================  ==========
+
+The faster op-amp takes a tenth off the move, and the rest follows the resistance in series with C_ptat, where the 26 kOhm of vbe_lo at 1 uA is most of it.
+The 8 um pair meets the bound, but it raises the current into vg at fast_hot to 102, 118 and 222 fA/mV in the hold, VBE and PTAT phase-2 states (sc_leakage, extracted), against 75, 91 and 136 with 4 um, so the drawn network keeps 4 um.
+A larger unit current would shorten the vbe_lo pole, but supply_fast is 114.8 uA against its 120 uA limit.
+The fast-mode step ratio therefore stays 5% over the bound at 55% duty at slow_cold, which is 2.4e-4 of μ, or 0.03 count of 128.
+
 The fixed pattern moves more VBE charge than PTAT charge at slow_cold, so vint ends about 0.3 V below vcm, which is a harder case for the op-amp than the conversion.
 Both steps are 0.5 to 0.6% below their ideal packets in every case, a gain error that is common to the two branches and leaves the ratio alone.
 With the trapezoidal steps of integrator_charge this bench stopped on Q2 of the PTAT core at 36.5 us, so it runs with gear and KLU as the conversion decks do.
@@ -118,15 +133,15 @@ The table gives each figure at slow_cold_high, fast_hot_low, tt_passives_high an
 bench                  figure                      values                            bound                   result
 =====================  ==========================  ================================  ======================  ========
 ptat_startup           settling time               5.93, 3.56, 5.63, 3.74 us         20 us, specification    met
-opamp_ac               GBW, fast                   9.65, 12.72, 9.47, 13.28 MHz      5 MHz, specification    met
-opamp_ac               GBW, fast                   as above                          9.5 MHz, plan           missed at tt_passives_high
-opamp_ac               GBW, low power              1.04, 1.35, 0.99, 1.44 MHz        0.95 MHz, plan          met
-opamp_ac               phase margin, fast          67.0, 61.8, 67.5, 62.2 degrees    60, specification       met
-opamp_ac               phase margin, low power     64.4, 61.4, 64.8, 61.3 degrees    60, specification       met
-opamp_ac               DC gain, fast               85.8, 84.2, 85.4, 85.2 dB         80 dB, plan             met
-opamp_ac               DC gain, low power          88.2, 87.1, 88.1, 88.0 dB         80 dB, plan             met
-opamp_offset           systematic offset, fast     -35, -105, -49, -65 uV            about 20 uV, plan       missed
-opamp_offset           systematic offset, low pwr  49, 44, 47, 44 uV                 about 20 uV, plan       missed
+opamp_ac               GBW, fast                   10.28, 13.67, 10.14, 14.23 MHz    5 MHz, specification    met
+opamp_ac               GBW, fast                   as above                          9.5 MHz, plan           met
+opamp_ac               GBW, low power              1.09, 1.42, 1.04, 1.52 MHz        0.95 MHz, plan          met
+opamp_ac               phase margin, fast          68.2, 63.1, 68.7, 63.6 degrees    60, specification       met
+opamp_ac               phase margin, low power     65.4, 62.4, 65.7, 62.4 degrees    60, specification       met
+opamp_ac               DC gain, fast               84.1, 82.9, 83.8, 83.7 dB         80 dB, plan             met
+opamp_ac               DC gain, low power          86.4, 85.3, 86.3, 86.2 dB         80 dB, plan             met
+opamp_offset           systematic offset, fast     8.6, -7.3, 9.7, -3.9 uV           about 20 uV, plan       met
+opamp_offset           systematic offset, low pwr  17.2, -20.0, 3.5, -1.1 uV         about 20 uV, plan       met
 comparator_decision    decision time, 1 mV         1.31, 1.68, 1.41, 1.33 ns         100 ns, plan            met
 switch_timing          non-overlap gap             18.1, 14.9, 19.1, 14.0 ns         10 to 40 ns, plan       met
 switch_timing          phase-2 margin              19.6, 17.4, 20.9, 15.8 ns         5 ns, plan              met
@@ -141,9 +156,9 @@ integrator_charge      charge error of 128 cycles  -0.025, -0.060, -0.035, -0.06
 
 The op-amp is extracted in opamp_ac and opamp_offset, and sc_network in sc_leakage.
 The sc_leakage slope and even part are the worst of the hold, VBE phase-2 and PTAT phase-2 states (72.8, 88.7 and 134.1 fA/mV at fast_hot_low).
-The misses at the crossings are the ones that the locked corners already show (the plan's GBW floor, the unchopped offset and the leakage slope), and none is new in kind.
-The 9.47 MHz at tt_passives_high comes with the high resistors, which take the PTAT core current down (0.91 uA a unit in ptat_startup), and the high capacitors.
-The systematic offset is largest at fast_hot_low, at -105 uV fast.
+The op-amp rows come from a second run after the op-amp was resized for the GBW floor and its low-power M2 segment was added (see the notes on the GBW floor and on the systematic offset).
+The first run, on the earlier op-amp, gave 9.47 MHz at tt_passives_high, where the high resistors take the PTAT core current down (0.91 uA a unit in ptat_startup), and a systematic offset of -35 to -105 uV fast and 44 to 49 uV low-power.
+The only miss left at the crossings is the leakage slope, which the locked fast_hot corner shows as well.
 
 integrator_charge at tt gives -0.054 count with sc_network extracted and -0.025 count on the schematic.
 Each packet error is larger extracted (0.57 mV a VBE packet and -0.39 mV a PTAT packet, against 0.04 and -0.06 mV on the schematic) because both packets come out 0.6 to 0.8% short, a gain error that the two branches share and that leaves μ alone.
