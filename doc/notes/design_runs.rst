@@ -73,7 +73,7 @@ the same op-amp with MPBV and MPBC at 8 um                  0.37328             
 The faster op-amp takes a tenth off the move, and the rest follows the resistance in series with C_ptat, where the 26 kOhm of vbe_lo at 1 uA is most of it.
 The 8 um pair meets the bound, but it raises the current into vg at fast_hot to 102, 118 and 222 fA/mV in the hold, VBE and PTAT phase-2 states (sc_leakage, extracted), against 75, 91 and 136 with 4 um, so the drawn network keeps 4 um.
 A larger unit current would shorten the vbe_lo pole, but supply_fast is 114.8 uA against its 120 uA limit.
-The fast-mode step ratio therefore stays 5% over the bound at 55% duty at slow_cold, which is 2.4e-4 of μ, or 0.03 count of 128.
+The fast-mode step ratio therefore stays 5% over the bound at 55% duty at slow_cold, which is 2.1e-4 of μ, or 0.03 count of 128.
 
 The fixed pattern moves more VBE charge than PTAT charge at slow_cold, so vint ends about 0.3 V below vcm, which is a harder case for the op-amp than the conversion.
 Both steps are 0.5 to 0.6% below their ideal packets in every case, a gain error that is common to the two branches and leaves the ratio alone.
