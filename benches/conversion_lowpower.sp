@@ -6,21 +6,22 @@ Gostherm 128-cycle low-power conversion started from idle
 * The bridges of the compiled logic make ngspice cut trtol from 7 to 1 for the
 * whole circuit, which doubles the timepoints on the switching edges, so xtrtol
 * puts back the analog default once the bias is up. KLU factors the matrix at
-* slow_cold in a tenth of the time of the default solver. reltol 1e-3 halves the
-* timepoints against 1e-4, as the note on the run time of the 128-cycle
-* conversion shows. This deck runs at tt alone and keeps the kit's gmin. With
+* slow_cold in a tenth of the time of the default solver. reltol 3e-4 takes a
+* quarter off the timepoints against 1e-4 and moves the code by nothing, and
+* 1e-3 stopped the run, as the note on the run time of the 128-cycle conversion
+* shows. This deck runs at tt alone and keeps the kit's gmin. With
 * gmin raised to 1e-11, as the fast deck needs at fast_hot, ngspice stopped here
 * with 'timestep too small' in the supply ramp or on a clock edge after run.
-.option method=gear reltol=1e-3 klu
+.option method=gear reltol=3e-4 klu
 .model conversion_control_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/conversion_control_128.vvp"]
 
 * STEP BREAKPOINTS
-* At reltol 1e-3 the step grows to several nanoseconds over the slow ramp of the
-* non-overlap delay, and a step that lands in the switching after it left NaN in
+* At reltol 1e-3 the step grew to several nanoseconds over the slow ramp of the
+* non-overlap delay, and a step that landed in the switching after it left NaN in
 * the solution at every smaller step, which ngspice reports as 'timestep too
 * small' on the first npn13G2 it tests. Breakpoints every 4 ns from 6 ns to 34 ns
-* after each clock edge keep the step short across that window at every corner.
-* Each source drives only its own resistor.
+* after each clock edge keep the step short across that window. Each source
+* drives only its own resistor.
 vmark_rise_early mark_rise_early 0 pulse(0 1 {tclk/2+6n} 4n 4n 4n {tclk})
 rmark_rise_early mark_rise_early 0 1k
 vmark_rise_late mark_rise_late 0 pulse(0 1 {tclk/2+22n} 4n 4n 4n {tclk})

@@ -34,7 +34,63 @@ At fast_hot three more measures were needed.
 - With ``xtrtol`` 7 after the start-up, the PTAT core stopped the run on the clock edge at 31.5 us with the self-heating network on, and ran clean with it off.
   The npn13G2 instances of ptat_core and front_end now carry ``selft=0`` (through a project symbol that passes the parameter), and the note on self-heating gives what that changes in VBE and ΔVBE.
 
-The decks therefore use gear at ``reltol=1e-4`` with KLU, ``gmin=1e-11``, ``xtrtol`` 7 after the first 6 us, and steps of up to 100 ns between the clock edges in the fast conversion (1 us low-power).
+With these measures the decks used gear at ``reltol=1e-4`` with KLU, ``gmin=1e-11``, ``xtrtol`` 7 after the first 6 us, and steps of up to 100 ns between the clock edges in the fast conversion (200 ns low-power).
 On the 128-cycle fast conversion at tt, ``xtrtol`` 7 moved the code by nothing (48 in both), VBE by less than 1 uV and ΔVBE by 0.4 uV, and the integrator's residue at the end of ``run`` from 1.72 mV to 2.90 mV (about 0.008 count, at 0.14 V of vint a count), against the same run at ``trtol`` 1. That reference run took 1,111 s and 148,898 timepoints.
 
-The figures in this note come from runs of the macro and of the switch driver on the schematic.
+Where the time goes with the extracted cells
+--------------------------------------------
+
+With the op-amp and sc_network extracted, the fast conversion at tt took 872 CPU seconds at ``reltol=1e-4``.
+The matrix has 3,423 equations, and about 480 kit MOS transistors are evaluated at every Newton iteration whether they switch or not.
+Loading the matrix takes 86% of the time, about 2.1 ms an iteration, against 7% for the factorization.
+A profile of 20 cycles gave 458 accepted timepoints a cycle: about 75 to 100 in the first 5 ns after each clock edge, 60 to 90 in the burst that follows the non-overlap gap 19 to 24 ns later, and about 130 for the rest of the cycle.
+A timepoint took 3.7 iterations on average and 28% of the timepoints were rejected.
+
+ngspice raises an iteration limit below 100 to 100, so ``itl4`` does nothing below that value, and every step whose Newton iteration fails costs 100 iterations before it is cut by 8.
+Raising ``vntol`` to 10 or 100 uV took 1.5% off the iterations, so the node voltage test near ground is not what sets the iteration count.
+
+The stop on the PTAT core transistor
+------------------------------------
+
+Every looser setting we tried stopped with 'timestep too small' and named ``xq2[7]`` of the PTAT core, or ``xq1``.
+We reproduced the stop on 40 us of the fast conversion at tt and took it apart:
+
+- With ``set ngdebug`` the solution vector holds NaN at the stop, and at no earlier time.
+  ngspice then cuts the step down to 1e-19 s and names the first transistor whose current test sees the NaN.
+- The nodes of the PTAT core were settled to their working values over the last timepoints before the stop.
+- With every npn13G2 replaced by a plain Gummel-Poon transistor in a copy of the netlist, the stop stayed and named the same instance.
+  The stop is therefore not in the kit's VBIC model, and not in its thermal node, which ``selft=0`` leaves tied to ground through 1 GOhm.
+- ``itl4=100`` gave exactly the same run, ``abstol=1e-10`` and the kit's gmin moved the stop to another clock edge, and the default solver moved it into the supply ramp.
+  Ideal resistors in the gap delays and plain capacitors for cap_cmim did not remove it either.
+- The stops fell 13 to 17 ns after a clock edge, where the gap delay ramps slowly and the step had grown to 5 ns, so the next step landed in the switching that follows the gap.
+
+The NaN itself was not traced to one device.
+What removes it is a step that never grows across the gap: breakpoints every 4 ns from 6 ns to 34 ns after each clock edge, from sources that drive only a resistor.
+At ``reltol=1e-4`` the same breakpoints add 7% timepoints and save nothing.
+
+Looser step control
+-------------------
+
+The fast deck now runs at ``reltol=1e-3`` with those breakpoints.
+On 20 cycles this gave 209 accepted timepoints a cycle against 458.
+
+=================================  =========  =======  ===========  ========  ==========  ====  ============  =========
+run                                CPU        elapsed  accepted     rejected  iterations  code  analog error  DR2 margin
+=================================  =========  =======  ===========  ========  ==========  ====  ============  =========
+fast, tt, reltol 1e-4              872 s      874 s    69,064       26,896    361,638     45    0.0406        18.2 ns
+fast, tt, reltol 1e-3              435 s      435 s    36,364       9,895     212,919     45    0.0435        18.1 ns
+fast, slow_cold, reltol 1e-3       406 s      408 s    36,309       9,849     204,747     35    0.0678        21.3 ns
+=================================  =========  =======  ===========  ========  ==========  ====  ============  =========
+
+At tt the two tolerances give the same code, VBE within 1 uV, ΔVBE within 25 uV (0.05%) and analog errors within 0.003 count.
+The CPU times are user plus system time of the ngspice process, measured with ``/usr/bin/time -v signoff sim`` while other runs shared the machine.
+
+We also tried:
+
+- ``xtrtol`` 20 at ``reltol=1e-4``: stop at 27.5 us on 40 us.
+- ``reltol=1e-3`` without breakpoints: stop at 18.5 us, and with ``tmax`` 8 ns or 4 ns at 19.5 us and 3.4 us.
+- ``option reltol`` in the control block before ``resume``: the resumed run kept the first tolerance, so the supply ramp cannot run tighter than the rest.
+- Steps of up to 1 us in the low-power deck at ``reltol=1e-3``: stop at 0.5 us in the supply ramp.
+- The low-power deck at ``reltol=1e-3`` with the breakpoints: stop at 475.02 us, 22 ns after a clock edge, 18 cycles into the conversion.
+
+The figures in this note come from runs of the macro and of the switch driver on the schematic, and from conversion_fast and conversion_lowpower runs with the drawn op-amp and sc_network extracted.
