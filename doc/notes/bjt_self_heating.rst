@@ -5,6 +5,8 @@ The kit's npn13G2 carries a thermal network (a thermal node with ``rth`` and ``c
 With the network on, the PTAT core stopped the fast conversion at fast_hot with 'timestep too small' on a clock edge, as the note on the run time of the 128-cycle conversion explains.
 Every npn13G2 of ptat_core and front_end now has ``selft=0``.
 The xschem symbol in ``xschem/devices`` passes the parameter, because the kit's symbol writes only ``Nx``.
+Later runs, recorded in the note on the run time of the 128-cycle conversion, found NaN in the solution at the stops with looser step control, and the stops stayed with a plain Gummel-Poon transistor in place of the npn13G2, so the thermal network is not their cause.
+Whether the network can be switched back on with the present step control was not tried.
 
 Each transistor dissipates a few microwatts at most, so the heating is small, but it is not zero.
 We measured it on ptat_core with front_end, after a 5 us supply ramp and 200 us of settling (gear, ``reltol=1e-5``), with the network on and off.

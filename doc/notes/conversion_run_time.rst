@@ -62,35 +62,45 @@ We reproduced the stop on 40 us of the fast conversion at tt and took it apart:
   The stop is therefore not in the kit's VBIC model, and not in its thermal node, which ``selft=0`` leaves tied to ground through 1 GOhm.
 - ``itl4=100`` gave exactly the same run, ``abstol=1e-10`` and the kit's gmin moved the stop to another clock edge, and the default solver moved it into the supply ramp.
   Ideal resistors in the gap delays and plain capacitors for cap_cmim did not remove it either.
-- The stops fell 13 to 17 ns after a clock edge, where the gap delay ramps slowly and the step had grown to 5 ns, so the next step landed in the switching that follows the gap.
+- Apart from those in the supply ramp, the stops fell 13 to 17 ns after a clock edge, where the gap delay ramps slowly and the step had grown to 5 ns, so the next step landed in the switching that follows the gap.
 
 The NaN itself was not traced to one device.
-What removes it is a step that never grows across the gap: breakpoints every 4 ns from 6 ns to 34 ns after each clock edge, from sources that drive only a resistor.
-At ``reltol=1e-4`` the same breakpoints add 7% timepoints and save nothing.
+Breakpoints every 4 ns from 6 ns to 34 ns after each clock edge, from sources that drive only a resistor, keep the step short across the gap.
+They carried the fast conversion at ``reltol=1e-3`` through tt and slow_cold, but not through fast_hot or the low-power conversion, as the next section shows.
+At ``reltol=1e-4`` the same breakpoints add 7% timepoints and save nothing, and whether ``reltol=3e-4`` needs them was not tried.
 
 Looser step control
 -------------------
 
-The fast deck now runs at ``reltol=1e-3`` with those breakpoints.
-On 20 cycles this gave 209 accepted timepoints a cycle against 458.
+At ``reltol=1e-3`` with the breakpoints, 20 cycles of the fast conversion took 209 accepted timepoints a cycle against 458, and the fast conversion met its row at tt and slow_cold in about 7 minutes.
+At fast_hot it still stopped, at 111.52 us, 20 ns after a clock edge, and the low-power conversion stopped at 475.02 us, 22 ns after a clock edge.
+Both decks therefore run at ``reltol=3e-4`` with the breakpoints.
 
-=================================  =========  =======  ===========  ========  ==========  ====  ============  =========
-run                                CPU        elapsed  accepted     rejected  iterations  code  analog error  DR2 margin
-=================================  =========  =======  ===========  ========  ==========  ====  ============  =========
-fast, tt, reltol 1e-4              872 s      874 s    69,064       26,896    361,638     45    0.0406        18.2 ns
-fast, tt, reltol 1e-3              435 s      435 s    36,364       9,895     212,919     45    0.0435        18.1 ns
-fast, slow_cold, reltol 1e-3       406 s      408 s    36,309       9,849     204,747     35    0.0678        21.3 ns
-=================================  =========  =======  ===========  ========  ==========  ====  ============  =========
+=====================================  ======  =======  ========  ========  ==========  ====  ============  ==========
+run                                    CPU     elapsed  accepted  rejected  iterations  code  analog error  DR2 margin
+=====================================  ======  =======  ========  ========  ==========  ====  ============  ==========
+fast, tt, reltol 1e-4                  872 s   874 s    69,064    26,896    361,638     45    0.0406        18.2 ns
+fast, tt, reltol 3e-4                  566 s   567 s    53,518    16,939    271,825     45    0.0446        18.2 ns
+fast, slow_cold, reltol 3e-4           558 s   563 s    52,800    16,704    263,346     35    0.0513        21.3 ns
+fast, fast_hot, reltol 3e-4            586 s   586 s    54,086    17,345    275,820     60    0.0361        15.9 ns
+fast, tt, reltol 1e-3                  435 s   435 s    36,364    9,895     212,919     45    0.0435        18.1 ns
+fast, slow_cold, reltol 1e-3           406 s   408 s    36,309    9,849     204,747     35    0.0678        21.3 ns
+fast, fast_hot, reltol 1e-3            296 s   --       26,228    7,080     283,211     --    --            stop at 111.52 us
+low-power, tt, reltol 1e-4             960 s   962 s    82,423    29,879    411,589     45    0.0844
+low-power, tt, reltol 3e-4             604 s   605 s    63,427    17,772    301,511     45    0.0841
+low-power, tt, reltol 1e-3             142 s   --       13,357    3,028     133,494     --    --            stop at 475.02 us
+=====================================  ======  =======  ========  ========  ==========  ====  ============  ==========
 
-At tt the two tolerances give the same code, VBE within 1 uV, ΔVBE within 25 uV (0.05%) and analog errors within 0.003 count.
-The CPU times are user plus system time of the ngspice process, measured with ``/usr/bin/time -v signoff sim`` while other runs shared the machine.
+At tt the fast conversion gives the same code at all three tolerances, VBE within 1 uV, ΔVBE within 25 uV (0.05%) and analog errors within 0.004 count.
+The low-power conversion gives the same code and analog errors within 0.0003 count at 1e-4 and 3e-4.
+The CPU times are user plus system time of the ngspice process, measured with ``/usr/bin/time -v signoff sim`` while other simulations kept the load of the eight cores at 5 to 7, so they run high against an idle machine.
+The low-power conversion is at 10.1 CPU minutes and the fast conversion at 9.3 to 9.8, so the margin to 10 minutes is thin.
 
 We also tried:
 
 - ``xtrtol`` 20 at ``reltol=1e-4``: stop at 27.5 us on 40 us.
 - ``reltol=1e-3`` without breakpoints: stop at 18.5 us, and with ``tmax`` 8 ns or 4 ns at 19.5 us and 3.4 us.
 - ``option reltol`` in the control block before ``resume``: the resumed run kept the first tolerance, so the supply ramp cannot run tighter than the rest.
-- Steps of up to 1 us in the low-power deck at ``reltol=1e-3``: stop at 0.5 us in the supply ramp.
-- The low-power deck at ``reltol=1e-3`` with the breakpoints: stop at 475.02 us, 22 ns after a clock edge, 18 cycles into the conversion.
+- Steps of up to 1 us in the low-power deck at ``reltol=1e-3``: stop at 0.5 us in the supply ramp, so that deck keeps its 200 ns step limit.
 
 The figures in this note come from runs of the macro and of the switch driver on the schematic, and from conversion_fast and conversion_lowpower runs with the drawn op-amp and sc_network extracted.
