@@ -67,7 +67,8 @@ We reproduced the stop on 40 us of the fast conversion at tt and took it apart:
 The NaN itself was not traced to one device.
 Breakpoints every 4 ns from 6 ns to 34 ns after each clock edge, from sources that drive only a resistor, keep the step short across the gap.
 They carried the fast conversion at ``reltol=1e-3`` through tt and slow_cold, but not through fast_hot or the low-power conversion, as the next section shows.
-At ``reltol=1e-4`` the same breakpoints add 7% timepoints and save nothing, and whether ``reltol=3e-4`` needs them was not tried.
+At ``reltol=1e-4`` the same breakpoints add 7% timepoints and save nothing.
+At ``reltol=3e-4`` they are needed: without them the low-power conversion stopped at 135.04 us, 35 ns after a clock edge.
 
 Looser step control
 -------------------
@@ -102,5 +103,6 @@ We also tried:
 - ``reltol=1e-3`` without breakpoints: stop at 18.5 us, and with ``tmax`` 8 ns or 4 ns at 19.5 us and 3.4 us.
 - ``option reltol`` in the control block before ``resume``: the resumed run kept the first tolerance, so the supply ramp cannot run tighter than the rest.
 - Steps of up to 1 us in the low-power deck at ``reltol=1e-3``: stop at 0.5 us in the supply ramp, so that deck keeps its 200 ns step limit.
+- The low-power deck at ``reltol=3e-4`` without the breakpoints: stop at 135.04 us after 62 CPU seconds.
 
 The figures in this note come from runs of the macro and of the switch driver on the schematic, and from conversion_fast and conversion_lowpower runs with the drawn op-amp and sc_network extracted.
