@@ -34,7 +34,75 @@ At fast_hot three more measures were needed.
 - With ``xtrtol`` 7 after the start-up, the PTAT core stopped the run on the clock edge at 31.5 us with the self-heating network on, and ran clean with it off.
   The npn13G2 instances of ptat_core and front_end now carry ``selft=0`` (through a project symbol that passes the parameter), and the note on self-heating gives what that changes in VBE and ΔVBE.
 
-The decks therefore use gear at ``reltol=1e-4`` with KLU, ``gmin=1e-11``, ``xtrtol`` 7 after the first 6 us, and steps of up to 100 ns between the clock edges in the fast conversion (1 us low-power).
+With these measures the decks used gear at ``reltol=1e-4`` with KLU, ``gmin=1e-11``, ``xtrtol`` 7 after the first 6 us, and steps of up to 100 ns between the clock edges in the fast conversion (200 ns low-power).
 On the 128-cycle fast conversion at tt, ``xtrtol`` 7 moved the code by nothing (48 in both), VBE by less than 1 uV and ΔVBE by 0.4 uV, and the integrator's residue at the end of ``run`` from 1.72 mV to 2.90 mV (about 0.008 count, at 0.14 V of vint a count), against the same run at ``trtol`` 1. That reference run took 1,111 s and 148,898 timepoints.
 
-The figures in this note come from runs of the macro and of the switch driver on the schematic.
+Where the time goes with the extracted cells
+--------------------------------------------
+
+With the op-amp and sc_network extracted, the fast conversion at tt took 872 CPU seconds at ``reltol=1e-4``.
+The matrix has 3,423 equations, and about 480 kit MOS transistors are evaluated at every Newton iteration whether they switch or not.
+Loading the matrix takes 86% of the time, about 2.1 ms an iteration, against 7% for the factorization.
+A profile of 20 cycles gave 458 accepted timepoints a cycle: about 75 to 100 in the first 5 ns after each clock edge, 60 to 90 in the burst that follows the non-overlap gap 19 to 24 ns later, and about 130 for the rest of the cycle.
+A timepoint took 3.7 iterations on average and 28% of the timepoints were rejected.
+
+ngspice raises an iteration limit below 100 to 100, so ``itl4`` does nothing below that value, and every step whose Newton iteration fails costs 100 iterations before it is cut by 8.
+Raising ``vntol`` to 10 or 100 uV took 1.5% off the iterations, so the node voltage test near ground is not what sets the iteration count.
+
+The stop on the PTAT core transistor
+------------------------------------
+
+Every looser setting we tried stopped with 'timestep too small' and named ``xq2[7]`` of the PTAT core, or ``xq1``.
+We reproduced the stop on 40 us of the fast conversion at tt and took it apart:
+
+- With ``set ngdebug`` the solution vector holds NaN at the stop, and at no earlier time.
+  ngspice then cuts the step down to 1e-19 s and names the first transistor whose current test sees the NaN.
+- The nodes of the PTAT core were settled to their working values over the last timepoints before the stop.
+- With every npn13G2 replaced by a plain Gummel-Poon transistor in a copy of the netlist, the stop stayed and named the same instance.
+  The stop is therefore not in the kit's VBIC model, and not in its thermal node, which ``selft=0`` leaves tied to ground through 1 GOhm.
+- ``itl4=100`` gave exactly the same run, ``abstol=1e-10`` and the kit's gmin moved the stop to another clock edge, and the default solver moved it into the supply ramp.
+  Ideal resistors in the gap delays and plain capacitors for cap_cmim did not remove it either.
+- Apart from those in the supply ramp, the stops fell 13 to 17 ns after a clock edge, where the gap delay ramps slowly and the step had grown to 5 ns, so the next step landed in the switching that follows the gap.
+
+The NaN itself was not traced to one device.
+Breakpoints every 4 ns from 6 ns to 34 ns after each clock edge, from sources that drive only a resistor, keep the step short across the gap.
+They carried the fast conversion at ``reltol=1e-3`` through tt and slow_cold, but not through fast_hot or the low-power conversion, as the next section shows.
+At ``reltol=1e-4`` the same breakpoints add 7% timepoints and save nothing.
+At ``reltol=3e-4`` they are needed: without them the low-power conversion stopped at 135.04 us, 35 ns after a clock edge.
+
+Looser step control
+-------------------
+
+At ``reltol=1e-3`` with the breakpoints, 20 cycles of the fast conversion took 209 accepted timepoints a cycle against 458, and the fast conversion met its row at tt and slow_cold in about 7 minutes.
+At fast_hot it still stopped, at 111.52 us, 20 ns after a clock edge, and the low-power conversion stopped at 475.02 us, 22 ns after a clock edge.
+Both decks therefore run at ``reltol=3e-4`` with the breakpoints.
+
+=====================================  ======  =======  ========  ========  ==========  ====  ============  ==========
+run                                    CPU     elapsed  accepted  rejected  iterations  code  analog error  DR2 margin
+=====================================  ======  =======  ========  ========  ==========  ====  ============  ==========
+fast, tt, reltol 1e-4                  872 s   874 s    69,064    26,896    361,638     45    0.0406        18.2 ns
+fast, tt, reltol 3e-4                  566 s   567 s    53,518    16,939    271,825     45    0.0446        18.2 ns
+fast, slow_cold, reltol 3e-4           558 s   563 s    52,800    16,704    263,346     35    0.0513        21.3 ns
+fast, fast_hot, reltol 3e-4            586 s   586 s    54,086    17,345    275,820     60    0.0361        15.9 ns
+fast, tt, reltol 1e-3                  435 s   435 s    36,364    9,895     212,919     45    0.0435        18.1 ns
+fast, slow_cold, reltol 1e-3           406 s   408 s    36,309    9,849     204,747     35    0.0678        21.3 ns
+fast, fast_hot, reltol 1e-3            296 s   --       26,228    7,080     283,211     --    --            stop at 111.52 us
+low-power, tt, reltol 1e-4             960 s   962 s    82,423    29,879    411,589     45    0.0844
+low-power, tt, reltol 3e-4             604 s   605 s    63,427    17,772    301,511     45    0.0841
+low-power, tt, reltol 1e-3             142 s   --       13,357    3,028     133,494     --    --            stop at 475.02 us
+=====================================  ======  =======  ========  ========  ==========  ====  ============  ==========
+
+At tt the fast conversion gives the same code at all three tolerances, VBE within 1 uV, ΔVBE within 25 uV (0.05%) and analog errors within 0.004 count.
+The low-power conversion gives the same code and analog errors within 0.0003 count at 1e-4 and 3e-4.
+The CPU times are user plus system time of the ngspice process, measured with ``/usr/bin/time -v signoff sim`` while other simulations kept the load of the eight cores at 5 to 7, so they run high against an idle machine.
+The low-power conversion is at 10.1 CPU minutes and the fast conversion at 9.3 to 9.8, so the margin to 10 minutes is thin.
+
+We also tried:
+
+- ``xtrtol`` 20 at ``reltol=1e-4``: stop at 27.5 us on 40 us.
+- ``reltol=1e-3`` without breakpoints: stop at 18.5 us, and with ``tmax`` 8 ns or 4 ns at 19.5 us and 3.4 us.
+- ``option reltol`` in the control block before ``resume``: the resumed run kept the first tolerance, so the supply ramp cannot run tighter than the rest.
+- Steps of up to 1 us in the low-power deck at ``reltol=1e-3``: stop at 0.5 us in the supply ramp, so that deck keeps its 200 ns step limit.
+- The low-power deck at ``reltol=3e-4`` without the breakpoints: stop at 135.04 us after 62 CPU seconds.
+
+The figures in this note come from runs of the macro and of the switch driver on the schematic, and from conversion_fast and conversion_lowpower runs with the drawn op-amp and sc_network extracted.
