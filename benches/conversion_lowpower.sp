@@ -103,7 +103,7 @@ let cycle = 0
 let ptat_sum = 0
 let vbe_sum = 0
 while cycle < 128
-  let end1 = floor(($first_cycle + cycle + 1) * tclk / step) - 1
+  let end1 = floor(($first_cycle + cycle + 0.5 + duty) * tclk / step) - 1
   let end2 = floor(($first_cycle + cycle + 1.5) * tclk / step) - 1
   let ptat_sum = ptat_sum + v(xmacro.vbe_hi)[end1] - v(xmacro.vbe_lo)[end2]
   let vbe_sum = vbe_sum + v(xmacro.vbe_hi)[end2] - v(xmacro.gnd_bjt)[end1]
