@@ -45,9 +45,9 @@ xwire chop_hv vss cparasitic C=20f
 * Each gate level comes from its own source through a kit resistor, so that one loop can be set to
 * every state in turn. One loop at a time converges by plain Newton at every corner, where sixteen
 * loops in one matrix did not at slow_cold.
-vsupply supply 0 dc {vdd}
+vsupply supply 0 dc {vdd} pwl(0 0 5u {vdd})
 rsupply supply vdda 2
-vlogic logic 0 dc {vddd}
+vlogic logic 0 dc {vddd} pwl(0 0 5u {vddd})
 rlogic logic vddd 5
 .csparam high={vdd}
 vfast_src fast_node 0 dc {vdd}
@@ -76,12 +76,11 @@ xp_bot_vg_b p_bot_vg_b_node p_bot_vg_b 0 rppd w=0.5e-6 l=2e-6 m=1 b=0
 xloop vdda vddd 0 fast_hv chop_in rst_b v_top_gnd v_top_hi v_bot_cm_b v_bot_vg_b
 + p_top_hi p_top_lo p_bot_cm_b p_bot_vg_b loop
 
-* The op-amp has a second, non-physical DC solution with the first stage far above the supply;
-* these nodesets start Newton near the working point, and the PTAT core away from zero current.
-* The values are for tt. The nodes that sit a fixed drop below vdda follow {vdd}, because from the
-* tt values Newton and both gmin steppings failed at slow_cold on the extracted op-amp, and the
-* transient fallback then left the servo unsettled. Every value is replaced by the solution of the
-* first case before the others run.
+* The op-amp has a second, non-physical DC solution with the first stage far above the supply, so
+* every case starts Newton from nodesets. Their values here are placeholders for tt. Each is replaced
+* by the state at the end of a supply ramp before any case runs, because from fixed values Newton,
+* gmin and source stepping and the transient fallback all failed at slow_cold on some extracted
+* netlists.
 .param ns_d1a=0.7 ns_d1b=0.7 ns_mg=0.7 ns_x1=0.7 ns_tail={vdd-1.1} ns_pb={vdd-1.0}
 .param ns_x=1.4 ns_vg=1.4 ns_vbe_hi=0.72 ns_vbe_lo=0.67 ns_gnd_bjt=0 ns_y=1.39
 .param ns_caps_vbe_bot=1.39 ns_caps_ptat_bot=1.39 ns_pbias={vdd-1.4} ns_core_n1=1.52 ns_core_e1=0.67 ns_core_e2=0.61
@@ -101,8 +100,9 @@ xloop vdda vddd 0 fast_hv chop_in rst_b v_top_gnd v_top_hi v_bot_cm_b v_bot_vg_b
 .control
 
 * CORNER NODESETS
-* The hold state with chop low is solved from the tt nodesets, then every nodeset is moved to that
-* solution and the circuit is parsed again, so that each case starts Newton at its own corner.
+* The loop in the hold state with chop low is powered up by a 5 us supply ramp, every nodeset is
+* moved to its state 40 us later, and the circuit is parsed again, so that each case starts Newton
+* at its own corner.
 set nodes = ( xloop.xdut.d1a xloop.xdut.d1b xloop.xdut.mg xloop.xdut.x1 xloop.xdut.tail xloop.xdut.pb xloop.x xloop.vg xloop.vbe_hi xloop.vbe_lo xloop.gnd_bjt xloop.y xloop.xcaps.vbe_bot xloop.xcaps.ptat_bot xloop.pbias xloop.xcore.n1 xloop.xcore.e1 xloop.xcore.e2 xloop.xcore.e2r xloop.xcore.x xloop.xcore.vgr xloop.xcore.vr xloop.xcore.ve xloop.xcore.y xloop.xcore.z xloop.iref_op xloop.xcore.okb xloop.xcore.a xloop.xcore.b xloop.bias_ok xloop.xdut.g2s xloop.xdut.fast_b )
 set params = ( ns_d1a ns_d1b ns_mg ns_x1 ns_tail ns_pb ns_x ns_vg ns_vbe_hi ns_vbe_lo ns_gnd_bjt ns_y ns_caps_vbe_bot ns_caps_ptat_bot ns_pbias ns_core_n1 ns_core_e1 ns_core_e2 ns_core_e2r ns_core_x ns_core_vgr ns_core_vr ns_core_ve ns_core_y ns_core_z ns_iref_op ns_core_okb ns_core_a ns_core_b ns_bias_ok ns_g2s ns_fast_b )
 set levels = ( 1 1 0 0 1 1 0 0 1 )
@@ -112,15 +112,16 @@ foreach gate rst_b v_top_gnd v_top_hi v_bot_cm_b v_bot_vg_b p_top_hi p_top_lo p_
   let level = $levels[$&index] * high
   alter v{$gate}_src dc = $&level
 end
-op
+tran 20n 40u uic
+let last = length(time) - 1
 let index = 0
 foreach node $nodes
   let index = index + 1
-  let value = v($node)
+  let value = v($node)[last]
   alterparam $params[$&index] = $&value
 end
 * destroy all drops every vector, so the first x1 is kept as a variable
-let x1_level = v(xloop.xdut.x1)
+let x1_level = v(xloop.xdut.x1)[last]
 set x1_first = "$&x1_level"
 destroy all
 reset

@@ -22,12 +22,12 @@ Findings on the plan
      - Integrator settling budgeted only at tt with a 50% clock; at 60% duty and 5 MHz the PTAT charge lost 1.8%, moving the reading by 1 to 6 K with duty, mode and corner.
      - high
      - Clock duty 45 to 55%, C_int = 16Cu, Iu = 1 uA, VBE at the 8 uA node, GBW floors of 8 and 0.8 MHz at every corner, trim stored per mode.
-     - Not run yet: conversion_fast at slow_cold with 45% and 55% duty and the integrator step-ratio run in both modes. The 128-cycle conversion first had to come within its run time (DR17), and the duty runs did not fit after it. integrator_charge (tt, schematic) gives the packet error of each branch at 50% duty, 0.16 mV a PTAT packet and 0.08 mV a VBE packet.
+     - conversion_fast at slow_cold with the drawn core extracted: code 35 at 45, 50 and 55% duty with the final decks (reltol 3e-4), and code plus residue within 6.6e-4 of the 50% reading (within 7.6e-4 at 45 and 54.9% on the earlier op-amp and decks). Met. integrator_ratio at slow_cold (design run): the low-power step ratio moves by under 3e-5 with duty, and the fast-mode ratio by -1.05e-3 from 50% to 55% on the final design, 5% over the bound. The rest of the move is the settling of vbe_lo in the shortest phase 2; an 8 um PTAT bottom-plate pair meets the bound at -0.86e-3 but raises the current into vg (DR12), so it was not taken. Listed as pending (duty_settling). See the note on the design runs.
    * - DR2
      - The comparator fired on the clock edge that ends phase 2, so ``sel`` could flip while a phase-2 switch was still closed; ``run`` and ``int_rst`` raced the same edge.
      - high
      - Comparator clocked from the non-overlapped phase 1; ``run`` and ``int_rst`` retimed in the 3.3 V domain; the unselected branch holds its phase-1 state.
-     - switch_timing (design run, schematic): the shortest time from the last phase-2 switch opening to a change of ``sel``, ``run_hv`` or ``int_rst_hv`` is 21.7 ns at tt, 25.5 ns at slow_cold and 19.0 ns at fast_hot, against 5 ns. Met. conversion_fast now measures the same margin over every change of ``sel``, ``run_hv``, ``int_rst_hv`` and ``chop_hv`` around ``run``: 18.2 ns at tt, 21.3 ns at slow_cold and 15.9 ns at fast_hot (schematic op-amp, extracted sc_network). Met.
+     - switch_timing (design run, schematic): the shortest time from the last phase-2 switch opening to a change of ``sel``, ``run_hv`` or ``int_rst_hv`` is 21.7 ns at tt, 25.5 ns at slow_cold and 19.0 ns at fast_hot, against 5 ns. Met. conversion_fast now measures the same margin over every change of ``sel``, ``run_hv``, ``int_rst_hv`` and ``chop_hv`` around ``run``: 18.2 ns at tt, 21.3 ns at slow_cold and 15.9 ns at fast_hot (drawn op-amp and sc_network extracted, CI). Met.
    * - DR3
      - Phase margin set at beta = 0.75, while the integrator holds at 0.84 to 0.94 and resets at beta = 1, where the margin fell to 52 to 57 degrees.
      - medium
@@ -37,17 +37,17 @@ Findings on the plan
      - NMOS junction leakage on the virtual ground at 125 C, about 50 fA, costs about 2 K in low-power mode.
      - high
      - Bottom-plate and reset switches are hv PMOS in an n-well at vcm; leakage budget 5 fA; the model carries a leakage term.
-     - sc_leakage, a DC run of sc_network at fast_hot in each switch state (schematic): 0.15 fA in the hold, VBE and PTAT phase-2 states and 0 in reset with vg at vcm. Open: with the op-amp offset on vg the switches leak about 96 fA per mV (287 fA at 3 mV), which is on the pending list as leakage_offset. The model's leakage term is not built yet.
+     - sc_leakage, a DC run of sc_network at fast_hot in each switch state (extracted): 0.15 fA in the hold, VBE and PTAT phase-2 states and 0 in reset with vg at vcm. Met. With the op-amp offset on vg the current rises with vg - vcm, which DR10 and DR12 take up. The model's leakage term is not built yet.
    * - DR5
      - The start-up wait counted from ``rst_n``, so with vdda late and ``start`` high a conversion ran on an unbiased front end and still gave ``done``.
      - medium
      - ``bias_ok`` gates the start-up wait; a conversion under way when it falls ends without ``done``.
-     - Logic sequence test in Icarus (tests/rtl): with ``start`` held high and ``bias_ok`` late, nothing integrates before ``bias_ok``, and the first ``done`` carries a full conversion; a loss of ``bias_ok`` ends the conversion without ``done``. Passed. late_supply (tt, schematic op-amp, extracted sc_network) runs the macro on transistors with ``start`` high and vdda rising 100 us after ``rst_n``: ``bias_ok`` rises 4 us into the ramp, ``run`` 19.5 us after it, for exactly 128 cycles, and the first ``done`` gives code 45, the code of conversion_fast at tt. Met.
+     - Logic sequence test in Icarus (tests/rtl): with ``start`` held high and ``bias_ok`` late, nothing integrates before ``bias_ok``, and the first ``done`` carries a full conversion; a loss of ``bias_ok`` ends the conversion without ``done``. Passed. late_supply (tt, drawn op-amp and sc_network extracted, the op-amp before its resizing for the GBW floor) runs the macro on transistors with ``start`` high and vdda rising 100 us after ``rst_n``: ``bias_ok`` rises 4.0 us into the ramp and ``run`` 19.5 us after the ramp starts, for exactly 128 cycles, and the first ``done`` gives code 45, the code of conversion_fast at tt. Met.
    * - DR6
      - A mode and clock change during back-to-back conversions ran one conversion at 1 MHz on the low-power op-amp and gave a wrong code with ``done``.
      - medium
      - A change of ``fast_mode`` while busy abandons the conversion without ``done`` and restarts in the new mode.
-     - Logic sequence test in Icarus: a change of ``fast_mode`` mid-conversion gives no ``done`` for that conversion, restarts under the new mode, and the restarted conversion counts a full 128 cycles. Passed. Not run yet: the transistor run that toggles ``fast_mode`` mid-conversion, which needs a host clock that changes with the mode, did not fit after the run-time work.
+     - Logic sequence test in Icarus: a change of ``fast_mode`` mid-conversion gives no ``done`` for that conversion, restarts under the new mode, and the restarted conversion counts a full 128 cycles. Passed. mode_change (tt, drawn core extracted with the op-amp before its resizing, host clock of 100 kHz and then 1 MHz through a kit buffer) abandons the low-power conversion after 2.6 cycles without ``done``, restarts for 128 cycles in fast mode and gives code 45 with an analog error of 0.041 count. Met.
    * - DR7
      - One supply run with the logic as standard-cell transistors over both modes would take 76 to 135 minutes on one thread.
      - high
@@ -84,7 +84,7 @@ A second reading of the plan raised four cases, each checked here against the de
    * - R2.2
      - Op-amp rows that the specification sets on the extracted layout are judged on the schematic in a configuration of kind models.
      - A configuration of kind analog for the drawn op-amp and capacitor network, running opamp_ac on the extracted netlist with the same limits.
-     - Not built yet: the layout comes with the corner work; the three op-amp rows stay on the pending list as schematic figures until then.
+     - Built. The core configuration (kind analog) runs opamp_ac on the extracted op-amp biased by ptat_core and loaded by the extracted sc_network, with the locked limits of the core, and the macro's configuration simulates the same extracted cells in every bench.
    * - R2.3
      - The trim bench reads only at the supply used for trimming, so a supply-dependent error is trimmed out and never seen.
      - model_trim takes trim coefficients at 3.3 V and reads at 2.97, 3.3 and 3.63 V with the same mismatch seed; a supply term joins the error budget.
@@ -113,17 +113,17 @@ The rows below keep what the later runs gave.
      - The vg-side PMOS switches sit in n-wells at vcm, so the op-amp offset biases their junctions. sc_leakage gave 287 fA into vg at 3 mV of offset at fast_hot, booked as 2.9 fC a low-power cycle and about 8 K after trim.
      - high
      - The op-amp is chopped once per conversion. ``chop`` is high for the second half of ``run``, carried through the switch driver and retimed on phase 1.
-     - Built. The charge of the finding is 287 fA over 10 us, which is 2.9 aC and not 2.9 fC, so the error is about a thousandth of the one booked. leakage_drift (project row, fast_hot, low-power mode, held integrator, 30 mismatch samples, schematic op-amp and extracted sc_network) reads the drift of vint in each half of a 2 ms hold: worst 0.0066 K after chopping on the schematic op-amp and 0.0061 K with the drawn op-amp extracted (CI), against the row's 0.2 K. The sample nearest 3 sigma (-3.77 mV) takes 812 fA (0.029 K) with ``chop`` held low and -36 fA (0.0013 K) chopped. Met.
+     - Built. The charge of the finding is 287 fA over 10 us, which is 2.9 aC and not 2.9 fC, so the error is about a thousandth of the one booked. leakage_drift (project row, fast_hot, low-power mode, held integrator, 30 mismatch samples, schematic op-amp and extracted sc_network) reads the drift of vint in each half of a 2 ms hold: worst 0.0066 K after chopping on the schematic op-amp, 0.0061 K with the first drawn op-amp extracted and 0.0056 K with the resized one (CI), against the row's 0.2 K. The sample nearest 3 sigma (-3.77 mV) takes 812 fA (0.029 K) with ``chop`` held low and -36 fA (0.0013 K) chopped. Met.
    * - DR11
      - A chopper that swaps the pair's drains between a fixed mirror diode and the M2 gate leaves the mirror's mismatch unchopped.
      - high
      - A mirror chopper keeps each pair drain on its own mirror device and swaps which drain drives the mirror gates and which drives M2. The unchopped offset is held to about 20 uV.
-     - Built. opamp_offset (tt, 30 samples, schematic) reports both chop states in both modes: offset sigma 1.40 mV fast (``offset_mv``, chop low) and 1.67 mV low-power. With the drawn op-amp extracted (CI), offset sigma is 1.16 mV and half the sum of the two states is -39 to -70 uV fast and +38 to +53 uV low-power, against about 20 uV in the plan. The second stage is sized to match the mirror's gate voltage within 7.2 mV, which took the systematic part from 197 uV (see the note on the op-amp's systematic offset). Open against the plan's 20 uV and listed as pending (offset_unchopped); the leakage it leaves is inside the leakage_drift figure of DR10.
+     - Built. The systematic part was the gate voltage of M2 against the mirror's, divided by the first-stage gain, and one M2 width cannot match both modes. M2 is matched in fast mode, and a segment switched in by ``fast_hv`` matches it in low-power mode (see the note on the op-amp's systematic offset). opamp_offset (tt, 30 samples, extracted): half the sum of the two states has a mean of +3.9 uV fast and +1.4 uV low-power, with samples from -17 to +29 uV (sigma 12 and 8 uV), against -39 to -70 uV and +38 to +53 uV before. Without mismatch at the four crossings it is -7.3 to 9.7 uV fast and -20.0 to 17.2 uV low-power. Met at the plan's about 20 uV.
    * - DR12
      - After chopping, the even part of the junction current at 4.5 mV (3 sigma) is still five to six times the 5 fA budget, and the input chopper adds diffusions to vg.
      - high
      - The current into vg may rise at most 17 fA per mV of vg - vcm at fast_hot, counting the chopper's diffusions, or the offset must fall.
-     - sc_leakage at fast_hot, vg at vcm +/- 4.5 mV, drawn sc_network with a stand-in for the chopper's two vg diffusions: 75, 91 and 136 fA/mV in the hold, VBE phase 2 and PTAT phase 2 states (126 to 206 before the switches were matched), 10.8 fA of even part over a cycle. Not met. The current follows the kit junction model's gate-edge term, about 7.5 fA/mV per um of switch width on vg, so the switches cannot shrink far enough and still settle. The 5 fA budget comes from the charge of DR10, so it is a thousand times tighter than the leakage share of the error after trim (0.2 C, about 5 pA). Listed as pending (leakage_slope).
+     - sc_leakage at fast_hot, vg at vcm +/- 4.5 mV, drawn sc_network with a stand-in for the chopper's two vg diffusions: 75, 91 and 136 fA/mV in the hold, VBE phase 2 and PTAT phase 2 states (126 to 206 before the switches were matched), 10.8 fA of even part over a cycle. Not met. The current follows the kit junction model's gate-edge term, about 7.5 fA/mV per um of switch width on vg. Two narrower networks gave 62, 78 and 93 fA/mV (PTAT pair at 2 um) and 54, 63 and 86 fA/mV (also the VBE pair and the reset switch at 0.5 um), but cost step-ratio settling (DR1) and low-power phase margin in the reset state (60.95 degrees at fast_hot), so they were taken back (see the note on leakage into the virtual ground). The 5 fA budget comes from the charge of DR10, so it is a thousand times tighter than the leakage share of the error after trim. Listed as pending (leakage_slope).
    * - DR13
      - No bench could see the leakage, and a miswired chopper would pass every row.
      - medium
@@ -133,19 +133,19 @@ The rows below keep what the later runs gave.
      - At the 8 MHz floor the fast phase 2 leaves 3.5e-4 of settling error, and the input chopper adds resistance in the loop and capacitance at vg.
      - low
      - GBW floor 9.5 MHz at every corner with the chopper in place, phase margin with its resistance and capacitance.
-     - The geometric program carries the chopper's resistance and capacitance, with targets of 11.5 and 1.15 MHz. opamp_ac (schematic): fast GBW 11.36, 9.20 and 13.55 MHz, low-power 1.20, 0.97 and 1.44 MHz at tt, slow_cold and fast_hot; lowest phase margin 69.3, 70.5 and 66.6 degrees fast, 67.1, 68.1 and 65.5 low-power. On the extracted op-amp (core configuration): fast GBW 11.13, 9.04 and 13.26 MHz, lowest phase margin 65.0, 66.5 and 62.2 degrees fast and 63.2, 64.5 and 61.3 low-power. The specification's rows are met. The plan's 9.5 MHz floor is missed at slow_cold, by 0.3 MHz on the schematic and 0.5 MHz extracted, and stands on the pending list as gbw_floor.
+     - The geometric program takes the extracted wiring of the drawn op-amp as inputs and a 19% allowance for slow_cold, with targets of 12.3 and 1.23 MHz (see the note on the GBW floor). opamp_ac on the extracted op-amp (core configuration, CI): fast GBW 11.92, 9.64 and 14.26 MHz and low-power 1.247, 1.008 and 1.499 MHz at tt, slow_cold and fast_hot; lowest phase margin 66.3, 67.6 and 63.5 degrees fast and 64.2, 65.4 and 62.4 low-power; DC gain at least 82.9 dB. At the four crossings the fast GBW is at least 10.14 MHz and the low-power GBW at least 1.04 MHz. Met. Before the resizing the extracted fast GBW was 9.04 MHz at slow_cold.
    * - DR15
      - The 128-cycle code was 48 against 128 mu = 46.42 at tt, and at least 0.58 count was taken for a charge error of the loop.
      - high
      - The conversion benches print the analog error, the code plus the integrator's residue against 128 mu, with a budget of 0.5 count at every corner.
-     - Built. The cause was unequal bottom-plate switches on C_ptat (8 um on vg against 4 um on vcm): integrator_charge gave 1.66 counts over 128 cycles. Matched switches give 0.13 (see the note on the charge error of the PTAT bottom-plate switches). conversion_fast on the whole macro with the drawn op-amp and sc_network extracted: analog error 0.041 count at tt, 0.048 at slow_cold and 0.038 at fast_hot. Met. conversion_lowpower at tt: 0.084 count. Met. The 0.58 count of the finding came from a residue read after the next conversion's reset.
+     - Built. The cause was unequal bottom-plate switches on C_ptat (8 um on vg against 4 um on vcm): integrator_charge gave 1.66 counts over 128 cycles. Matched switches give 0.13 (see the note on the charge error of the PTAT bottom-plate switches). conversion_fast on the whole macro with the drawn op-amp and sc_network extracted (CI): analog error 0.088 count at tt, 0.089 at slow_cold and 0.098 at fast_hot. Met. conversion_lowpower at tt: 0.063 count. Met. Before the op-amp was resized for the GBW floor the same runs gave 0.041, 0.048, 0.038 and 0.084. The 0.58 count of the finding came from a residue read after the next conversion's reset.
    * - DR16
      - opamp_ac biased the op-amp from a stand-in, built its own capacitor network and reached its operating point through the transient fallback.
      - medium
      - opamp_ac takes the bias from ptat_core and front_end, loads the op-amp with sc_network in each integrator state and chop state, with the integrator's gate levels.
-     - Built. One loop is set to each of four states, two chop states and two modes in turn. On the schematic, each operating point is reached without the transient fallback at tt, slow_cold and fast_hot, after the nodesets are moved to the first solution at each corner. On the extracted op-amp at slow_cold, the first solution (hold, chop low), from which the nodesets are moved, came through the transient fallback, and the sixteen cases after it converged without it. A 15 MOhm rhigh resistor from the output plate to vg holds the DC point with the reset switch open, with its pole near 7 kHz. Figures as in DR14; extracted figures in the core configuration.
+     - Built. One loop is set to each of four states, two chop states and two modes in turn, each parsed afresh from nodesets taken at the end of a 5 us supply ramp of the loop at the same corner. No case falls back to a transient operating point at tt, slow_cold, fast_hot or the four crossings with the drawn cells extracted, nor under the planted compensation fault at the three corners (see the note on the operating point of opamp_ac). A 15 MOhm rhigh resistor from the output plate to vg holds the DC point with the reset switch open, with its pole near 7 kHz. Figures as in DR14.
    * - DR17
      - A 128-cycle conversion took 19 CPU minutes at tt, ran past 40 minutes at slow_cold and stopped at fast_hot, and CI took 2,441 s.
      - high
      - At most 10 CPU minutes for a 128-cycle conversion at every corner.
-     - Not met. The 128-cycle fast conversion takes 13.0, 13.4 and 13.1 minutes at tt, slow_cold and fast_hot inside CI, with 69,064 to 71,254 accepted timepoints, after two bursts of timepoints at each clock edge instead of four, the clock through a kit buffer, xtrtol 7 once the bias is up (ngspice lowers trtol to 1 for the whole circuit when XSPICE bridges are present), KLU, npn13G2 self-heating off (see the note on BJT self-heating), and an 8-cycle bias wait in the 128-cycle control. It stands on the pending list as conversion_run_time. At tt, xtrtol 7 against trtol 1 gives the same code, VBE within 1 uV and the residue within 0.008 count.
+     - Not met in low-power mode. The decks run at reltol 3e-4 with simulator breakpoints across the non-overlap delay after each clock edge, after two bursts of timepoints at each clock edge instead of four, the clock through a kit buffer, xtrtol 7 once the bias is up, KLU, npn13G2 self-heating off and an 8-cycle bias wait. conversion_fast takes 9.4, 9.3 and 9.8 CPU minutes at tt, slow_cold and fast_hot and conversion_lowpower 10.1 to 10.6 at tt, on a shared machine (53,575 to 63,412 accepted timepoints in CI); at tt the code is the same as at reltol 1e-4 and the analog error within 0.004 count. The 'timestep too small' stops that blocked looser tolerances are a NaN in the solution, which ngspice reports at the first BJT that meets it, and not a fault of the npn13G2 (see the note on the run time of the conversion). The whole ``.ci/run`` took CI_WALL s. conversion_lowpower stands on the pending list as conversion_run_time.

@@ -27,12 +27,25 @@ The readings agree within 1e-3 of each other, which meets the design review's bo
 In the ratio μ the spread is 2.7e-4, or 0.035 count of 128.
 The analog error at 50% is 0.048 count, as in CI, and 0.041 count at 54.9%.
 
-The run at exactly 55% stopped with 'timestep too small' at 39.5 us, on Q2 of the PTAT core (``xbias.xq2[7]``), after 395 s of transient analysis.
-The 54.9% run stands in for it.
+These three runs used the earlier op-amp and the decks at reltol 1e-4.
+There the run at exactly 55% stopped with 'timestep too small' at 39.5 us, on Q2 of the PTAT core (``xbias.xq2[7]``), after 395 s of transient analysis, and the 54.9% run stood in for it.
+With the resized op-amp and the decks at reltol 3e-4 (see the note on the run time of the conversion), the 45% and 55% runs both finished.
 
-Note that conversion_fast reads ΔVBE one step before a whole clock period, which is the end of phase 1 only at 50% duty.
-At 45% that read falls 30 ns into phase 2, so the deck printed ΔVBE as 20.8 mV and a code error of 15.2 counts.
-The code and the residue are read at the duty's own phase ends and are not affected, and the table above does not use the deck's ΔVBE.
+=====  ====  ==========  ================  ==============  =========  ===========
+duty   code  residue     code + residue    against 50%     CPU time   timepoints
+=====  ====  ==========  ================  ==============  =========  ===========
+45%    35    -0.1370     34.863            +1.3e-4         536 s      53,138
+50%    35    -0.1415     34.859                            605 s      52,870
+55%    35    -0.1646     34.835            -6.6e-4         553 s      52,868
+=====  ====  ==========  ================  ==============  =========  ===========
+
+The 50% run is the one of CI (its time is ngspice's elapsed time there), and the 45% run was repeated after the fix of the ΔVBE read below, with an analog error of 0.086 count.
+The readings again agree within 1e-3.
+
+conversion_fast read ΔVBE one step before a whole clock period, which is the end of phase 1 only at 50% duty.
+At 45% that read fell 30 ns into phase 2, so the deck printed ΔVBE as 20.8 mV and a code error of 15.2 counts (15.9 in the run above).
+The code and the residue are read at the duty's own phase ends and were not affected, and the tables do not use the deck's ΔVBE.
+Both conversion decks now read at the end of phase 1 for any duty.
 
 Step ratio
 ----------

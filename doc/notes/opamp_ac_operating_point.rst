@@ -74,3 +74,22 @@ fast_hot   14.26 (14.58) MHz 1.499 (1.526) MHz 63.5 (69.5) 62.4 (67.5)   0.026 m
 ========== ================= ================= =========== ============= ============ ===========
 
 The lowest phase margin is in the reset state at every corner.
+
+Seed from a supply ramp
+-----------------------
+
+In the first full CI run with the resized op-amp, the planted compensation fault (10 of the 25 Cc
+units) failed to run opamp_ac at slow_cold. From the fixed tt nodesets, Newton, gmin stepping,
+source stepping and the transient fallback all failed on the first solve, so no nodeset could be
+moved and the fault's row gave no value. The same first solve had converged on the unfaulted
+netlist, and at the slow_cold_high crossing it had come through the transient fallback. A netlist
+whose DC equations differ only in capacitance thus decided whether the bench ran, which marks the
+fixed starting point as marginal at the cold corners.
+
+More gmin and source steps (100 of each), the reset state as the first solve, and a longer transient
+fallback with a supply ramp (optran) each failed the same way. The bench now powers the loop up in a
+transient run with ``uic``, the supplies ramping over 5 us, and takes every nodeset from the state
+40 us later. With that seed no case falls back to a transient operating point at tt, slow_cold,
+fast_hot or the four crossings, with or without the fault, and the unfaulted figures agree with those
+above to four digits. The fault gives 41.9, 43.7 and 38.5 degrees fast at tt, slow_cold and
+fast_hot.
