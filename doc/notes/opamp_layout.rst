@@ -68,3 +68,9 @@ g2s beside x1 and fast_b among the quiet ones. Switches and the inverter are 2 u
 
 signoff's drc and lvs pass on the new layout, and the extraction gives 44 fF of Miller wiring
 (out to nc and to x1) against 40 fF before.
+
+The extracted netlist holds one node with no device on it (``net_161_71_n50_1``), which signoff ties
+to ground through 1e15 Ohm. It couples only to vss (0.43 fF), x1 and nc (0.04 fF each), and its name
+places it at the lower end of the body of Rz (rz_length 3.2 um, from -50.1 to -46.9 um). We take it
+for the body of the resistor, which extraction leaves as a node of its own, and leave it as drawn.
+Which layer Magic extracts it from was not traced.

@@ -55,16 +55,16 @@ The pictures are generated from the GDS by `layout/snapshot.py` (`make layout/op
 
 ## Run time
 
-The conversion decks run at reltol 3e-4 with breakpoints across the non-overlap delay after each clock edge (see the note on the run time of the conversion). CPU time is the user plus system time of one `signoff sim` run on one thread, measured with other simulations sharing the 8 cores; elapsed time is what ngspice reports inside the `.ci/run` of this landing, where eight runs share the cores. The drawn cells are extracted.
+The conversion decks run at reltol 3e-4 with breakpoints across the non-overlap delay after each clock edge (see the note on the run time of the conversion). CPU time is the user plus system time of one `signoff sim` run on one thread, measured with other simulations sharing the 8 cores; elapsed time is what ngspice reports inside the `.ci/run` of this landing, where eight runs and their mismatch samples share the cores, so it stands above the CPU time. The drawn cells are extracted.
 
 | run | corner | CPU time | elapsed in CI | accepted timepoints |
 |---|---|---|---|---|
-| conversion_fast (128 cycles at 1 MHz) | tt | 9.4 min | 10.4 min | 53,575 |
-| conversion_fast | slow_cold | 9.3 min | 10.1 min | 52,870 |
-| conversion_fast | fast_hot | 9.8 min | 10.4 min | 53,996 |
-| conversion_lowpower (128 cycles at 100 kHz) | tt | 10.1 to 10.6 min | 11.4 min | 63,412 |
+| conversion_fast (128 cycles at 1 MHz) | tt | 9.4 min | 12.0 min | 53,575 |
+| conversion_fast | slow_cold | 9.3 min | 11.9 min | 52,870 |
+| conversion_fast | fast_hot | 9.8 min | 12.6 min | 53,996 |
+| conversion_lowpower (128 cycles at 100 kHz) | tt | 10.1 to 10.6 min | 13.6 min | 63,412 |
 
-At reltol 1e-4 the fast conversion took 14.0 CPU minutes at tt (69,064 timepoints) with the same code; between the two tolerances VBE agrees within 1 uV and the analog error within 0.004 count. The low-power conversion stays over the plan's 10 minutes and stands on the pending list as conversion_run_time. The supply bench runs its four simulations at once, so it takes about as long as its slowest. The whole `.ci/run` on a fresh clone with an empty HOME took CI_WALL s of wall time on 8 cores, ending SIGNOFF PASS on the core configuration and SIGNOFF OPEN on the macro's.
+At reltol 1e-4 the fast conversion took 14.0 CPU minutes at tt (69,064 timepoints) with the same code; between the two tolerances VBE agrees within 1 uV and the analog error within 0.004 count. The low-power conversion stays over the plan's 10 minutes and stands on the pending list as conversion_run_time. The supply bench runs its four simulations at once, so it takes about as long as its slowest. The whole `.ci/run` on a fresh clone with an empty HOME took 1,277 s of wall time on 8 cores, ending SIGNOFF PASS on the core configuration and SIGNOFF OPEN on the macro's.
 
 ## Design runs
 
