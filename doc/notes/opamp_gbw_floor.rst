@@ -72,6 +72,26 @@ fast_hot   14.26 (14.58) MHz  1.499 (1.526) MHz  63.5 (69.5)  62.4 (67.5)   82.9
 
 Both floors are met at every corner, the fast one by 1.4% at slow_cold, partly because the rounded
 design's model reads 12.2 MHz against the 12.3 MHz target. The phase margins rose at
-every corner. The supply bench was not run after the change. Adding the op-amp's measured increase
-to the last figures gives about 115 uA against 120 in fast mode and 25.7 uA against 30 in low-power
-mode.
+every corner. The supply bench, run after the change at tt, gives 114.8 uA against 120 in fast mode and 25.7 uA
+against 30 in low-power mode.
+
+Supply against the plan's budget
+--------------------------------
+
+The plan gives the op-amp with its bias 30 uA in fast mode and 3.5 uA in low-power mode. The
+program minimises the op-amp's branch currents under the GBW, phase, gain, offset, slew and headroom
+constraints, so its result is the least current that meets them.
+
+=========================================  ===================  ======================
+GBW targets, fast and low power            branch current fast  branch current low power
+=========================================  ===================  ======================
+9.5 and 0.95 MHz, the floors at tt only    53.3 uA              4.27 uA
+11.5 and 1.15 MHz, the first drawn sizing  76.5 uA              6.0 uA
+12.3 and 1.23 MHz, the present sizing      92.6 uA              7.1 uA
+=========================================  ===================  ======================
+
+The first row was a run of the program outside the build, with the present constraints and the
+targets set to the bare floors, without the allowance for slow_cold and the layout. Even there the
+budget is missed by 78% and 22%, so it is out of reach for this load and phase margin, and the
+specification's supply rows carry the difference.
+
