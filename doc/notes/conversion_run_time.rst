@@ -94,8 +94,12 @@ low-power, tt, reltol 1e-3             142 s   --       13,357    3,028     133,
 
 At tt the fast conversion gives the same code at all three tolerances, VBE within 1 uV, ΔVBE within 25 uV (0.05%) and analog errors within 0.004 count.
 The low-power conversion gives the same code and analog errors within 0.0003 count at 1e-4 and 3e-4.
-The CPU times are user plus system time of the ngspice process, measured with ``/usr/bin/time -v signoff sim`` while other simulations kept the load of the eight cores at 5 to 7, so they run high against an idle machine.
-The low-power conversion is at 10.1 CPU minutes and the fast conversion at 9.3 to 9.8, so the margin to 10 minutes is thin.
+The CPU times are user plus system time of the ngspice process, measured with ``/usr/bin/time -v signoff sim`` while other simulations kept the load of the eight cores at 5 to 7.
+
+After the op-amp was resized for the GBW floor, the same low-power run at reltol 3e-4 took 636 s with two other simulations on the machine and 683 s with one, on the same 63,412 accepted timepoints.
+The fast runs of the resized design at slow_cold took 536 to 556 s (clock duty 45% and 55%).
+The CPU time of one deck thus moves by about a tenth between runs, with the timepoints unchanged.
+The low-power conversion stays over 10 CPU minutes (604 to 683 s) and the fast conversion sits at 9 to 10 minutes, so its margin is thin.
 
 We also tried:
 
@@ -104,5 +108,6 @@ We also tried:
 - ``option reltol`` in the control block before ``resume``: the resumed run kept the first tolerance, so the supply ramp cannot run tighter than the rest.
 - Steps of up to 1 us in the low-power deck at ``reltol=1e-3``: stop at 0.5 us in the supply ramp, so that deck keeps its 200 ns step limit.
 - The low-power deck at ``reltol=3e-4`` without the breakpoints: stop at 135.04 us after 62 CPU seconds.
+- Steps of up to 1 us in the low-power deck at ``reltol=3e-4`` (resized op-amp): 56,892 accepted and 18,512 rejected timepoints and 668 s against 683 s in the run beside it, the same code and an analog error of 0.060 count. The saving is inside the spread between runs, so the deck keeps 200 ns.
 
 The figures in this note come from runs of the macro and of the switch driver on the schematic, and from conversion_fast and conversion_lowpower runs with the drawn op-amp and sc_network extracted.

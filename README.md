@@ -62,9 +62,9 @@ The conversion decks run at reltol 3e-4 with breakpoints across the non-overlap 
 | conversion_fast (128 cycles at 1 MHz) | tt | 9.4 min | 12.0 min | 53,575 |
 | conversion_fast | slow_cold | 9.3 min | 11.9 min | 52,870 |
 | conversion_fast | fast_hot | 9.8 min | 12.6 min | 53,996 |
-| conversion_lowpower (128 cycles at 100 kHz) | tt | 10.1 to 10.6 min | 13.6 min | 63,412 |
+| conversion_lowpower (128 cycles at 100 kHz) | tt | 10.1 to 11.4 min | 13.6 min | 63,412 |
 
-At reltol 1e-4 the fast conversion took 14.0 CPU minutes at tt (69,064 timepoints) with the same code; between the two tolerances VBE agrees within 1 uV and the analog error within 0.004 count. The low-power conversion stays over the plan's 10 minutes and stands on the pending list as conversion_run_time. The supply bench runs its four simulations at once, so it takes about as long as its slowest. The whole `.ci/run` on a fresh clone with an empty HOME took 1,277 s of wall time on 8 cores, ending SIGNOFF PASS on the core configuration and SIGNOFF OPEN on the macro's.
+At reltol 1e-4 the fast conversion took 14.0 CPU minutes at tt (69,064 timepoints) with the same code; between the two tolerances VBE agrees within 1 uV and the analog error within 0.004 count. The CPU time of one deck moves by about a tenth between runs with the same timepoints. The low-power conversion stays over the plan's 10 minutes in every run and stands on the pending list as conversion_run_time. The supply bench runs its four simulations at once, so it takes about as long as its slowest. The whole `.ci/run` on a fresh clone with an empty HOME took 1,277 s of wall time on 8 cores, ending SIGNOFF PASS on the core configuration and SIGNOFF OPEN on the macro's.
 
 ## Design runs
 
