@@ -55,7 +55,7 @@ The pictures are generated from the GDS by `layout/snapshot.py` (`make layout/op
 
 ## Run time
 
-The conversion decks run at reltol 3e-4 with breakpoints across the non-overlap delay after each clock edge (see the note on the run time of the conversion). CPU time is the user plus system time of one `signoff sim` run on one thread, measured with other simulations sharing the 8 cores; elapsed time is what ngspice reports inside the `.ci/run` of this landing, where eight runs and their mismatch samples share the cores, so it stands above the CPU time. The drawn cells are extracted.
+The conversion decks run at reltol 3e-4 with breakpoints across the non-overlap delay after each clock edge (see the note on the run time of the conversion). CPU time is the user plus system time of one `signoff sim` run on one thread, measured with other simulations sharing the 8 cores (the fast conversion before the op-amp was resized for the GBW floor; after it, 8.9 to 9.3 minutes at slow_cold with 45% and 55% clock duty); elapsed time is what ngspice reports inside the `.ci/run` of this landing, where eight runs and their mismatch samples share the cores, so it stands above the CPU time. The drawn cells are extracted.
 
 | run | corner | CPU time | elapsed in CI | accepted timepoints |
 |---|---|---|---|---|
