@@ -110,4 +110,6 @@ We also tried:
 - The low-power deck at ``reltol=3e-4`` without the breakpoints: stop at 135.04 us after 62 CPU seconds.
 - Steps of up to 1 us in the low-power deck at ``reltol=3e-4`` (resized op-amp): 56,892 accepted and 18,512 rejected timepoints and 668 s against 683 s in the run beside it, the same code and an analog error of 0.060 count. The saving is inside the spread between runs, so the deck keeps 200 ns.
 
+Not tried yet: the compiled logic's wrapper drives the 18 outputs through sg13g2_buf_1 cells, which make about 15% of the MOS that ngspice evaluates at every iteration, while the benches read only the code, ``done`` and ``run``.
+
 The figures in this note come from runs of the macro and of the switch driver on the schematic, and from conversion_fast and conversion_lowpower runs with the drawn op-amp and sc_network extracted.
