@@ -148,4 +148,4 @@ The rows below keep what the later runs gave.
      - A 128-cycle conversion took 19 CPU minutes at tt, ran past 40 minutes at slow_cold and stopped at fast_hot, and CI took 2,441 s.
      - high
      - At most 10 CPU minutes for a 128-cycle conversion at every corner.
-     - Not met in low-power mode. The decks run at reltol 3e-4 with simulator breakpoints across the non-overlap delay after each clock edge, after two bursts of timepoints at each clock edge instead of four, the clock through a kit buffer, xtrtol 7 once the bias is up, KLU, npn13G2 self-heating off and an 8-cycle bias wait. conversion_fast takes 9.4, 9.3 and 9.8 CPU minutes at tt, slow_cold and fast_hot and conversion_lowpower 10.1 to 11.4 at tt in three runs, on a shared machine (53,575 to 63,412 accepted timepoints in CI); at tt the code is the same as at reltol 1e-4 and the analog error within 0.004 count. The 'timestep too small' stops that blocked looser tolerances are a NaN in the solution, which ngspice reports at the first BJT that meets it, and not a fault of the npn13G2 (see the note on the run time of the conversion). The whole ``.ci/run`` took 1,277 s of wall time. conversion_lowpower stands on the pending list as conversion_run_time.
+     - Not met in low-power mode. The decks run at reltol 3e-4 with simulator breakpoints across the non-overlap delay after each clock edge, after two bursts of timepoints at each clock edge instead of four, the clock through a kit buffer, xtrtol 7 once the bias is up, KLU, npn13G2 self-heating off and an 8-cycle bias wait. conversion_fast takes 9.1, 8.9 to 9.3 and 9.2 CPU minutes at tt, slow_cold and fast_hot and conversion_lowpower 10.6 and 11.4 at tt in two runs of the final design, on a shared machine (53,575 to 63,412 accepted timepoints in CI); at tt the code is the same as at reltol 1e-4 and the analog error within 0.004 count. The 'timestep too small' stops that blocked looser tolerances are a NaN in the solution, which ngspice reports at the first BJT that meets it, and not a fault of the npn13G2 (see the note on the run time of the conversion). The whole ``.ci/run`` took 1,246 s of wall time. conversion_lowpower stands on the pending list as conversion_run_time.

@@ -97,7 +97,7 @@ The low-power conversion gives the same code and analog errors within 0.0003 cou
 The CPU times are user plus system time of the ngspice process, measured with ``/usr/bin/time -v signoff sim`` while other simulations kept the load of the eight cores at 5 to 7.
 
 After the op-amp was resized for the GBW floor, the same low-power run at reltol 3e-4 took 636 s with two other simulations on the machine and 683 s with one, on the same 63,412 accepted timepoints.
-The fast runs of the resized design at slow_cold took 536 to 556 s (clock duty 45% and 55%).
+The fast runs of the resized design took 544 s at tt, 553 s at fast_hot and 536 to 556 s at slow_cold (clock duty 45% and 55%), with two to three other simulations on the machine.
 The CPU time of one deck thus moves by about a tenth between runs, with the timepoints unchanged.
 The low-power conversion stays over 10 CPU minutes (604 to 683 s) and the fast conversion sits at 9 to 10 minutes, so its margin is thin.
 

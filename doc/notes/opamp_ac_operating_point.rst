@@ -75,6 +75,15 @@ fast_hot   14.26 (14.58) MHz 1.499 (1.526) MHz 63.5 (69.5) 62.4 (67.5)   0.026 m
 
 The lowest phase margin is in the reset state at every corner.
 
+First x1 across destroy
+-----------------------
+
+When the low-power M2 segment came in, the bench kept the first solution's x1 as a vector and
+seeded the segment's gate with it after ``destroy all``, which drops every vector. ngspice then
+stopped with 'Wrong format in line alterparam ns_g2s=' at every corner, so the first merged copy
+gave no figure at all. The value is now kept as a control variable (``set``), which ``destroy``
+leaves alone.
+
 Seed from a supply ramp
 -----------------------
 

@@ -40,7 +40,7 @@ The conversion rows compare the code with 128·μ, where μ = α·ΔVBE / (VBE +
 
 ## Drawn core
 
-The op-amp and the capacitor network are drawn by one Magic Tcl script each (`layout/opamp.tcl`, `layout/sc_network.tcl`). Both pass the kit's DRC and match their schematics under `signoff run signoff/core.toml`. The project's own measure of the latch-up tie distance and the wide-line spacing (`layout/layout_rules.py`) finds no violation in either.
+The op-amp and the capacitor network are drawn by one Magic Tcl script each (`layout/opamp.tcl`, `layout/sc_network.tcl`). Both pass the kit's DRC and match their schematics under `signoff run signoff/core.toml`. The project's own measure of the latch-up tie distance and the wide-line spacing (`layout/layout_rules.py`) finds no violation in either. The areas and the extracted wiring capacitance below are the figures of the core configuration in the `.ci/run` of this landing.
 
 | cell | area | wiring | matching |
 |---|---|---|---|
@@ -55,16 +55,17 @@ The pictures are generated from the GDS by `layout/snapshot.py` (`make layout/op
 
 ## Run time
 
-The conversion decks run at reltol 3e-4 with breakpoints across the non-overlap delay after each clock edge (see the note on the run time of the conversion). CPU time is the user plus system time of one `signoff sim` run on one thread, measured with other simulations sharing the 8 cores (the fast conversion before the op-amp was resized for the GBW floor; after it, 8.9 to 9.3 minutes at slow_cold with 45% and 55% clock duty); elapsed time is what ngspice reports inside the `.ci/run` of this landing, where eight runs and their mismatch samples share the cores, so it stands above the CPU time. The drawn cells are extracted.
+The conversion decks run at reltol 3e-4 with breakpoints across the non-overlap delay after each clock edge (see the note on the run time of the conversion). CPU time is the user plus system time of one `signoff sim` run on one thread of the final design, measured with one to three other simulations sharing the 8 cores (slow_cold at 45% and 55% clock duty); elapsed time is what ngspice reports inside the `.ci/run` of this landing, where eight runs and their mismatch samples share the cores, so it stands above the CPU time. The drawn cells are extracted.
 
 | run | corner | CPU time | elapsed in CI | accepted timepoints |
 |---|---|---|---|---|
-| conversion_fast (128 cycles at 1 MHz) | tt | 9.4 min | 12.0 min | 53,575 |
-| conversion_fast | slow_cold | 9.3 min | 11.9 min | 52,870 |
-| conversion_fast | fast_hot | 9.8 min | 12.6 min | 53,996 |
-| conversion_lowpower (128 cycles at 100 kHz) | tt | 10.1 to 11.4 min | 13.6 min | 63,412 |
+| conversion_fast (128 cycles at 1 MHz) | tt | 9.1 min | 12.0 min | 53,575 |
+| conversion_fast | slow_cold | 8.9 to 9.3 min | 11.9 min | 52,870 |
+| conversion_fast | fast_hot | 9.2 min | 12.6 min | 53,996 |
+| conversion_lowpower (128 cycles at 100 kHz) | tt | 10.6 to 11.4 min | 13.6 min | 63,412 |
+| supply (four simulations at once, tt) | tt | 34.4 min in all | 14.1 min of wall time | |
 
-At reltol 1e-4 the fast conversion took 14.0 CPU minutes at tt (69,064 timepoints) with the same code; between the two tolerances VBE agrees within 1 uV and the analog error within 0.004 count. The CPU time of one deck moves by about a tenth between runs with the same timepoints. The low-power conversion stays over the plan's 10 minutes in every run and stands on the pending list as conversion_run_time. The supply bench runs its four simulations at once, so it takes about as long as its slowest. The whole `.ci/run` on a fresh clone with an empty HOME took 1,277 s of wall time on 8 cores, ending SIGNOFF PASS on the core configuration and SIGNOFF OPEN on the macro's.
+At reltol 1e-4 the fast conversion took 14.0 CPU minutes at tt (69,064 timepoints) with the same code; between the two tolerances VBE agrees within 1 uV and the analog error within 0.004 count. The CPU time of one deck moves by about a tenth between runs with the same timepoints. The low-power conversion stays over the plan's 10 minutes in every run and stands on the pending list as conversion_run_time. The whole `.ci/run` on a fresh clone with an empty HOME took 1,246 s of wall time on 8 cores (1,277 s on the run before it), ending SIGNOFF PASS on the core configuration and SIGNOFF OPEN on the macro's.
 
 ## Design runs
 
