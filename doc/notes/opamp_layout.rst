@@ -73,4 +73,15 @@ The extracted netlist holds one node with no device on it (``net_161_71_n50_1``)
 to ground through 1e15 Ohm. It couples only to vss (0.43 fF), x1 and nc (0.04 fF each), and its name
 places it at the lower end of the body of Rz (rz_length 3.2 um, from -50.1 to -46.9 um). We take it
 for the body of the resistor, which extraction leaves as a node of its own, and leave it as drawn.
-Which layer Magic extracts it from was not traced.
+
+The layer was then traced on build/gds/opamp.gds, by a KLayout read of every layer in a window
+around the lower end of Rz and a Magic ``what`` at the node's corner. The node's name is the lower
+left corner (161.71 um, -50.10 um) of one rectangle, 0.5 um by 3.2 um, that GatPoly, PolyRes (128/0)
+and HeatRes (52/0) share, under the salicide block (161.51 to 162.41 um by -50.10 to -46.90 um): the
+unsalicided body of Rz between its two contact heads. The heads' contacts lie outside it (-50.46 to
+-50.30 um and -46.70 to -46.54 um), and only the metal2 pads above the heads reach 0.01 um over its
+ends. So the node is
+the resistor body itself, which Magic keeps as a node of its own beside the device that joins the two
+heads, and its 0.43 fF to vss is the body's capacitance to the substrate, which on silicon is spread
+along the resistor between x1 and nc. Against the Miller capacitor (25 units) it is negligible, so
+the layout stays as drawn and the find is closed.
