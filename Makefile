@@ -38,7 +38,7 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc $(wildcard xschem/devices/*.s
 	@! grep -q 'IS MISSING' $@ || { echo "$@: xschem lost symbols"; rm $@; exit 1; }
 
 # LOGIC
-logic: build/logic/conversion_control_128.vvp build/logic/conversion_control.spice build/rtl/conversion_control_tb.vvp
+logic: build/logic/conversion_control_128.vvp build/logic/conversion_control.spice
 
 build/logic/conversion_control_128.vvp: rtl/conversion_control.sv rtl/conversion_control_128.sv
 	@mkdir -p build/logic
@@ -51,12 +51,9 @@ build/logic/conversion_control_gates.json: rtl/conversion_control.sv flow/synth_
 build/logic/conversion_control.spice: build/logic/conversion_control_gates.json flow/gates_to_spice.py
 	$(PYTHON) flow/gates_to_spice.py $< $(KIT_CELLS) --top conversion_control -o $@
 
-build/rtl/conversion_control_tb.vvp: rtl/conversion_control.sv tests/rtl/conversion_control_tb.sv
-	@mkdir -p build/rtl
-	iverilog -g2012 -o $@ $^
-
 include sizing/sizing.mk
 include layout/layout.mk
+include flow/flow.mk
 
 # MAIN JOB
 conversion: build

@@ -94,6 +94,10 @@ def parse_slacks(text, source):
     return slacks
 
 
+def worst_slack(slacks):
+    return min(slacks["setup"], slacks["hold"])
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--work", type=Path, default=ROOT / "build/flow")
@@ -112,7 +116,7 @@ def main():
             slacks = corner_slacks(args.work, corner)
             print(f"setup_{corner}_ns = {slacks['setup']:.4f}")
             print(f"hold_{corner}_ns = {slacks['hold']:.4f}")
-            print(f"slack_{corner}_ns = {min(slacks.values()):.4f}")
+            print(f"slack_{corner}_ns = {worst_slack(slacks):.4f}")
     except FlowError as error:
         print(f"flow: {error}", file=sys.stderr)
         return 1

@@ -14,4 +14,4 @@ def main(gds, png, width=1200, height=330):
 
 
 if __name__ == "__main__":
-    main(sys.argv[1], sys.argv[2])
+    main(sys.argv[1], sys.argv[2], *map(int, sys.argv[3:5]))
