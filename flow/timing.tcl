@@ -6,6 +6,8 @@ read_sdc $::env(TIMING_SDC)
 set_propagated_clock [all_clocks]
 
 check_setup -verbose
+report_parasitic_annotation
+report_check_types -max_slew -max_capacitance -max_fanout -violators
 report_checks -path_delay max -group_path_count 3 -format full_clock_expanded
 report_checks -path_delay min -group_path_count 3 -format full_clock_expanded
 
