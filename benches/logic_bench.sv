@@ -37,10 +37,15 @@ module logic_bench;
   always #(period / 2) clk = !clk;
 
   // TOLERANCE
-  // Quantisation of a first-order incremental conversion gives one count, and
-  // the dead zone of the integrator adds the model's own width on top.
-  real dead_zone_counts = 0.0;
-  real tolerance;
+  // Quantisation of a first-order incremental conversion gives one count. Each
+  // packet's capacitor leaves with C_sel vint/gain of charge, a leak of
+  // C_sel/(C_int gain) a cycle, so N times the largest leak bounds the dead zone.
+  function automatic real tolerance();
+    real largest, gain;
+    largest = u_model.c_ptat > u_model.c_vbe ? u_model.c_ptat : u_model.c_vbe;
+    gain = u_model.gain_fast < u_model.gain_lowpower ? u_model.gain_fast : u_model.gain_lowpower;
+    return 1.0 + CYCLES * largest / (u_model.c_int * gain);
+  endfunction
 
   int failures = 0, checks = 0;
 
@@ -131,6 +136,7 @@ module logic_bench;
   // A finished conversion, checked from the recorders since clear_records
   task automatic check_conversion(input string label);
     real expected;
+    string mode;
     check(run_cycles == CYCLES, $sformatf("%s: run is high for %0d cycles (saw %0d)", label, CYCLES, run_cycles));
     check(code == 12'(ones_seen), $sformatf("%s: code %0d is the count of ones %0d", label, code, ones_seen));
     check(chop_low == HALF && chop_high == HALF && chop_misplaced == 0,
@@ -140,9 +146,11 @@ module logic_bench;
           $sformatf("%s: int_rst is high for %0d cycles before run (saw %0d)", label, RESET_CYCLES, reset_before_run));
     if (!cmp_high) begin
       expected = CYCLES * u_model.mu;
-      check(code >= expected - tolerance && code <= expected + tolerance,
-            $sformatf("%s: code %0d is within %.2f of %0d mu = %.2f (mu %.6f, %s mode)", label, code, tolerance,
-                      CYCLES, expected, u_model.mu, fast ? "fast" : "low-power"));
+      mode = fast ? "fast" : "low-power";
+      $display("%s: code %0d, %0d mu = %.3f, %s mode", label, code, CYCLES, expected, mode);
+      check(code >= expected - tolerance() && code <= expected + tolerance(),
+            $sformatf("%s: code %0d is within %.3f of %0d mu = %.3f (mu %.6f, %s mode)", label, code, tolerance(),
+                      CYCLES, expected, u_model.mu, mode));
     end
   endtask
 
@@ -171,8 +179,6 @@ module logic_bench;
 
   initial begin
     $timeformat(-9, 0, " ns", 0);
-    void'($value$plusargs("dead_zone_counts=%f", dead_zone_counts));
-    tolerance = 1.0 + dead_zone_counts;
 
     // START HELD FROM RESET
     // bias_ok is held back for 100 cycles, past the model's own start-up. Nothing
@@ -289,6 +295,7 @@ module logic_bench;
     cmp_high = 1'b0;
     convert("fast conversion after saturation");
 
+    $display("tolerance of the code %.3f counts", tolerance());
     $display("checks = %0d", checks);
     $display("failures = %0d", failures);
     $finish;
