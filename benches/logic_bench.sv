@@ -102,7 +102,7 @@ module logic_bench;
       if (^{code, done, busy, run, int_rst, fast, chop} === 1'bx) check(0, "no output is unknown");
     end
 
-  // chop must already be low on every edge that raises int_rst
+  // chop falls no later than the edge that raises int_rst
   always @(posedge int_rst)
     if (rst_n) begin
       #1;
