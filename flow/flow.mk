@@ -15,4 +15,4 @@ build/logic/conversion_control_gates.v: build/logic/conversion_control_gates.jso
 
 # The committed picture of the routed block comes from here
 layout/conversion_control.png: $(FLOW_RESULTS)/6_final.gds layout/snapshot.py
-	$(PYTHON_EXE) layout/snapshot.py $< $@ 800 800
+	$(PYTHON_EXE) layout/snapshot.py $< $@ 600 600
