@@ -35,4 +35,5 @@ The test stops with an error unless the block reaches idle, ``run`` and ``chop``
 The test runs on the RTL and on the gate netlist of flow/synth_stdcell.tcl with the kit's standard-cell Verilog models, because RTL hides X propagation.
 The gate netlist runs at zero delay, since the kit's models carry no delays.
 One run of ``signoff sim signoff/gostherm.toml logic_reset --corner tt`` found no unknown output in either, in 1.6 s of CPU and 1.0 s of wall time.
+The flow's routed netlist (6_final.v, with its clock tree and hold buffers) went through the same test once by hand and gave no unknown output either. CI does not run that case, because the reset test does not wait for the flow.
 With the reset of ``fast`` taken out of a copy of the RTL, the test finds exactly that output unknown, as one of the project's tests checks.
