@@ -80,6 +80,7 @@ fast       19.89 ns             0.105 ns    0.105 ns
 The worst setup slack is the 20 ns bound on ``bias_ok``.
 Apart from that bound, the least setup slack is 199.9 ns at both corners, on ``cmp`` into the register on the falling edge.
 The hold slack at the fast corner sits at the repair margin, which is where the flow stops inserting hold buffers.
+The flow's own final report, with both corners in one session, gives 19.72 ns of setup and 0.095 ns of hold slack, within 10 ps of the figures above.
 
 The routed block is 144.8 um square with a core of 11,583 um2.
 It holds 429 cells: 55 flip-flops, 15 clock buffers and 2 clock inverters, 138 buffers from timing repair (98 of them inserted for hold after the clock tree) and the logic, with 1,362 fill cells beside them.
