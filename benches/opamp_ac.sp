@@ -126,6 +126,11 @@ set x1_first = "$&x1_level"
 destroy all
 reset
 
+* LOOP GAIN FILES
+* The loop gain of the state with the lowest margin in each mode is written to the run folder, and
+* a later, lower state overwrites it.
+set wr_singlescale
+set wr_vecnames
 set worst_out = 0
 set pm_fast = 1000
 set pm_lowpower = 1000
@@ -220,9 +225,13 @@ foreach fast 1 0
       echo "pm_{$name}_deg = $&margin"
       if $fast = 1 and margin < $pm_fast
         set pm_fast = "$&margin"
+        wrdata loop_gain_fast.dat gain_db phase_deg
+        echo "loop gain of state $name written to loop_gain_fast.dat"
       end
       if $fast = 0 and margin < $pm_lowpower
         set pm_lowpower = "$&margin"
+        wrdata loop_gain_lowpower.dat gain_db phase_deg
+        echo "loop gain of state $name written to loop_gain_lowpower.dat"
       end
 
       * OPEN-LOOP FIGURES
