@@ -357,7 +357,7 @@ testbench yet.
      - 4.27 to 5.24 us
      - 5.26 to 6.68 us
      - 3.28 to 4.09 us
-     - extracted core
+     - schematic, extracted op-amp as load
      - CI 63b4e6d, gostherm, ptat_startup
    * - supply_fast
      - Supply current in fast mode, vdda and vddd summed

@@ -2,6 +2,8 @@
 
 Gostherm is a die-temperature sensor macro for IHP SG13G2. Two npn13G2 transistors biased at a 1:8 current ratio give VBE and ΔVBE, and a first-order incremental ΔΣ modulator balances the charge C_ptat·ΔVBE against C_vbe·VBE over 4096 clock cycles. Its op-amp is chopped once per conversion, halfway through. The 12-bit count of ones is near-linear in temperature, and the host maps it to degrees with a two-point trim at 25 C and 105 C. The macro runs from a 3.3 V analog supply and a 1.2 V logic supply, in a fast mode at 1 MHz (4.1 ms a conversion) or a low-power mode at 100 kHz (41 ms).
 
+The [datasheet](doc/datasheet.rst) gives the pins, the timing of a conversion, the trim procedure and the electrical characteristics.
+
 ## Block diagram
 
 ```
@@ -18,23 +20,35 @@ Gostherm is a die-temperature sensor macro for IHP SG13G2. Two npn13G2 transisto
 
 ## Results
 
-Each figure names its corner and the run that made it; all come from the `.ci/run` of this landing unless the run column says otherwise. "Extracted" means the drawn op-amp and capacitor network are simulated from their extracted layouts (capacitance), with the other blocks as schematics; "schematic" means transistor netlists from xschem with estimated wire loads. The real-number model is not built yet. Rows that are not met or not built stand in `signoff/pending`.
+Each figure names its corner and the run that made it. "CI 63b4e6d" is the `.ci/run` of commit 63b4e6d, and the configuration and bench follow it (`signoff sim signoff/CONFIG.toml BENCH --corner CORNER` runs one of them alone). "Extracted" means the drawn op-amp and capacitor network are simulated from their extracted layouts (capacitance), with the other blocks as schematics; "schematic" means transistor netlists from xschem with estimated wire loads; "model" means the real-number model, which is not built yet. There is one row for each row of the locked limits of the macro (gostherm) and of the drawn core (core), and the project's own leakage_drift row. Rows that are not met or not built stand in `signoff/pending`.
 
 | row | limit | tt | slow_cold | fast_hot | source | run |
 |---|---|---|---|---|---|---|
-| conversion_fast, code error of a 128-cycle fast conversion | at most 2 counts | 0.554 (45 against 44.45) | 0.230 (35 against 34.77) | 0.600 (60 against 59.40) | extracted | `signoff sim signoff/gostherm.toml conversion_fast --corner CORNER` |
+| trim_error, error after two-point trim at 25 and 105 C, -40 to 125 C, both modes, 10 mismatch samples | at most 2.5 C | not built | not built | not built | model | gostherm model_trim, not built |
+| trim_error_stretch, the same, stretch | at most 2.0 C | not built | not built | not built | model | gostherm model_trim, not built |
+| model_match, code of a 128-cycle conversion at 25 C, model against transistors | at most 2 counts | not built | not built | not built | model against extracted | gostherm model_match, not built |
+| conversion_fast, code error of a 128-cycle fast conversion | at most 2 counts | 0.554 (45 against 44.45) | 0.230 (35 against 34.77) | 0.600 (60 against 59.40) | extracted | CI 63b4e6d, gostherm conversion_fast |
 | analog error of the same conversion (code plus residue against 128·μ) | plan: 0.5 count | 0.088 | 0.089 | 0.098 | extracted | as above |
-| conversion_lowpower, the same in low-power mode | at most 2 counts | 0.565 (45 against 44.44), analog error 0.063 | | | extracted | `signoff sim signoff/gostherm.toml conversion_lowpower --corner tt` |
-| gbw_fast, fast-mode gain-bandwidth into 2 pF | at least 5 MHz | 11.92 MHz | 9.64 MHz | 14.26 MHz | extracted | `signoff sim signoff/core.toml opamp_ac --corner CORNER` |
-| low-power gain-bandwidth (plan: 0.95 MHz) | | 1.247 MHz | 1.008 MHz | 1.499 MHz | extracted | as above |
-| pm_fast, lowest phase margin over the integrator and chop states | at least 60 degrees | 66.3 | 67.6 | 63.5 | extracted | as above |
-| pm_lowpower, the same in low-power mode | at least 60 degrees | 64.2 | 65.4 | 62.4 | extracted | as above |
-| offset_sigma, op-amp input offset, chop low, 30 mismatch samples | at most 3 mV | 0.875 mV | | | extracted | `signoff sim signoff/gostherm.toml opamp_offset --corner tt --samples 30` |
-| startup, PTAT core settled after the supply ramp, at 2.97/3.63 V and -40/125 C | at most 20 us | 4.27 to 5.24 us | 5.26 to 6.68 us | 3.28 to 4.09 us | schematic bias with the extracted op-amp as its load | `signoff sim signoff/gostherm.toml ptat_startup --corner tt` |
-| supply_fast, both supplies summed | at most 120 uA | 114.8 uA (vdda 113.70, vddd 1.09) | | | extracted | `signoff sim signoff/gostherm.toml supply --corner tt` |
-| supply_lowpower, both supplies summed | at most 30 uA | 25.7 uA (vdda 25.56, vddd 0.14) | | | extracted | as above |
-| leakage_drift (project row), error from leakage into vg after chopping, 30 samples | at most 0.2 K | | | 0.0056 K | extracted | `signoff sim signoff/gostherm.toml leakage_drift --corner fast_hot` |
-| trim_error, model_match, logic rows, flow rows | | not built | | | | listed in `signoff/pending` |
+| conversion_lowpower, the same in low-power mode | at most 2 counts | 0.565 (45 against 44.44), analog error 0.063 | | | extracted | CI 63b4e6d, gostherm conversion_lowpower |
+| gbw_fast, fast-mode gain-bandwidth into 2 pF | at least 5 MHz | 11.92 MHz | 9.64 MHz | 14.26 MHz | extracted | CI 63b4e6d, gostherm opamp_ac |
+| pm_fast, lowest phase margin over the integrator and chop states | at least 60 degrees | 66.3 | 67.6 | 63.5 | extracted | CI 63b4e6d, gostherm opamp_ac |
+| pm_lowpower, the same in low-power mode | at least 60 degrees | 64.2 | 65.4 | 62.4 | extracted | CI 63b4e6d, gostherm opamp_ac |
+| core gbw_fast, the same row in the drawn core's configuration | at least 5 MHz | 11.92 MHz | 9.64 MHz | 14.26 MHz | extracted | CI 63b4e6d, core opamp_ac |
+| core pm_fast | at least 60 degrees | 66.3 | 67.6 | 63.5 | extracted | CI 63b4e6d, core opamp_ac |
+| core pm_lowpower | at least 60 degrees | 64.2 | 65.4 | 62.4 | extracted | CI 63b4e6d, core opamp_ac |
+| low-power gain-bandwidth (plan: 0.95 MHz) | | 1.247 MHz | 1.008 MHz | 1.499 MHz | extracted | CI 63b4e6d, core opamp_ac |
+| offset_sigma, op-amp input offset, chop low, 30 mismatch samples | at most 3 mV | 0.875 mV | | | extracted | CI 63b4e6d, gostherm opamp_offset |
+| startup, PTAT core settled after the supply ramp, at 2.97/3.63 V and -40/125 C | at most 20 us | 4.27 to 5.24 us | 5.26 to 6.68 us | 3.28 to 4.09 us | schematic bias with the extracted op-amp as its load | CI 63b4e6d, gostherm ptat_startup |
+| supply_fast, both supplies summed | at most 120 uA | 114.8 uA (vdda 113.70, vddd 1.09) | | | extracted | CI 63b4e6d, gostherm supply |
+| supply_lowpower, both supplies summed | at most 30 uA | 25.7 uA (vdda 25.56, vddd 0.14) | | | extracted | CI 63b4e6d, gostherm supply |
+| logic_bench, failed checks of the self-checking bench around the model | 0 checks | not built | | | model | gostherm logic_bench, not built |
+| logic_reset, outputs unknown after reset in Icarus | 0 outputs | not built | | | RTL | gostherm logic_reset, not built |
+| route_violations, stock OpenROAD flow | 0 violations | not built | | | routed logic | gostherm flow, not built |
+| slack_slow, worst setup or hold slack at the slow corner, 5% derate | at least 0 ns | not built | | | routed logic | gostherm flow, not built |
+| slack_fast, worst setup or hold slack at the fast corner, 5% derate | at least 0 ns | not built | | | routed logic | gostherm flow, not built |
+| leakage_drift (project row), error from leakage into vg after chopping, 30 samples | at most 0.2 K | | | 0.0056 K | extracted | CI 63b4e6d, gostherm leakage_drift |
+
+The logic and flow rows run once, at one setting, and are listed under tt.
 
 The conversion rows compare the code with 128·μ, where μ = α·ΔVBE / (VBE + α·ΔVBE) takes VBE and ΔVBE from the same run at the ends of the phases and α = 7 from the capacitors in the netlist (14 units over 2, from the curvature sweep of the front end). The code error of a 128-cycle conversion is mostly quantisation, and the analog error (the code plus the integrator's residue against 128·μ) is the part that the loop adds.
 
@@ -97,5 +111,5 @@ The project needs `signoff`, the sign-off command of the workplace, which judges
 | `model/` | the nominal temperature line (the real-number model comes later) |
 | `flow/` | Yosys synthesis to kit standard cells and the SPICE writer for its netlist |
 | `signoff/` | the locked limits, the macro's configuration (gostherm), the drawn core's (core) and the pending list |
-| `doc/` | design review table and design notes |
+| `doc/` | datasheet and the script that draws its plots, design review table and design notes |
 | `tests/` | project tests, their inputs in `tests/cases/` and planted faults in `tests/faults/` |
