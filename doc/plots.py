@@ -295,7 +295,7 @@ def draw_loop(loops, corners, source, run, output):
         gain_axis.axhline(0, color="0.5", linewidth=0.8)
         phase_axis.axhline(-120, color="0.5", linestyle=":", linewidth=0.8)
         gain_axis.set_title(f"{MODE_NAMES[mode]} mode, state of lowest margin")
-        gain_axis.legend(fontsize=7)
+        gain_axis.legend(fontsize=7, loc="lower left")
         gain_axis.grid(alpha=0.3, which="both")
         phase_axis.grid(alpha=0.3, which="both")
         phase_axis.set_xlabel("frequency (Hz)")
