@@ -248,7 +248,7 @@ Abandoned conversions
 A conversion is abandoned without ``done``, and ``code`` keeps its old value, when
 
 - ``bias_ok`` falls, for example on a loss of vdda. The macro then waits for the bias again.
-- ``fast_mode`` changes while ``busy`` is high. The macro registers the new mode, resets the
+- ``fast_mode`` changes during a conversion. The macro registers the new mode, resets the
   integrator for 4 cycles and starts again in the new mode. The host must change the ``clk``
   frequency together with ``fast_mode``.
 
