@@ -53,6 +53,7 @@ build/logic/conversion_control.spice: build/logic/conversion_control_gates.json 
 
 include sizing/sizing.mk
 include layout/layout.mk
+include doc/doc.mk
 include flow/flow.mk
 
 # MAIN JOB
