@@ -42,12 +42,12 @@ Findings on the plan
      - The start-up wait counted from ``rst_n``, so with vdda late and ``start`` high a conversion ran on an unbiased front end and still gave ``done``.
      - medium
      - ``bias_ok`` gates the start-up wait; a conversion under way when it falls ends without ``done``.
-     - Logic sequence test in Icarus (tests/rtl): with ``start`` held high and ``bias_ok`` late, nothing integrates before ``bias_ok``, and the first ``done`` carries a full conversion; a loss of ``bias_ok`` ends the conversion without ``done``. Passed. late_supply (tt, drawn op-amp and sc_network extracted, the op-amp before its resizing for the GBW floor) runs the macro on transistors with ``start`` high and vdda rising 100 us after ``rst_n``: ``bias_ok`` rises 4.0 us into the ramp and ``run`` 19.5 us after the ramp starts, for exactly 128 cycles, and the first ``done`` gives code 45, the code of conversion_fast at tt. Met.
+     - logic_bench (Icarus, conversion control with the real-number model, 4096 cycles, -40, 25 and 125 C): with ``start`` held high and ``bias_ok`` held back 100 cycles, nothing integrates before ``bias_ok`` and the first ``done`` carries a full conversion. A loss of ``bias_ok`` in the second half ends ``run`` and ``chop`` and gives no ``done``. 0 failures. late_supply (tt, drawn op-amp and sc_network extracted, the op-amp before its resizing for the GBW floor) runs the macro on transistors with ``start`` high and vdda rising 100 us after ``rst_n``: ``bias_ok`` rises 4.0 us into the ramp and ``run`` 19.5 us after the ramp starts, for exactly 128 cycles, and the first ``done`` gives code 45, the code of conversion_fast at tt. Met.
    * - DR6
      - A mode and clock change during back-to-back conversions ran one conversion at 1 MHz on the low-power op-amp and gave a wrong code with ``done``.
      - medium
      - A change of ``fast_mode`` while busy abandons the conversion without ``done`` and restarts in the new mode.
-     - Logic sequence test in Icarus: a change of ``fast_mode`` mid-conversion gives no ``done`` for that conversion, restarts under the new mode, and the restarted conversion counts a full 128 cycles. Passed. mode_change (tt, drawn core extracted with the op-amp before its resizing, host clock of 100 kHz and then 1 MHz through a kit buffer) abandons the low-power conversion after 2.6 cycles without ``done``, restarts for 128 cycles in fast mode and gives code 45 with an analog error of 0.041 count. Met.
+     - logic_bench: a change of ``fast_mode`` in the first and in the second half of a conversion gives no ``done``, takes the new mode, and the restarted conversion runs exactly 4096 cycles, with ``chop`` low from the edge that ends ``run``. 0 failures. mode_change (tt, drawn core extracted with the op-amp before its resizing, host clock of 100 kHz and then 1 MHz through a kit buffer) abandons the low-power conversion after 2.6 cycles without ``done``, restarts for 128 cycles in fast mode and gives code 45 with an analog error of 0.041 count. Met.
    * - DR7
      - One supply run with the logic as standard-cell transistors over both modes would take 76 to 135 minutes on one thread.
      - high
@@ -80,7 +80,7 @@ A second reading of the plan raised four cases, each checked here against the de
    * - R2.1
      - An idle integrator with no DC feedback drifts until the reset switch's junction drives vcm, spoiling the next conversion.
      - ``int_rst`` is the complement of ``run``, so the integrator is held in reset through reset, every bias wait and idle, and is released only when ``run`` rises.
-     - Fixed. The Icarus sequence test checks at every clock edge that ``int_rst`` is the complement of ``run``. conversion_lowpower starts its conversion after about 18 idle cycles at 100 kHz, on transistors.
+     - Fixed. logic_bench checks at every falling clock edge that ``int_rst`` is the complement of ``run``. conversion_lowpower starts its conversion after about 18 idle cycles at 100 kHz, on transistors.
    * - R2.2
      - Op-amp rows that the specification sets on the extracted layout are judged on the schematic in a configuration of kind models.
      - A configuration of kind analog for the drawn op-amp and capacitor network, running opamp_ac on the extracted netlist with the same limits.
@@ -92,7 +92,7 @@ A second reading of the plan raised four cases, each checked here against the de
    * - R2.4
      - A one-cycle ``start`` during the bias wait is lost while ``busy`` reads low, so the host waits for a ``done`` that never comes.
      - ``busy`` is high whenever ``start`` would not be accepted, including reset and every bias wait. ``busy`` falling without ``done`` means the conversion was abandoned.
-     - Fixed. The Icarus sequence test refuses a ``start`` during the bias wait with ``busy`` high, ignores a one-cycle ``start`` in the last busy cycle, and accepts one in the first idle cycle. Passed.
+     - Fixed. logic_bench refuses a ``start`` during the bias wait with ``busy`` high, ignores a one-cycle ``start`` in the last busy cycle, and accepts one in the first idle cycle. 0 failures.
 
 Review at the first landing
 ---------------------------
