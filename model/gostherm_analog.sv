@@ -83,29 +83,28 @@ module gostherm_analog (
   logic in_phase2;
 
   // PARAMETER FILE
-  task automatic read_parameters(input string path);
+  // Returns an empty string when every line was read, or else what went wrong
+  function automatic string read_parameters(input string path);
     integer file, count;
     logic [8*40-1:0] name;
     real value;
     file = $fopen(path, "r");
-    if (file == 0) begin
-      $fatal(1, "gostherm_analog: cannot open %s", path);
-      return;
-    end
+    if (file == 0) return {"cannot open ", path};
     while (!$feof(file)) begin
       count = $fscanf(file, "%s %f\n", name, value);
       if (count == 2) begin
         if (!set_parameter(name, value)) begin
-          $fatal(1, "gostherm_analog: unknown parameter %0s in %s", name, path);
-          break;
+          $fclose(file);
+          return $sformatf("unknown parameter %0s in %s", name, path);
         end
       end else if (count > 0 || !$feof(file)) begin
-        $fatal(1, "gostherm_analog: unreadable line in %s", path);
-        break;
+        $fclose(file);
+        return {"unreadable line in ", path};
       end
     end
     $fclose(file);
-  endtask
+    return "";
+  endfunction
 
   function automatic bit set_parameter(input logic [8*40-1:0] name, input real value);
     set_parameter = 1'b1;
@@ -238,8 +237,11 @@ module gostherm_analog (
 
   // START
   initial begin
-    string path;
-    if ($value$plusargs("model_params=%s", path)) read_parameters(path);
+    string path, problem;
+    if ($value$plusargs("model_params=%s", path)) begin
+      problem = read_parameters(path);
+      if (problem != "") $fatal(1, "gostherm_analog: %0s", problem);
+    end
     if (!$value$plusargs("temp_c=%f", temp_c)) temp_c = 25.0;
     if (!$value$plusargs("vdda=%f", vdda)) vdda = 3.3;
     update_mu();

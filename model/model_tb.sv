@@ -21,15 +21,12 @@ module model_tb;
 `endif
   gostherm_analog u_model (.*);
 
+  // HOST
+  // The clock rises half a period in and runs at 50% duty, as in the transistor benches
   initial begin
     if (!$value$plusargs("fast=%d", fast_arg)) fast_arg = 1;
     fast_mode = fast_arg != 0;
     period_ns = fast_mode ? 1000.0 : 10000.0;
-  end
-
-  // HOST
-  // The clock rises half a period in and runs at 50% duty, as in the transistor benches
-  initial begin
     #(period_ns / 2.0);
     forever begin
       clk = 1'b1;
@@ -40,6 +37,7 @@ module model_tb;
   end
 
   initial begin
+    #1;
     repeat (3) @(posedge clk);
     #(period_ns / 4.0) rst_n = 1'b1;
     start = 1'b1;
@@ -48,6 +46,7 @@ module model_tb;
   // RESULT
   initial begin
     cycles = 0;
+    #1;
     while (done !== 1'b1 && cycles < LIMIT + $rtoi(u_model.bias_ok_us * 1000.0 / period_ns)) begin
       @(posedge clk);
       #1 cycles = cycles + 1;
