@@ -1,0 +1,57 @@
+#!/usr/bin/env python3
+"""Error after the host's two-point trim, from the model with parameters of this corner and sample."""
+import os
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
+import block_runs  # noqa: E402
+import trim  # noqa: E402
+
+CELSIUS = list(range(-40, 126, 5))
+SUPPLIES = (2.97, 3.3, 3.63)
+MODES = {"fast": True, "lowpower": False}
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    block_runs.spiceinit(folder)
+    try:
+        with ThreadPoolExecutor(max_workers=4) as pool:
+            vvp = pool.submit(block_runs.compile_model, folder)
+            corner_celsius = round(float(os.environ['SIGNOFF_TEMP']))
+            dc_log, packet_logs = block_runs.run_block_decks(folder, header, netlist, corner_celsius, pool)
+            params, analog = block_runs.parameters_from_runs(folder, dc_log, packet_logs, corner_celsius)
+            params.update({name: float(os.environ[f"SIGNOFF_{name.upper()}"])
+                           for name in ("c_vbe", "c_ptat", "c_int", "gain_fast", "gain_lowpower", "chop_hold_low")
+                           if f"SIGNOFF_{name.upper()}" in os.environ})
+            params_path = folder / "model_params.txt"
+            block_runs.write_parameters(params_path, params)
+            points = [(mode, supply, celsius) for mode in MODES for supply in SUPPLIES for celsius in CELSIUS]
+            runs = {point: pool.submit(block_runs.run_model, vvp.result(), params_path, point[2], point[1], MODES[point[0]])
+                    for point in points}
+            codes = {point: run.result()[0] for point, run in runs.items()}
+        errors = trim.trim_errors(codes)
+        worst_point, worst_error = trim.worst(errors)
+        supply_move = trim.supply_term(errors)
+    except (OSError, block_runs.BlockRunError, trim.TrimError) as error:
+        print(f"model_trim: {error}", file=sys.stderr)
+        return 1
+
+    print(f"error_c = {abs(worst_error):.4f}")
+    print(f"error_signed_c = {worst_error:.4f}")
+    print(f"model_trim: worst point {trim.point_name(*worst_point)}", file=sys.stderr)
+    print(f"supply_term_c = {supply_move:.4f}")
+    for name, value in analog.items():
+        print(f"{name} = {value:.6g}")
+    for point in points:
+        name = trim.point_name(*point)
+        print(f"error_{name}_c = {errors[point]:.4f}")
+        print(f"code_{name} = {codes[point]}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

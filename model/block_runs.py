@@ -1,0 +1,501 @@
+"""Block simulations that give the real-number model its parameters, and the fits that read them."""
+import math
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+KELVIN = 273.15
+REFERENCE_KELVIN = 25.0 + KELVIN
+BOLTZMANN_OVER_Q = 1.380649e-23 / 1.602176634e-19
+
+# Drawn units of sc_network, as in the model
+UNITS = {"vbe": 2.0, "ptat": 14.0, "int": 16.0}
+
+SWEEP_CELSIUS = list(range(-40, 126, 5))
+SUPPLIES = (2.97, 3.3, 3.63)
+LEAK_CELSIUS = list(range(25, 126, 10))
+LEAK_OFFSETS = (-4.5e-3, 0.0, 4.5e-3)
+
+# Fits must follow the sweep to within these, or the model would not read like the blocks
+VBE_FIT_LIMIT = 100e-6
+DVBE_FIT_LIMIT = 20e-6
+
+
+class BlockRunError(Exception):
+    pass
+
+
+# RUNNING NGSPICE
+def spiceinit(folder):
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10",
+             f"setcs sourcepath = ( $sourcepath '{ROOT}' )"]
+    for model in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"):
+        lines.append(f"osdi {KIT / 'libs.tech/ngspice/osdi' / model}")
+    (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def simulate(folder, name, deck):
+    folder = Path(folder)
+    (folder / f"{name}.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=subprocess.PIPE,
+                            stderr=subprocess.STDOUT, text=True)
+    log = result.stdout
+    (folder / f"{name}.log").write_text(log)
+    if result.returncode != 0:
+        raise BlockRunError(f"{name}: ngspice exited with {result.returncode}, see {name}.log")
+    for pattern in (r"^\s*Error\b", r"timestep too small", r"doAnalyses:", r"no convergence", r"run simulation\(s\) aborted"):
+        found = re.search(pattern, log, re.M | re.I)
+        if found:
+            raise BlockRunError(f"{name}: '{found.group(0).strip()}' in {name}.log")
+    return log
+
+
+def figures(log, names, source="run log"):
+    values = {}
+    for name in names:
+        found = re.findall(rf"^{re.escape(name)}\s*=\s*({NUMBER})\s*$", log, re.M)
+        if not found:
+            raise BlockRunError(f"{name} is missing from the {source}")
+        values[name] = float(found[-1])
+    return values
+
+
+def read_table(path, columns, rows=None):
+    """Columns of a wrdata file; wrdata writes the scale before every vector."""
+    path = Path(path)
+    if not path.exists():
+        raise BlockRunError(f"{path.name} was not written")
+    table = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        fields = line.split()
+        if len(fields) != 2 * columns:
+            raise BlockRunError(f"{path.name}:{number}: {len(fields)} fields, {2 * columns} expected")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise BlockRunError(f"{path.name}:{number}: not a number") from None
+        if not all(math.isfinite(value) for value in values):
+            raise BlockRunError(f"{path.name}:{number}: not a finite number")
+        table.append([values[0]] + values[1::2])
+    if rows is not None and len(table) != rows:
+        raise BlockRunError(f"{path.name}: {len(table)} points, {rows} expected")
+    return np.array(table)
+
+
+def includes(header, netlist):
+    return f".include {header}\n.include {netlist}\n.include {ROOT}/spice/integrator.spice\n"
+
+
+def circuit_of(deck_path):
+    """The circuit lines of a project deck: its title and its control section are dropped."""
+    lines = Path(deck_path).read_text().splitlines()[1:]
+    circuit, control = [], False
+    for line in lines:
+        word = line.strip().lower()
+        if word.startswith(".control"):
+            control = True
+        elif word.startswith(".endc"):
+            control = False
+        elif not control and word != ".end":
+            circuit.append(line)
+    return "\n".join(circuit) + "\n"
+
+
+def temperature_sweeps(corner_celsius):
+    """dc temp segments that start at the corner's temperature, named by their direction."""
+    low, high = SWEEP_CELSIUS[0], SWEEP_CELSIUS[-1]
+    step = SWEEP_CELSIUS[1] - low
+    if corner_celsius not in SWEEP_CELSIUS:
+        raise BlockRunError(f"the corner's {corner_celsius} C is off the sweep grid")
+    segments = []
+    if corner_celsius < high:
+        segments.append(("up", f"temp {corner_celsius} {high} {step}"))
+    if corner_celsius > low:
+        segments.append(("down", f"temp {corner_celsius} {low} {-step}"))
+    return segments
+
+
+def dc_deck(header, netlist, folder, corner_celsius):
+    """Front end and op-amp at DC against temperature, supply, mode and chop state.
+
+    The circuit is that of opamp_offset (op-amp in unity gain through a reset switch, biased by the
+    PTAT core), read from its deck, with the front end added on the same core. Every sweep runs on
+    this one netlist, so each sees the same mismatch sample.
+    """
+    saved = "v(vbe_hi) v(vbe_lo) v(gnd_bjt) v(out) v(vcm)"
+    # Every sweep starts at 3.3 V and the corner's temperature, where Newton starts from the
+    # deck's nodesets as in opamp_offset. From -40 C or 2.97 V it went through gmin and source
+    # stepping into the transient fallback, which then stopped on a PTAT core transistor.
+    control = []
+    for direction, temps in temperature_sweeps(corner_celsius):
+        for end, supply in (("low", SUPPLIES[0]), ("high", SUPPLIES[-1])):
+            control += [f"dc vsupply 3.3 {supply + 0.001 * (supply - 3.3) / abs(supply - 3.3):.3f} {supply - 3.3:.2f} {temps}",
+                        f"wrdata {folder}/dc_supply_{end}_{direction}.txt {saved}", "destroy all"]
+    for mode in ("fast", "lowpower"):
+        for chop in (0, 1):
+            control += [f"alterparam chop={chop}", "reset", f"alter vfast_src dc={'$high' if mode == 'fast' else 0}"]
+            for direction, temps in temperature_sweeps(corner_celsius):
+                control += [f"dc {temps}", f"wrdata {folder}/dc_{mode}_chop{chop}_{direction}.txt {saved}",
+                            "destroy all"]
+    control += ["alterparam chop=0", "reset"]
+    for mode in ("fast", "lowpower"):
+        control += [f"alter vfast_src dc={'$high' if mode == 'fast' else 0}", "ac lin 1 0.1 0.1",
+                    "let gain = abs(v(out)/(v(vcm) - v(vg)))", f"echo \"gain_{mode} = $&gain\"", "destroy all"]
+    body = "\n".join(control)
+    return f"""Gostherm model blocks, front end and op-amp offset against temperature
+.include {header}
+.include {netlist}
+.option klu gmin=1e-11
+.csparam high={{vdd}}
+{circuit_of(ROOT / "benches/opamp_offset.sp")}
+* FRONT END ON THE SAME CORE
+xfront vdda 0 pbias vbe_hi vbe_lo gnd_bjt front_end
+xkelvin gnd_bjt 0 Rparasitic r=0.5
+xsample_hi vbe_hi vcm cap_cmim w=31.6e-6 l=31.6e-6 m=1
+xsample_lo vbe_lo vcm cap_cmim w=31.6e-6 l=31.6e-6 m=1
+.nodeset v(vbe_hi)=0.72 v(vbe_lo)=0.67 v(gnd_bjt)=0
+
+* GAIN PROBE
+* The AC current into vcm moves the op-amp's input against vg, which the reset switch ties to out
+iprobe 0 vcm dc 0 ac 1n
+
+.control
+set high = "$&high"
+{body}
+.endc
+.end
+"""
+
+
+# PACKETS
+# Cycles of the short packet run in each mode: reset from FIRST_RESET, run from FIRST_RUN for
+# PACKET_CYCLES cycles, which steer one VBE packet and then one PTAT packet.
+# The clock starts at FIRST_CLOCK, once the bias has settled, because the switch driver's edges
+# cost most of the timepoints.
+PACKET_TIMING = {"fast": {"fclk": 1e6, "first_clock": 12, "first_reset": 11, "first_run": 13},
+                 "lowpower": {"fclk": 1e5, "first_clock": 2, "first_reset": 1, "first_run": 3}}
+PACKET_CYCLES = 2
+
+# Timing strings of the integrator_charge deck that the packet run moves
+CHARGE_TIMING = (("pulse(0 {vddd} {0.5/fclk}", "pulse(0 {vddd} {(first_clock+0.5)/fclk}"), ("{10/fclk", "{first_reset/fclk"), ("{14/fclk", "{first_run/fclk"),
+                 ("(14+cycles)", "(first_run+cycles)"), ("{14.6/fclk}", "{(first_run+0.6)/fclk}"))
+
+
+def packet_deck(header, netlist, mode):
+    """A few integrator cycles on the blocks of integrator_charge, with a short start-up.
+
+    The circuit is read from the integrator_charge deck, with its reset and run windows moved
+    earlier. vint against vcm at the end of the reset is the op-amp's offset, which the model
+    carries apart from the packets.
+    """
+    timing = PACKET_TIMING[mode]
+    circuit = circuit_of(ROOT / "benches/integrator_charge.sp")
+    for old, new in CHARGE_TIMING:
+        if old not in circuit:
+            raise BlockRunError(f"integrator_charge no longer holds '{old}'")
+        circuit = circuit.replace(old, new)
+    circuit = re.sub(r"^\.param fclk=\S+ mode=\S+ cycles=\S+", f".param fclk={timing['fclk']} mode={int(mode == 'fast')} "
+                     f"cycles={PACKET_CYCLES}", circuit, count=1, flags=re.M)
+    circuit = circuit.replace(".include spice/integrator.spice", f".include {ROOT}/spice/integrator.spice")
+    first_run = timing["first_run"]
+    stdcells = KIT / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+    return f"""Gostherm model blocks, integrator packets in {mode} mode
+.include {header}
+.include {netlist}
+.include {stdcells}
+.param first_clock={timing['first_clock']} first_reset={timing['first_reset']} first_run={first_run}
+{circuit}
+.control
+save v(vint) v(vcm) v(vbe_hi) v(vbe_lo) v(gnd_bjt) v(xdrive.run_hv)
+let stop = ({first_run} + cycles + 1) * tclk
+* The packets are read at the phase ends, where the nodes have settled, so the steps between the
+* clock edges may grow to 100 ns as in the conversion decks.
+tran 10n $&stop 0 100n
+
+* OFFSET AT THE END OF THE RESET
+let read = 20n
+let reset_end = {first_run} * tclk - read
+meas tran reset_vint find v(vint) at=reset_end
+meas tran reset_vcm find v(vcm) at=reset_end
+let offset = reset_vint - reset_vcm
+echo "offset_v = $&offset"
+
+* STEERED WINDOW
+meas tran steer_start when v(xdrive.run_hv)=half_hv rise=1
+let steer_cycle = floor(steer_start / tclk - 0.5)
+echo "steer_cycle = $&steer_cycle"
+
+* STEPS
+* Packet k is the change of vint from the end of the phase 1 ahead of it to the end of the next
+* phase 1, beside the front-end voltages that it moved.
+let cycle = 0
+while cycle < cycles
+  let end1 = (steer_cycle + cycle + 1) * tclk - read
+  let end2 = (steer_cycle + cycle + 1.5) * tclk - read
+  let next1 = (steer_cycle + cycle + 2) * tclk - read
+  meas tran hi1 find v(vbe_hi) at=end1
+  meas tran ground1 find v(gnd_bjt) at=end1
+  meas tran hi2 find v(vbe_hi) at=end2
+  meas tran lo2 find v(vbe_lo) at=end2
+  meas tran vint1 find v(vint) at=end1
+  meas tran vint2 find v(vint) at=next1
+  let step = vint2 - vint1
+  let vbe = hi2 - ground1
+  let dvbe = hi1 - lo2
+  set index = "$&cycle"
+  echo "step_$index = $&step"
+  echo "vbe_$index = $&vbe"
+  echo "dvbe_$index = $&dvbe"
+  let cycle = cycle + 1
+end
+.endc
+.end
+"""
+
+
+# LEAKAGE
+LEAK_STATES = {
+    "hold": {},
+    "vbe": {"vtg_source": 0, "vbc_source": 1, "vth_source": 1, "vbv_source": 0},
+    "ptat": {"vpth_source": 0, "vpbc_source": 1, "vptl_source": 1, "vpbv_source": 0},
+}
+
+
+def leakage_deck(header, netlist, folder):
+    """Current into vg of sc_network against vg - vcm and temperature, in each switch state.
+
+    The circuit is that of sc_leakage, read from its deck: the network referenced to vcm, with
+    vg held by its meter and the op-amp's input chopper as a stand-in.
+    """
+    control = []
+    for state, levels in LEAK_STATES.items():
+        for source, level in levels.items():
+            control.append(f"alter {source} dc={'$high' if level else 0}")
+        for index, offset in enumerate(LEAK_OFFSETS):
+            control += [f"alter vg_meter dc={offset}", f"dc temp {LEAK_CELSIUS[0]} {LEAK_CELSIUS[-1]} {LEAK_CELSIUS[1] - LEAK_CELSIUS[0]}",
+                        f"wrdata {folder}/leak_{state}_{index}.txt i(vg_meter)", "destroy all"]
+        for source in levels:
+            control.append(f"alter {source} dc={0 if levels[source] else '$high'}")
+    body = "\n".join(control)
+    return f"""Gostherm model blocks, current into vg against vg - vcm and temperature
+.include {header}
+.include {netlist}
+.csparam high={{vdd}}
+{circuit_of(ROOT / "benches/sc_leakage.sp")}
+.control
+set high = "$&high"
+{body}
+.endc
+.end
+"""
+
+
+# FITS
+def thermal_voltage(kelvin):
+    return BOLTZMANN_OVER_Q * np.asarray(kelvin, dtype=float)
+
+
+def fit_vbe(kelvin, vbe):
+    """VBE = gap - (gap - ref) T/Tr - eta VT ln(T/Tr), least squares in gap, ref and eta."""
+    kelvin = np.asarray(kelvin, dtype=float)
+    ratio = kelvin / REFERENCE_KELVIN
+    basis = np.column_stack([1 - ratio, ratio, -thermal_voltage(kelvin) * np.log(ratio)])
+    (gap, reference, eta), *_ = np.linalg.lstsq(basis, np.asarray(vbe, dtype=float), rcond=None)
+    worst = float(np.max(np.abs(basis @ [gap, reference, eta] - vbe)))
+    if worst > VBE_FIT_LIMIT:
+        raise BlockRunError(f"VBE fit misses the sweep by {worst * 1e6:.0f} uV")
+    return {"vbe_gap": gap, "vbe_ref": reference, "vbe_eta": eta}, worst
+
+
+def fit_dvbe(kelvin, dvbe, nominal=8.0):
+    """dVBE = VT (ln(ratio) + slope (T/Tr - 1)), least squares in ln(ratio) and slope."""
+    kelvin = np.asarray(kelvin, dtype=float)
+    normalised = np.asarray(dvbe, dtype=float) / thermal_voltage(kelvin)
+    basis = np.column_stack([np.ones_like(kelvin), kelvin / REFERENCE_KELVIN - 1])
+    (logarithm, slope), *_ = np.linalg.lstsq(basis, normalised, rcond=None)
+    worst = float(np.max(np.abs((basis @ [logarithm, slope] - normalised) * thermal_voltage(kelvin))))
+    if worst > DVBE_FIT_LIMIT:
+        raise BlockRunError(f"dVBE fit misses the sweep by {worst * 1e6:.1f} uV")
+    return {"ratio_nominal": nominal, "ratio_error": math.exp(logarithm) / nominal - 1, "dvbe_slope": slope}, worst
+
+
+def fit_offset(celsius, offset):
+    """Offset as a quadratic in t = (T - 25 C)/100."""
+    t = (np.asarray(celsius, dtype=float) - 25.0) / 100.0
+    c2, c1, c0 = np.polyfit(t, np.asarray(offset, dtype=float), 2)
+    return c0, c1, c2
+
+
+def supply_slope(low, high, low_supply=2.97, high_supply=3.63):
+    """Mean slope of a quantity against vdda over the sweep, from its values at both supply ends."""
+    return float(np.mean((np.asarray(high) - np.asarray(low)) / (high_supply - low_supply)))
+
+
+def fit_leakage(celsius, currents, offsets=LEAK_OFFSETS):
+    """Current at vg = vcm and its slope against vg - vcm at 125 C, and the halving step below it.
+
+    currents holds one array against celsius for each offset of vg - vcm.
+    """
+    celsius = np.asarray(celsius, dtype=float)
+    below, centre, above = (np.asarray(current, dtype=float) for current in currents)
+    slope = (above - below) / (offsets[-1] - offsets[0])
+    hot = int(np.argmax(celsius))
+    usable = slope > 0
+    if usable.sum() < 2 or not usable[hot]:
+        raise BlockRunError("the vg leakage slope is not positive at the hot end")
+    rate, _ = np.polyfit(celsius[usable], np.log2(slope[usable]), 1)
+    if rate <= 0:
+        raise BlockRunError("the vg leakage slope does not rise with temperature")
+    return float(centre[hot]), float(slope[hot]), float(1 / rate)
+
+
+def packet_errors(steps, vbe, dvbe, offset, units=UNITS):
+    """Relative error of the VBE and the PTAT packet, once the offset's share is taken out.
+
+    The model moves vint by -(C_sel/C_int)(step (1 + error) - offset) for a front-end step of +VBE
+    (VBE packet) or -dVBE (PTAT packet).
+    """
+    vbe_ratio = units["vbe"] / units["int"]
+    ptat_ratio = units["ptat"] / units["int"]
+    vbe_error = (offset - steps[0] / vbe_ratio) / vbe[0] - 1
+    ptat_error = (offset - steps[1] / ptat_ratio) / -dvbe[1] - 1
+    for name, value in (("VBE", vbe_error), ("PTAT", ptat_error)):
+        if not math.isfinite(value) or abs(value) > 0.05:
+            raise BlockRunError(f"{name} packet is {value:+.3%} off its capacitor ratio")
+    return vbe_error, ptat_error
+
+
+# PARAMETER SET
+def read_sweep(folder, name, corner_celsius, inner=1):
+    """A sweep from -40 C to 125 C, joined from its segments; inner is the count of supply points a temperature."""
+    parts = []
+    for direction, _ in temperature_sweeps(corner_celsius):
+        count = len([celsius for celsius in SWEEP_CELSIUS if (celsius >= corner_celsius if direction == "up" else celsius <= corner_celsius)])
+        table = read_table(Path(folder) / f"dc_{name}_{direction}.txt", 5, count * inner)
+        table = table.reshape(count, inner, 6)
+        parts.append(table if direction == "up" else table[::-1])
+    if len(parts) == 2:
+        parts = [parts[1][:-1], parts[0]]
+    return np.concatenate(parts)
+
+
+def parameters_from_runs(folder, dc_log, packet_logs, corner_celsius):
+    """Model parameters from the block runs in folder, and the analog figures to print beside them."""
+    sweeps = {f"{mode}_chop{chop}": read_sweep(folder, f"{mode}_chop{chop}", corner_celsius)[:, 0, :]
+              for mode in ("fast", "lowpower") for chop in (0, 1)}
+    base = sweeps["fast_chop0"]
+    celsius = base[:, 0]
+    if not np.allclose(celsius, SWEEP_CELSIUS):
+        raise BlockRunError("the front-end sweep is not at the expected temperatures")
+    kelvin = celsius + KELVIN
+    vbe = base[:, 1] - base[:, 3]
+    dvbe = base[:, 1] - base[:, 2]
+    params, analog = {}, {}
+    fit, analog["vbe_fit_residual_uv"] = fit_vbe(kelvin, vbe)
+    params.update(fit)
+    fit, analog["dvbe_fit_residual_uv"] = fit_dvbe(kelvin, dvbe)
+    params.update(fit)
+    analog["vbe_fit_residual_uv"] *= 1e6
+    analog["dvbe_fit_residual_uv"] *= 1e6
+    analog["vbe_25c_v"] = float(np.interp(25.0, celsius, vbe))
+    analog["dvbe_25c_mv"] = 1e3 * float(np.interp(25.0, celsius, dvbe))
+
+    low = read_sweep(folder, "supply_low", corner_celsius, 2)
+    high = read_sweep(folder, "supply_high", corner_celsius, 2)
+    if not (np.allclose(low[:, :, 0], [3.3, SUPPLIES[0]]) and np.allclose(high[:, :, 0], [3.3, SUPPLIES[-1]])):
+        raise BlockRunError("the supply sweeps are not at 2.97, 3.3 and 3.63 V")
+    for name, positive, negative in (("vbe", 1, 3), ("dvbe", 1, 2)):
+        at_low = low[:, 1, positive] - low[:, 1, negative]
+        at_high = high[:, 1, positive] - high[:, 1, negative]
+        params[f"{name}_supply"] = supply_slope(at_low, at_high)
+
+    for name, sweep in sweeps.items():
+        offset = sweep[:, 4] - sweep[:, 5]
+        mode, chop = name.split("_")
+        c0, c1, c2 = fit_offset(sweep[:, 0], offset)
+        params[f"offset_{mode}_{chop}"] = c0
+        params[f"offset_{mode}_{chop}_t1"] = c1
+        params[f"offset_{mode}_{chop}_t2"] = c2
+        analog[f"offset_{mode}_{chop}_25c_mv"] = 1e3 * c0
+
+    gains = figures(dc_log, ["gain_fast", "gain_lowpower"], "DC run log")
+    for mode, gain in gains.items():
+        if not 100 < gain < 1e7:
+            raise BlockRunError(f"{mode} = {gain:g} is no op-amp gain")
+    params.update(gains)
+    analog["gain_fast_db"] = 20 * math.log10(gains["gain_fast"])
+    analog["gain_lowpower_db"] = 20 * math.log10(gains["gain_lowpower"])
+
+    halvings = []
+    for state in LEAK_STATES:
+        tables = [read_table(Path(folder) / f"leak_{state}_{index}.txt", 1, len(LEAK_CELSIUS)) for index in range(3)]
+        # the meter's current flows out of vg, so the current into vg is its negative
+        current, slope, halving = fit_leakage(tables[0][:, 0], [-table[:, 1] for table in tables])
+        params[f"leak_{state}"] = current
+        params[f"leak_{state}_slope"] = slope
+        halvings.append(halving)
+        analog[f"leak_{state}_slope_fa_per_mv"] = slope * 1e15 * 1e-3
+    params["leak_halving_c"] = float(np.mean(halvings))
+
+    for mode, log in packet_logs.items():
+        names = [f"{kind}_{index}" for index in range(PACKET_CYCLES) for kind in ("step", "vbe", "dvbe")]
+        values = figures(log, names + ["offset_v"], f"{mode} packet run log")
+        steps = [values[f"step_{index}"] for index in range(PACKET_CYCLES)]
+        vbe_error, ptat_error = packet_errors(steps, [values[f"vbe_{index}"] for index in range(PACKET_CYCLES)],
+                                              [values[f"dvbe_{index}"] for index in range(PACKET_CYCLES)],
+                                              values["offset_v"])
+        params[f"packet_error_vbe_{mode}"] = vbe_error
+        params[f"packet_error_ptat_{mode}"] = ptat_error
+        analog[f"packet_error_vbe_{mode}"] = vbe_error
+        analog[f"packet_error_ptat_{mode}"] = ptat_error
+    return params, analog
+
+
+def write_parameters(path, params):
+    Path(path).write_text("".join(f"{name} {value:.12g}\n" for name, value in sorted(params.items())))
+
+
+def run_block_decks(folder, header, netlist, corner_celsius, pool):
+    """Start the four block runs; returns the DC log and the packet logs once all have ended."""
+    jobs = {
+        "dc": pool.submit(simulate, folder, "dc", dc_deck(header, netlist, folder, corner_celsius)),
+        "leakage": pool.submit(simulate, folder, "leakage", leakage_deck(header, netlist, folder)),
+    }
+    for mode in PACKET_TIMING:
+        jobs[mode] = pool.submit(simulate, folder, f"packet_{mode}", packet_deck(header, netlist, mode))
+    logs = {name: job.result() for name, job in jobs.items()}
+    return logs["dc"], {mode: logs[mode] for mode in PACKET_TIMING}
+
+
+# MODEL RUNS
+MODEL_SOURCES = ("rtl/conversion_control.sv", "model/gostherm_analog.sv", "model/model_tb.sv")
+
+
+def compile_model(folder, short=False):
+    output = Path(folder) / ("model_128.vvp" if short else "model_4096.vvp")
+    sources = list(MODEL_SOURCES)
+    command = ["iverilog", "-g2012", "-o", str(output)]
+    if short:
+        command.append("-DSHORT_CONVERSION")
+        sources.insert(1, "rtl/conversion_control_128.sv")
+    result = subprocess.run(command + [str(ROOT / source) for source in sources], capture_output=True, text=True)
+    if result.returncode != 0:
+        raise BlockRunError(f"iverilog failed: {result.stderr.strip()}")
+    return output
+
+
+def run_model(vvp, params_path, celsius, supply, fast):
+    result = subprocess.run(["vvp", "-n", str(vvp), f"+model_params={params_path}", f"+temp_c={celsius}",
+                             f"+vdda={supply}", f"+fast={int(fast)}"], capture_output=True, text=True)
+    if result.returncode != 0 or "FATAL" in result.stdout:
+        raise BlockRunError(f"model run at {celsius} C, {supply} V failed: {(result.stdout + result.stderr).strip()[-300:]}")
+    values = figures(result.stdout, ["code", "mu", "cycles"], "model output")
+    return int(values["code"]), values["mu"]
