@@ -22,8 +22,8 @@ def main():
         with ThreadPoolExecutor(max_workers=4) as pool:
             vvp = pool.submit(block_runs.compile_model, folder)
             corner_celsius = round(float(os.environ['SIGNOFF_TEMP']))
-            dc_log, packet_logs = block_runs.run_block_decks(folder, header, netlist, corner_celsius, pool)
-            params, analog = block_runs.parameters_from_runs(folder, dc_log, packet_logs, corner_celsius)
+            offset_log, packet_logs = block_runs.run_block_decks(folder, header, netlist, corner_celsius, pool)
+            params, analog = block_runs.parameters_from_runs(folder, corner_celsius, offset_log, packet_logs)
             params.update({name: float(os.environ[f"SIGNOFF_{name.upper()}"])
                            for name in ("c_vbe", "c_ptat", "c_int", "gain_fast", "gain_lowpower", "chop_hold_low")
                            if f"SIGNOFF_{name.upper()}" in os.environ})

@@ -123,45 +123,95 @@ def temperature_sweeps(corner_celsius):
     return segments
 
 
-def dc_deck(header, netlist, folder, corner_celsius):
-    """Front end and op-amp at DC against temperature, supply, mode and chop state.
+# Core nodes that the offset run starts Newton from, read from the front-end run at each temperature
+CORE_NODES = ("pbias", "iref_op", "vcm", "bias_ok", "xcore.n1", "xcore.e1", "xcore.e2", "xcore.e2r", "xcore.x",
+              "xcore.vgr", "xcore.vr", "xcore.ve", "xcore.y", "xcore.z", "xcore.okb", "xcore.a", "xcore.b")
+OFFSET_CELSIUS = (-40, 25, 85, 125)
+FRONT_END_SAVED = ("vbe_hi", "vbe_lo", "gnd_bjt") + CORE_NODES
 
-    The circuit is that of opamp_offset (op-amp in unity gain through a reset switch, biased by the
-    PTAT core), read from its deck, with the front end added on the same core. Every sweep runs on
-    this one netlist, so each sees the same mismatch sample.
+
+def front_end_deck(header, netlist, folder, corner_celsius):
+    """ptat_core and front_end at DC against temperature and supply.
+
+    iref_op feeds the op-amp's bias diode, so it is loaded by a device of the same size.
     """
-    saved = "v(vbe_hi) v(vbe_lo) v(gnd_bjt) v(out) v(vcm)"
-    # Every sweep starts at 3.3 V and the corner's temperature, where Newton starts from the
-    # deck's nodesets as in opamp_offset. From -40 C or 2.97 V it went through gmin and source
-    # stepping into the transient fallback, which then stopped on a PTAT core transistor.
+    saved = " ".join(f"v({node})" for node in FRONT_END_SAVED)
     control = []
     for direction, temps in temperature_sweeps(corner_celsius):
+        control += [f"dc {temps}", f"wrdata {folder}/dc_nominal_{direction}.txt {saved}", "destroy all"]
         for end, supply in (("low", SUPPLIES[0]), ("high", SUPPLIES[-1])):
             control += [f"dc vsupply 3.3 {supply + 0.001 * (supply - 3.3) / abs(supply - 3.3):.3f} {supply - 3.3:.2f} {temps}",
                         f"wrdata {folder}/dc_supply_{end}_{direction}.txt {saved}", "destroy all"]
+    body = "\n".join(control)
+    return f"""Gostherm model blocks, front end against temperature and supply
+.include {header}
+.include {netlist}
+.option klu gmin=1e-11
+
+* SUPPLIES
+vsupply supply 0 dc 3.3
+rsupply supply vdda 2
+vlogic logic 0 dc {{vddd}}
+rlogic logic vddd 5
+
+* BLOCKS
+xcore vdda vddd 0 pbias iref_op vcm bias_ok ptat_core
+xflag_load bias_ok 0 cparasitic C=5f
+xfront vdda 0 pbias vbe_hi vbe_lo gnd_bjt front_end
+xkelvin gnd_bjt 0 Rparasitic r=0.5
+xbias_diode iref_op iref_op 0 0 sg13_hv_nmos w=33.6u l=4u ng=8 m=1 as=7.644p ad=6.384p ps=45.64u pd=36.64u
+
+.nodeset v(pbias)=1.9 v(xcore.n1)=1.52 v(xcore.e1)=0.67 v(xcore.e2)=0.61 v(xcore.e2r)=0.67 v(xcore.x)=0.89
+.nodeset v(xcore.vgr)=2.3 v(xcore.vr)=1.38 v(xcore.ve)=0.67 v(xcore.y)=3.2 v(xcore.z)=3.2 v(iref_op)=0.57
+.nodeset v(xcore.okb)=0 v(xcore.a)=0 v(xcore.b)={{vddd}} v(bias_ok)={{vddd}}
+.nodeset v(vbe_hi)=0.72 v(vbe_lo)=0.67 v(gnd_bjt)=0
+
+.control
+{body}
+.endc
+.end
+"""
+
+
+def offset_deck(header, netlist, core_levels):
+    """Op-amp offset in each mode and chop state at OFFSET_CELSIUS, and its DC gain.
+
+    The circuit is that of opamp_offset, read from its deck. Newton starts each case from the core
+    voltages of the front-end run at the same temperature and from the mode and chop levels, because
+    from the deck's own 25 C nodesets it went through gmin and source stepping away from 25 C.
+    """
+    names = {node: f"ns_{index}" for index, node in enumerate(CORE_NODES)}
+    params = ".param mode=1 " + " ".join(f"{name}=0" for name in names.values())
+    nodesets = "\n".join(f".nodeset v({node})={{{name}}}" for node, name in names.items())
+    control = []
+    order = sorted(core_levels, key=lambda celsius: abs(celsius - 25))
+    for celsius in order:
+        levels = core_levels[celsius]
+        control += [f"alterparam {names[node]}={levels[node]:.6f}" for node in CORE_NODES]
+        for mode in ("fast", "lowpower"):
+            for chop in (0, 1):
+                tag = f"{mode}_chop{chop}_t{'m' if celsius < 0 else 'p'}{abs(celsius)}"
+                # reset puts back the deck's temperature, so the run's own comes after it
+                control += [f"alterparam chop={chop}", f"alterparam mode={int(mode == 'fast')}", "reset",
+                            f"option temp={celsius}", f"alter vfast_src dc={'$high' if mode == 'fast' else 0}", "op",
+                            "let offset = v(out) - v(vcm)", f"echo \"offset_{tag} = $&offset\""]
+    control += [f"alterparam {names[node]}={core_levels[order[0]][node]:.6f}" for node in CORE_NODES]
     for mode in ("fast", "lowpower"):
-        for chop in (0, 1):
-            control += [f"alterparam chop={chop}", "reset", f"alter vfast_src dc={'$high' if mode == 'fast' else 0}"]
-            for direction, temps in temperature_sweeps(corner_celsius):
-                control += [f"dc {temps}", f"wrdata {folder}/dc_{mode}_chop{chop}_{direction}.txt {saved}",
-                            "destroy all"]
-    control += ["alterparam chop=0", "reset"]
-    for mode in ("fast", "lowpower"):
-        control += [f"alter vfast_src dc={'$high' if mode == 'fast' else 0}", "ac lin 1 0.1 0.1",
+        control += [f"alterparam mode={int(mode == 'fast')}", "alterparam chop=0", "reset", f"option temp={order[0]}",
+                    f"alter vfast_src dc={'$high' if mode == 'fast' else 0}", "ac lin 1 0.1 0.1",
                     "let gain = abs(v(out)/(v(vcm) - v(vg)))", f"echo \"gain_{mode} = $&gain\"", "destroy all"]
     body = "\n".join(control)
-    return f"""Gostherm model blocks, front end and op-amp offset against temperature
+    return f"""Gostherm model blocks, op-amp offset in each mode and chop state
 .include {header}
 .include {netlist}
 .option klu gmin=1e-11
 .csparam high={{vdd}}
 {circuit_of(ROOT / "benches/opamp_offset.sp")}
-* FRONT END ON THE SAME CORE
-xfront vdda 0 pbias vbe_hi vbe_lo gnd_bjt front_end
-xkelvin gnd_bjt 0 Rparasitic r=0.5
-xsample_hi vbe_hi vcm cap_cmim w=31.6e-6 l=31.6e-6 m=1
-xsample_lo vbe_lo vcm cap_cmim w=31.6e-6 l=31.6e-6 m=1
-.nodeset v(vbe_hi)=0.72 v(vbe_lo)=0.67 v(gnd_bjt)=0
+* NEWTON START
+{params}
+{nodesets}
+.nodeset v(chop_hv)={{chop*vdd}} v(chop_hv_b)={{(1-chop)*vdd}} v(fast_hv)={{mode*vdd}}
+.nodeset v(xdut.fast_b)={{(1-mode)*vdd}} v(xdut.g2s)={{(1-mode)*0.7}}
 
 * GAIN PROBE
 * The AC current into vcm moves the op-amp's input against vg, which the reset switch ties to out
@@ -375,58 +425,74 @@ def packet_errors(steps, vbe, dvbe, offset, units=UNITS):
 
 # PARAMETER SET
 def read_sweep(folder, name, corner_celsius, inner=1):
-    """A sweep from -40 C to 125 C, joined from its segments; inner is the count of supply points a temperature."""
+    """A front-end sweep from -40 C to 125 C, joined from its segments, as [temperature, supply, column].
+
+    inner is the count of supply points at each temperature. Column 0 is the inner sweep's scale
+    and the others follow FRONT_END_SAVED.
+    """
     parts = []
     for direction, _ in temperature_sweeps(corner_celsius):
-        count = len([celsius for celsius in SWEEP_CELSIUS if (celsius >= corner_celsius if direction == "up" else celsius <= corner_celsius)])
-        table = read_table(Path(folder) / f"dc_{name}_{direction}.txt", 5, count * inner)
-        table = table.reshape(count, inner, 6)
+        count = len([celsius for celsius in SWEEP_CELSIUS
+                     if (celsius >= corner_celsius if direction == "up" else celsius <= corner_celsius)])
+        table = read_table(Path(folder) / f"dc_{name}_{direction}.txt", len(FRONT_END_SAVED), count * inner)
+        table = table.reshape(count, inner, len(FRONT_END_SAVED) + 1)
         parts.append(table if direction == "up" else table[::-1])
     if len(parts) == 2:
         parts = [parts[1][:-1], parts[0]]
     return np.concatenate(parts)
 
 
-def parameters_from_runs(folder, dc_log, packet_logs, corner_celsius):
+def column(table, node):
+    return table[..., 1 + FRONT_END_SAVED.index(node)]
+
+
+def core_levels(folder, corner_celsius):
+    """Core voltages at each OFFSET_CELSIUS from the nominal front-end sweep."""
+    sweep = read_sweep(folder, "nominal", corner_celsius)[:, 0, :]
+    rows = {celsius: index for index, celsius in enumerate(SWEEP_CELSIUS)}
+    return {celsius: {node: float(column(sweep[rows[celsius]], node)) for node in CORE_NODES}
+            for celsius in OFFSET_CELSIUS}
+
+
+def parameters_from_runs(folder, corner_celsius, offset_log, packet_logs):
     """Model parameters from the block runs in folder, and the analog figures to print beside them."""
-    sweeps = {f"{mode}_chop{chop}": read_sweep(folder, f"{mode}_chop{chop}", corner_celsius)[:, 0, :]
-              for mode in ("fast", "lowpower") for chop in (0, 1)}
-    base = sweeps["fast_chop0"]
-    celsius = base[:, 0]
-    if not np.allclose(celsius, SWEEP_CELSIUS):
-        raise BlockRunError("the front-end sweep is not at the expected temperatures")
+    nominal = read_sweep(folder, "nominal", corner_celsius)[:, 0, :]
+    celsius = np.array(SWEEP_CELSIUS, dtype=float)
     kelvin = celsius + KELVIN
-    vbe = base[:, 1] - base[:, 3]
-    dvbe = base[:, 1] - base[:, 2]
+    vbe = column(nominal, "vbe_hi") - column(nominal, "gnd_bjt")
+    dvbe = column(nominal, "vbe_hi") - column(nominal, "vbe_lo")
     params, analog = {}, {}
-    fit, analog["vbe_fit_residual_uv"] = fit_vbe(kelvin, vbe)
+    fit, residual = fit_vbe(kelvin, vbe)
     params.update(fit)
-    fit, analog["dvbe_fit_residual_uv"] = fit_dvbe(kelvin, dvbe)
+    analog["vbe_fit_residual_uv"] = residual * 1e6
+    fit, residual = fit_dvbe(kelvin, dvbe)
     params.update(fit)
-    analog["vbe_fit_residual_uv"] *= 1e6
-    analog["dvbe_fit_residual_uv"] *= 1e6
+    analog["dvbe_fit_residual_uv"] = residual * 1e6
     analog["vbe_25c_v"] = float(np.interp(25.0, celsius, vbe))
     analog["dvbe_25c_mv"] = 1e3 * float(np.interp(25.0, celsius, dvbe))
+    analog["ratio_error"] = params["ratio_error"]
 
     low = read_sweep(folder, "supply_low", corner_celsius, 2)
     high = read_sweep(folder, "supply_high", corner_celsius, 2)
     if not (np.allclose(low[:, :, 0], [3.3, SUPPLIES[0]]) and np.allclose(high[:, :, 0], [3.3, SUPPLIES[-1]])):
         raise BlockRunError("the supply sweeps are not at 2.97, 3.3 and 3.63 V")
-    for name, positive, negative in (("vbe", 1, 3), ("dvbe", 1, 2)):
-        at_low = low[:, 1, positive] - low[:, 1, negative]
-        at_high = high[:, 1, positive] - high[:, 1, negative]
+    for name, negative in (("vbe", "gnd_bjt"), ("dvbe", "vbe_lo")):
+        at_low = column(low[:, 1], "vbe_hi") - column(low[:, 1], negative)
+        at_high = column(high[:, 1], "vbe_hi") - column(high[:, 1], negative)
         params[f"{name}_supply"] = supply_slope(at_low, at_high)
+        analog[f"{name}_supply_uv_per_v"] = params[f"{name}_supply"] * 1e6
 
-    for name, sweep in sweeps.items():
-        offset = sweep[:, 4] - sweep[:, 5]
-        mode, chop = name.split("_")
-        c0, c1, c2 = fit_offset(sweep[:, 0], offset)
-        params[f"offset_{mode}_{chop}"] = c0
-        params[f"offset_{mode}_{chop}_t1"] = c1
-        params[f"offset_{mode}_{chop}_t2"] = c2
-        analog[f"offset_{mode}_{chop}_25c_mv"] = 1e3 * c0
+    for mode in ("fast", "lowpower"):
+        for chop in (0, 1):
+            tags = [f"offset_{mode}_chop{chop}_t{'m' if point < 0 else 'p'}{abs(point)}" for point in OFFSET_CELSIUS]
+            values = figures(offset_log, tags, "offset run log")
+            c0, c1, c2 = fit_offset(OFFSET_CELSIUS, [values[tag] for tag in tags])
+            params[f"offset_{mode}_chop{chop}"] = c0
+            params[f"offset_{mode}_chop{chop}_t1"] = c1
+            params[f"offset_{mode}_chop{chop}_t2"] = c2
+            analog[f"offset_{mode}_chop{chop}_25c_mv"] = 1e3 * c0
 
-    gains = figures(dc_log, ["gain_fast", "gain_lowpower"], "DC run log")
+    gains = figures(offset_log, ["gain_fast", "gain_lowpower"], "offset run log")
     for mode, gain in gains.items():
         if not 100 < gain < 1e7:
             raise BlockRunError(f"{mode} = {gain:g} is no op-amp gain")
@@ -448,8 +514,8 @@ def parameters_from_runs(folder, dc_log, packet_logs, corner_celsius):
     for mode, log in packet_logs.items():
         names = [f"{kind}_{index}" for index in range(PACKET_CYCLES) for kind in ("step", "vbe", "dvbe")]
         values = figures(log, names + ["offset_v"], f"{mode} packet run log")
-        steps = [values[f"step_{index}"] for index in range(PACKET_CYCLES)]
-        vbe_error, ptat_error = packet_errors(steps, [values[f"vbe_{index}"] for index in range(PACKET_CYCLES)],
+        vbe_error, ptat_error = packet_errors([values[f"step_{index}"] for index in range(PACKET_CYCLES)],
+                                              [values[f"vbe_{index}"] for index in range(PACKET_CYCLES)],
                                               [values[f"dvbe_{index}"] for index in range(PACKET_CYCLES)],
                                               values["offset_v"])
         params[f"packet_error_vbe_{mode}"] = vbe_error
@@ -464,15 +530,14 @@ def write_parameters(path, params):
 
 
 def run_block_decks(folder, header, netlist, corner_celsius, pool):
-    """Start the four block runs; returns the DC log and the packet logs once all have ended."""
-    jobs = {
-        "dc": pool.submit(simulate, folder, "dc", dc_deck(header, netlist, folder, corner_celsius)),
-        "leakage": pool.submit(simulate, folder, "leakage", leakage_deck(header, netlist, folder)),
-    }
-    for mode in PACKET_TIMING:
-        jobs[mode] = pool.submit(simulate, folder, f"packet_{mode}", packet_deck(header, netlist, mode))
-    logs = {name: job.result() for name, job in jobs.items()}
-    return logs["dc"], {mode: logs[mode] for mode in PACKET_TIMING}
+    """Run the block decks; returns the offset run's log and the packet runs' logs."""
+    jobs = {mode: pool.submit(simulate, folder, f"packet_{mode}", packet_deck(header, netlist, mode))
+            for mode in PACKET_TIMING}
+    leakage = pool.submit(simulate, folder, "leakage", leakage_deck(header, netlist, folder))
+    simulate(folder, "front_end", front_end_deck(header, netlist, folder, corner_celsius))
+    offset_log = simulate(folder, "offset", offset_deck(header, netlist, core_levels(folder, corner_celsius)))
+    leakage.result()
+    return offset_log, {mode: job.result() for mode, job in jobs.items()}
 
 
 # MODEL RUNS
