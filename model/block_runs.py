@@ -40,7 +40,8 @@ def spiceinit(folder):
     (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-def simulate(folder, name, deck):
+def simulate(folder, name, deck, strict=True):
+    """Runs one deck; strict also fails it on any error line that ngspice printed and went on from."""
     folder = Path(folder)
     (folder / f"{name}.sp").write_text(deck)
     result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=subprocess.PIPE,
@@ -49,7 +50,8 @@ def simulate(folder, name, deck):
     (folder / f"{name}.log").write_text(log)
     if result.returncode != 0:
         raise BlockRunError(f"{name}: ngspice exited with {result.returncode}, see {name}.log")
-    for pattern in (r"^\s*Error\b", r"timestep too small", r"doAnalyses:", r"no convergence", r"run simulation\(s\) aborted"):
+    patterns = (r"timestep too small", r"doAnalyses:", r"no convergence", r"simulation\(s\) aborted")
+    for pattern in ((r"^\s*Error\b",) if strict else ()) + patterns:
         found = re.search(pattern, log, re.M | re.I)
         if found:
             raise BlockRunError(f"{name}: '{found.group(0).strip()}' in {name}.log")
@@ -529,10 +531,10 @@ def write_parameters(path, params):
     Path(path).write_text("".join(f"{name} {value:.12g}\n" for name, value in sorted(params.items())))
 
 
-def run_block_decks(folder, header, netlist, corner_celsius, pool):
-    """Run the block decks; returns the offset run's log and the packet runs' logs."""
+def run_block_decks(folder, header, netlist, corner_celsius, pool, modes=tuple(PACKET_TIMING)):
+    """Run the block decks; returns the offset run's log and the packet runs' logs of modes."""
     jobs = {mode: pool.submit(simulate, folder, f"packet_{mode}", packet_deck(header, netlist, mode))
-            for mode in PACKET_TIMING}
+            for mode in modes}
     leakage = pool.submit(simulate, folder, "leakage", leakage_deck(header, netlist, folder))
     simulate(folder, "front_end", front_end_deck(header, netlist, folder, corner_celsius))
     offset_log = simulate(folder, "offset", offset_deck(header, netlist, core_levels(folder, corner_celsius)))
@@ -564,3 +566,25 @@ def run_model(vvp, params_path, celsius, supply, fast):
         raise BlockRunError(f"model run at {celsius} C, {supply} V failed: {(result.stdout + result.stderr).strip()[-300:]}")
     values = figures(result.stdout, ["code", "mu", "cycles"], "model output")
     return int(values["code"]), values["mu"]
+
+
+# TRANSISTOR CONVERSION
+def conversion_deck(header, netlist):
+    """The conversion_fast deck, with the sign-off header and netlist that a command bench must include itself."""
+    lines = (ROOT / "benches/conversion_fast.sp").read_text().splitlines()
+    stdcells = KIT / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+    body = "\n".join(lines[1:]).replace("$ROOT", str(ROOT))
+    body = body.replace(".include benches/", f".include {ROOT}/benches/")
+    return f"{lines[0]}, for model_match\n.include {header}\n.include {netlist}\n.include {stdcells}\n{body}\n"
+
+
+def vbe_model(params, celsius, supply):
+    """VBE_hi and dVBE as the model computes them from params, for printing beside the transistors'."""
+    kelvin = celsius + KELVIN
+    ratio = kelvin / REFERENCE_KELVIN
+    vt = BOLTZMANN_OVER_Q * kelvin
+    vbe = (params["vbe_gap"] - (params["vbe_gap"] - params["vbe_ref"]) * ratio - params["vbe_eta"] * vt * math.log(ratio)
+           + params["vbe_supply"] * (supply - 3.3))
+    dvbe = (vt * (math.log(params["ratio_nominal"] * (1 + params["ratio_error"])) + params["dvbe_slope"] * (ratio - 1))
+            + params["dvbe_supply"] * (supply - 3.3))
+    return vbe, dvbe

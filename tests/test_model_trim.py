@@ -1,0 +1,256 @@
+import importlib.util
+import math
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def load(name):
+    spec = importlib.util.spec_from_file_location(name, ROOT / f"model/{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+trim = load("trim")
+runs = load("block_runs")
+
+
+# TWO-POINT TRIM
+def test_trim_line_through_known_points():
+    # 10 codes a kelvin, code 1000 at 25 C
+    line = trim.trim_line(1000, 1800)
+    assert trim.reading(1000, line) == pytest.approx(25.0)
+    assert trim.reading(1800, line) == pytest.approx(105.0)
+    assert trim.reading(600, line) == pytest.approx(-15.0)
+
+
+def test_trim_errors_of_a_bent_line():
+    codes = {("fast", 3.3, 25.0): 1000, ("fast", 3.3, 105.0): 1800, ("fast", 3.3, -40.0): 355,
+             ("fast", 2.97, -40.0): 362}
+    errors = trim.trim_errors(codes)
+    assert errors["fast", 3.3, 25.0] == pytest.approx(0.0)
+    assert errors["fast", 3.3, -40.0] == pytest.approx(0.5)
+    assert errors["fast", 2.97, -40.0] == pytest.approx(1.2)
+    assert trim.supply_term(errors) == pytest.approx(0.7)
+
+
+def test_each_mode_has_its_own_trim():
+    codes = {("fast", 3.3, 25.0): 1000, ("fast", 3.3, 105.0): 1800,
+             ("lowpower", 3.3, 25.0): 1100, ("lowpower", 3.3, 105.0): 1900, ("lowpower", 3.3, 65.0): 1500}
+    assert trim.trim_errors(codes)["lowpower", 3.3, 65.0] == pytest.approx(0.0)
+
+
+def test_trim_taken_at_3p3_v_only():
+    codes = {("fast", 3.3, 25.0): 1000, ("fast", 3.3, 105.0): 1800, ("fast", 3.63, 25.0): 990,
+             ("fast", 3.63, 105.0): 1790}
+    errors = trim.trim_errors(codes)
+    assert errors["fast", 3.63, 25.0] == pytest.approx(-1.0)
+
+
+def test_missing_trim_point_fails():
+    with pytest.raises(trim.TrimError):
+        trim.trim_errors({("fast", 3.3, 25.0): 1000, ("fast", 2.97, 105.0): 1800})
+
+
+def test_equal_trim_codes_fail():
+    with pytest.raises(trim.TrimError):
+        trim.trim_line(1000, 1000)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_takes_the_largest_magnitude_in_either_order(order):
+    errors = dict(list({("fast", 3.3, -40.0): 0.3, ("fast", 3.3, 125.0): -0.9, ("lowpower", 3.3, 0.0): 0.5}.items())[::order])
+    point, error = trim.worst(errors)
+    assert point == ("fast", 3.3, 125.0)
+    assert error == pytest.approx(-0.9)
+
+
+def test_point_names():
+    assert trim.point_name("fast", 3.3, -40) == "fast_v3p30_tm40"
+    assert trim.point_name("lowpower", 2.97, 125) == "lowpower_v2p97_tp125"
+    assert trim.point_name("fast", 3.63, 0) == "fast_v3p63_tp0"
+
+
+# FRONT-END FITS
+KELVIN = np.arange(-40, 126, 5) + 273.15
+
+
+def test_vbe_fit_recovers_its_parameters():
+    ratio = KELVIN / runs.REFERENCE_KELVIN
+    vbe = 1.17 - (1.17 - 0.72) * ratio - 3.5 * runs.thermal_voltage(KELVIN) * np.log(ratio)
+    fit, residual = runs.fit_vbe(KELVIN, vbe)
+    assert fit["vbe_gap"] == pytest.approx(1.17, abs=1e-9)
+    assert fit["vbe_ref"] == pytest.approx(0.72, abs=1e-9)
+    assert fit["vbe_eta"] == pytest.approx(3.5, abs=1e-6)
+    assert residual < 1e-9
+
+
+def test_vbe_fit_fails_on_a_kinked_sweep():
+    vbe = 0.72 - 2e-3 * (KELVIN - 298.15)
+    vbe[5] += 1e-3
+    with pytest.raises(runs.BlockRunError):
+        runs.fit_vbe(KELVIN, vbe)
+
+
+def test_dvbe_fit_recovers_ratio_and_slope():
+    ratio = KELVIN / runs.REFERENCE_KELVIN
+    dvbe = runs.thermal_voltage(KELVIN) * (math.log(8 * 1.02) + 0.01 * (ratio - 1))
+    fit, _ = runs.fit_dvbe(KELVIN, dvbe)
+    assert fit["ratio_error"] == pytest.approx(0.02, abs=1e-9)
+    assert fit["dvbe_slope"] == pytest.approx(0.01, abs=1e-9)
+
+
+def test_dvbe_fit_sees_a_low_ratio():
+    dvbe = runs.thermal_voltage(KELVIN) * math.log(8 * 0.97)
+    assert runs.fit_dvbe(KELVIN, dvbe)[0]["ratio_error"] == pytest.approx(-0.03, abs=1e-9)
+
+
+def test_offset_fit_is_a_quadratic_in_hundreds_of_kelvin():
+    celsius = np.array([-40, 25, 85, 125])
+    t = (celsius - 25) / 100
+    c0, c1, c2 = runs.fit_offset(celsius, 1e-3 - 2e-4 * t + 5e-5 * t * t)
+    assert (c0, c1, c2) == pytest.approx((1e-3, -2e-4, 5e-5), abs=1e-12)
+
+
+def test_supply_slope_sign():
+    assert runs.supply_slope([0.70, 0.71], [0.7066, 0.7166]) == pytest.approx(0.01)
+    assert runs.supply_slope([0.7066], [0.70]) == pytest.approx(-0.01)
+
+
+# LEAKAGE FIT
+def test_leakage_fit_reads_slope_and_halving():
+    celsius = np.arange(25, 126, 10)
+    slope = 100e-12 * 0.5 ** ((125 - celsius) / 12.0)
+    offsets = runs.LEAK_OFFSETS
+    currents = [1e-16 + slope * offset for offset in offsets]
+    current, hot_slope, halving = runs.fit_leakage(celsius, currents)
+    assert hot_slope == pytest.approx(100e-12, rel=1e-9)
+    assert halving == pytest.approx(12.0, rel=1e-6)
+    assert current == pytest.approx(1e-16, rel=1e-6)
+
+
+def test_leakage_fit_fails_on_a_falling_slope():
+    celsius = np.arange(25, 126, 10)
+    currents = [-slope for slope in (np.full(11, 1e-12) * offset for offset in runs.LEAK_OFFSETS)]
+    with pytest.raises(runs.BlockRunError):
+        runs.fit_leakage(celsius, currents)
+
+
+# PACKETS
+def model_step(units, step, error, offset):
+    return -(units / runs.UNITS["int"]) * (step * (1 + error) - offset)
+
+
+def test_packet_errors_recovered_with_offset_removed():
+    vbe, dvbe, offset = 0.72, 0.055, 1.5e-3
+    steps = [model_step(2, vbe, -0.004, offset), model_step(14, -dvbe, 0.002, offset)]
+    vbe_error, ptat_error = runs.packet_errors(steps, [vbe, vbe], [dvbe, dvbe], offset)
+    assert vbe_error == pytest.approx(-0.004, abs=1e-12)
+    assert ptat_error == pytest.approx(0.002, abs=1e-12)
+
+
+def test_packets_in_the_wrong_order_fail():
+    vbe, dvbe = 0.72, 0.055
+    steps = [model_step(14, -dvbe, 0, 0), model_step(2, vbe, 0, 0)]
+    with pytest.raises(runs.BlockRunError):
+        runs.packet_errors(steps, [vbe, vbe], [dvbe, dvbe], 0.0)
+
+
+# RUN OUTPUT
+def test_table_reads_wrdata_columns(tmp_path):
+    path = tmp_path / "sweep.txt"
+    path.write_text(" -40 0.79 -40 0.74\n 25 0.72 25 0.66\n")
+    table = runs.read_table(path, 2, rows=2)
+    assert table.tolist() == [[-40, 0.79, 0.74], [25, 0.72, 0.66]]
+
+
+@pytest.mark.parametrize("text", ["-40 0.79 -40\n", "-40 0.79 -40 nan\n", "-40 0.79 -40 abc\n"])
+def test_garbled_table_fails(tmp_path, text):
+    path = tmp_path / "sweep.txt"
+    path.write_text(text)
+    with pytest.raises(runs.BlockRunError):
+        runs.read_table(path, 2)
+
+
+def test_short_or_missing_table_fails(tmp_path):
+    path = tmp_path / "sweep.txt"
+    path.write_text("-40 0.79 -40 0.74\n")
+    with pytest.raises(runs.BlockRunError):
+        runs.read_table(path, 2, rows=2)
+    with pytest.raises(runs.BlockRunError):
+        runs.read_table(tmp_path / "none.txt", 2)
+
+
+def test_figures_take_the_last_value_and_fail_when_missing():
+    log = "offset_v = 1e-3\noffset_v = 2e-3\n"
+    assert runs.figures(log, ["offset_v"])["offset_v"] == pytest.approx(2e-3)
+    with pytest.raises(runs.BlockRunError):
+        runs.figures(log, ["step_0"])
+
+
+def test_circuit_keeps_subcircuits_and_drops_title_and_control(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("title\nr1 a 0 1k\n.subckt x a\nr2 a 0 1k\n.ends\n.control\nop\n.endc\n.end\n")
+    assert runs.circuit_of(deck) == "r1 a 0 1k\n.subckt x a\nr2 a 0 1k\n.ends\n"
+
+
+def test_sweep_segments_start_at_the_corner():
+    assert runs.temperature_sweeps(-40) == [("up", "temp -40 125 5")]
+    assert runs.temperature_sweeps(125) == [("down", "temp 125 -40 -5")]
+    assert [name for name, _ in runs.temperature_sweeps(25)] == ["up", "down"]
+    with pytest.raises(runs.BlockRunError):
+        runs.temperature_sweeps(27)
+
+
+# MODEL IN ICARUS
+@pytest.fixture(scope="module")
+def short_model(tmp_path_factory):
+    if shutil.which("iverilog") is None:
+        pytest.fail("iverilog is not installed")
+    return runs.compile_model(tmp_path_factory.mktemp("model"), short=True)
+
+
+def test_model_code_follows_mu(short_model, tmp_path):
+    params = tmp_path / "params.txt"
+    params.write_text("vbe_ref 0.72\n")
+    code, mu = runs.run_model(short_model, params, 25, 3.3, True)
+    assert abs(code - 128 * mu) < 1.0
+
+
+def test_model_capacitor_ratio_moves_mu(short_model, tmp_path):
+    low, high = tmp_path / "low.txt", tmp_path / "high.txt"
+    low.write_text("c_ptat 13\n")
+    high.write_text("c_ptat 15\n")
+    assert runs.run_model(short_model, high, 25, 3.3, True)[1] > runs.run_model(short_model, low, 25, 3.3, True)[1]
+
+
+def test_model_offset_held_unchopped_moves_the_code(short_model, tmp_path):
+    chopped, held = tmp_path / "chopped.txt", tmp_path / "held.txt"
+    text = "offset_fast_chop0 0.01\noffset_fast_chop1 -0.01\n"
+    chopped.write_text(text)
+    held.write_text(text + "chop_hold_low 1\n")
+    code_chopped = runs.run_model(short_model, chopped, 25, 3.3, True)[0]
+    code_held = runs.run_model(short_model, held, 25, 3.3, True)[0]
+    # 10 mV against dVBE of about 55 mV makes the PTAT packets larger, so fewer VBE packets are
+    # needed; chopped, the two halves cancel
+    assert code_held > code_chopped + 3
+
+
+def test_unknown_parameter_fails(short_model, tmp_path):
+    params = tmp_path / "params.txt"
+    params.write_text("vbe_reff 0.72\n")
+    with pytest.raises(runs.BlockRunError):
+        runs.run_model(short_model, params, 25, 3.3, True)
+
+
+def test_garbled_parameter_fails(short_model, tmp_path):
+    params = tmp_path / "params.txt"
+    params.write_text("vbe_ref seven\n")
+    with pytest.raises(runs.BlockRunError):
+        runs.run_model(short_model, params, 25, 3.3, True)
