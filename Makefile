@@ -57,6 +57,7 @@ build/rtl/conversion_control_tb.vvp: rtl/conversion_control.sv tests/rtl/convers
 
 include sizing/sizing.mk
 include layout/layout.mk
+include model/model.mk
 
 # MAIN JOB
 conversion: build

@@ -1,0 +1,98 @@
+Real-number model of the analog part
+====================================
+
+The model (``model/gostherm_analog.sv``) stands for ptat_core, front_end, the integrator, switch_driver and the comparator, and faces the conversion control pin to pin (``clk``, ``run``, ``int_rst``, ``fast``, ``chop`` in, ``cmp`` and ``bias_ok`` out).
+It runs a full 4096-cycle conversion in Icarus in about 0.1 s.
+Its parameters are read at time 0 from a file of ``name value`` lines named by ``+model_params=``, with the die temperature in ``+temp_c=`` and vdda in ``+vdda=``.
+An unknown name or an unreadable line stops the run with ``$fatal``.
+
+Sequence
+--------
+
+The model follows the switch driver and the comparator as drawn.
+
+- Phase 1 is the clock high and phase 2 the clock low, each starting ``gap_ns`` after its clock edge.
+- The comparator is clocked by phase 1. It decides ``cmp`` high when vint is above vcm by more than ``cmp_offset``, on vint as the last phase 2 left it.
+- ``run``, ``int_rst`` and ``chop`` are retimed on the same phase 1, after the decision, so a change of ``chop`` or the end of the reset never reaches the decision of that edge.
+- The phase 2 after a phase 1 with the retimed ``run`` high is steered by that phase 1's decision: ``cmp`` high moves a VBE packet, which takes vint down, and ``cmp`` low a PTAT packet, which takes it up. The logic takes ``cmp`` on the falling clock edge and counts it on the next rising edge, so decision k steers phase 2 of cycle k and 4096 decisions are counted.
+- In phase 1 only C_int and the parasitic on vg hang on vg, so the charge on vg is held, and vint follows from it when the offset changes with ``chop``.
+- With the retimed ``int_rst`` high, C_int is shorted and vint sits at the op-amp's own offset.
+
+Equations
+---------
+
+The front end, with T in kelvin, T_r = 298.15 K and V_T = kT/q:
+
+- VBE_hi(T) = V_gap − (V_gap − VBE_r)·T/T_r − η·V_T·ln(T/T_r) + s_vbe·(vdda − 3.3 V)
+- ΔVBE(T) = V_T·(ln(8·(1 + ε_ratio)) + k·(T/T_r − 1)) + s_dvbe·(vdda − 3.3 V)
+
+ε_ratio carries the mismatch of the 1:8 current ratio and of the two transistors.
+
+The integrator is solved by charge on vg against vcm, in capacitor units, with e = vg − vcm and x = vint − vcm.
+The op-amp with gain A and offset V_os holds e = V_os − x/A.
+In phase 1 the charge Q = C_int·(e − x) + C_vg·e is kept.
+In a steered phase 2 the selected capacitor C_sel joins vg with its top plate stepping by ΔV (+VBE_hi for the VBE branch, −ΔVBE for the PTAT branch), so
+
+- (C_int + C_vg + C_sel)·e − C_int·x = Q + C_sel·ΔV·(1 + ε_packet)
+- Q then becomes Q + C_sel·(ΔV·(1 + ε_packet) − e) as the capacitor leaves.
+
+A finite A leaves part of each packet on C_sel, which makes the leaky integrator and its dead zone near simple ratios of μ.
+The current into vg, I = (I_0 + G·e)·2^((T − 125 C)/T_half) for the hold, VBE and PTAT states, adds I·t to Q over each phase.
+The offset in each mode and chop state is V_os = a_0 + a_1·t + a_2·t² with t = (T − 25 C)/100 K.
+
+``mu`` is α·ΔVBE/(VBE_hi + α·ΔVBE) with α = C_ptat/C_vbe of the model's own units and capacitor errors.
+
+Parameters and their block runs
+-------------------------------
+
+model_trim and model_match take every parameter below from their own block runs at the corner they run, through the sign-off header and netlist, and write them to ``model_params.txt`` in the run folder.
+The code that runs and fits these decks is ``model/block_runs.py``, shared by both benches.
+The defaults typed into the model are from the tt runs named in its comments.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameters
+     - block run
+     - how they are read
+   * - V_gap, VBE_r, η, ε_ratio, k
+     - front-end DC sweep, ptat_core and front_end, -40 to 125 C in 5 C steps at 3.3 V
+     - least squares; the bench fails if the fit misses the sweep by more than 100 uV (VBE) or 20 uV (ΔVBE)
+   * - s_vbe, s_dvbe
+     - the same sweep at 2.97 and 3.63 V
+     - mean slope over temperature
+   * - a_0, a_1, a_2 for fast and low-power, chop low and high
+     - the circuit of opamp_offset (op-amp in unity gain through a reset switch, on ptat_core) at -40, 25, 85 and 125 C
+     - quadratic least squares
+   * - A fast and low-power
+     - the same circuit, AC at 0.1 Hz with a current into vcm
+     - vint/(vcm − vg)
+   * - I_0, G, T_half for each switch state
+     - the circuit of sc_leakage, DC sweep 25 to 125 C with vg at vcm and at vcm ± 4.5 mV
+     - values at 125 C, and a log-linear fit of G
+   * - ε_packet for each branch and mode
+     - the circuit of integrator_charge, one VBE and one PTAT packet after a one-cycle reset, in each mode at the corner temperature
+     - the step of vint against −(C_sel/C_int)·(ΔV − V_os), with V_os read at the end of that run's own reset
+   * - C_vbe, C_ptat, C_int
+     - drawn units of sc_network (2, 14, 16)
+     - a model parameter for the capacitor-ratio runs
+   * - cmp_offset
+     - not measured; zero
+     - it shifts the comparator's threshold on vint and so moves the code by at most its share of one packet
+
+Each bench builds its decks from the circuits of the project's own decks (opamp_offset, sc_leakage, integrator_charge and conversion_fast), read by ``block_runs.circuit_of``, so the model's blocks are the ones that the other benches judge.
+The front-end run loads iref_op with a device of the size of the op-amp's bias diode.
+
+Mismatch
+--------
+
+The kit draws mismatch for each instance as it parses a deck, so two decks of one sample do not see the same draws.
+The front end, the op-amp offsets and the gain come from one deck each, and the packet errors are taken net of the offset that the packet run's own op-amp shows, so each parameter belongs to one sample of its block.
+The model's sample is therefore the front end and op-amp of the DC runs with the capacitors and switches of the packet runs, which are independent blocks.
+
+Limits of the model
+-------------------
+
+- The packet errors are read at the corner temperature and used at every temperature.
+- The settling of each packet and its switch charge are not told apart, so both are carried as ε_packet.
+- Leakage is averaged over each phase and does not follow vg within it.
