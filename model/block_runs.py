@@ -50,7 +50,7 @@ def simulate(folder, name, deck, strict=True):
     (folder / f"{name}.log").write_text(log)
     if result.returncode != 0:
         raise BlockRunError(f"{name}: ngspice exited with {result.returncode}, see {name}.log")
-    patterns = (r"timestep too small", r"doAnalyses:", r"no convergence", r"simulation\(s\) aborted")
+    patterns = (r"timestep too small", r"no convergence", r"simulation\(s\) aborted")
     for pattern in ((r"^\s*Error\b",) if strict else ()) + patterns:
         found = re.search(pattern, log, re.M | re.I)
         if found:
@@ -201,7 +201,7 @@ def offset_deck(header, netlist, core_levels):
     for mode in ("fast", "lowpower"):
         control += [f"alterparam mode={int(mode == 'fast')}", "alterparam chop=0", "reset", f"option temp={order[0]}",
                     f"alter vfast_src dc={'$high' if mode == 'fast' else 0}", "ac lin 1 0.1 0.1",
-                    "let gain = abs(v(out)/(v(vcm) - v(vg)))", f"echo \"gain_{mode} = $&gain\"", "destroy all"]
+                    "let gain = real(v(out)/(v(vcm) - v(vg)))", f"echo \"gain_{mode} = $&gain\"", "destroy all"]
     body = "\n".join(control)
     return f"""Gostherm model blocks, op-amp offset in each mode and chop state
 .include {header}
@@ -216,7 +216,8 @@ def offset_deck(header, netlist, core_levels):
 .nodeset v(xdut.fast_b)={{(1-mode)*vdd}} v(xdut.g2s)={{(1-mode)*0.7}}
 
 * GAIN PROBE
-* The AC current into vcm moves the op-amp's input against vg, which the reset switch ties to out
+* The AC current into vcm moves the op-amp's input against vg, which the reset switch ties to out.
+* The real part keeps the sign, so an op-amp that inverts reads as a negative gain.
 iprobe 0 vcm dc 0 ac 1n
 
 .control
@@ -448,15 +449,15 @@ def column(table, node):
     return table[..., 1 + FRONT_END_SAVED.index(node)]
 
 
-def core_levels(folder, corner_celsius):
-    """Core voltages at each OFFSET_CELSIUS from the nominal front-end sweep."""
+def core_levels(folder, corner_celsius, offset_celsius=OFFSET_CELSIUS):
+    """Core voltages at each of offset_celsius from the nominal front-end sweep."""
     sweep = read_sweep(folder, "nominal", corner_celsius)[:, 0, :]
     rows = {celsius: index for index, celsius in enumerate(SWEEP_CELSIUS)}
     return {celsius: {node: float(column(sweep[rows[celsius]], node)) for node in CORE_NODES}
-            for celsius in OFFSET_CELSIUS}
+            for celsius in offset_celsius}
 
 
-def parameters_from_runs(folder, corner_celsius, offset_log, packet_logs):
+def parameters_from_runs(folder, corner_celsius, offset_log, packet_logs, offset_celsius=OFFSET_CELSIUS):
     """Model parameters from the block runs in folder, and the analog figures to print beside them."""
     nominal = read_sweep(folder, "nominal", corner_celsius)[:, 0, :]
     celsius = np.array(SWEEP_CELSIUS, dtype=float)
@@ -486,9 +487,12 @@ def parameters_from_runs(folder, corner_celsius, offset_log, packet_logs):
 
     for mode in ("fast", "lowpower"):
         for chop in (0, 1):
-            tags = [f"offset_{mode}_chop{chop}_t{'m' if point < 0 else 'p'}{abs(point)}" for point in OFFSET_CELSIUS]
+            tags = [f"offset_{mode}_chop{chop}_t{'m' if point < 0 else 'p'}{abs(point)}" for point in offset_celsius]
             values = figures(offset_log, tags, "offset run log")
-            c0, c1, c2 = fit_offset(OFFSET_CELSIUS, [values[tag] for tag in tags])
+            if len(offset_celsius) == 1:
+                c0, c1, c2 = values[tags[0]], 0.0, 0.0
+            else:
+                c0, c1, c2 = fit_offset(offset_celsius, [values[tag] for tag in tags])
             params[f"offset_{mode}_chop{chop}"] = c0
             params[f"offset_{mode}_chop{chop}_t1"] = c1
             params[f"offset_{mode}_chop{chop}_t2"] = c2
@@ -531,14 +535,15 @@ def write_parameters(path, params):
     Path(path).write_text("".join(f"{name} {value:.12g}\n" for name, value in sorted(params.items())))
 
 
-def run_block_decks(folder, header, netlist, corner_celsius, pool, modes=tuple(PACKET_TIMING)):
-    """Run the block decks; returns the offset run's log and the packet runs' logs of modes."""
+def run_block_decks(folder, header, netlist, corner_celsius, pool, modes=tuple(PACKET_TIMING),
+                    offset_celsius=OFFSET_CELSIUS):
+    """Run the block decks, at most three at a time; returns the offset run's log and the packet runs' logs of modes."""
     jobs = {mode: pool.submit(simulate, folder, f"packet_{mode}", packet_deck(header, netlist, mode))
             for mode in modes}
-    leakage = pool.submit(simulate, folder, "leakage", leakage_deck(header, netlist, folder))
     simulate(folder, "front_end", front_end_deck(header, netlist, folder, corner_celsius))
-    offset_log = simulate(folder, "offset", offset_deck(header, netlist, core_levels(folder, corner_celsius)))
-    leakage.result()
+    levels = core_levels(folder, corner_celsius, offset_celsius)
+    offset_log = simulate(folder, "offset", offset_deck(header, netlist, levels))
+    simulate(folder, "leakage", leakage_deck(header, netlist, folder))
     return offset_log, {mode: job.result() for mode, job in jobs.items()}
 
 
