@@ -23,7 +23,7 @@ LEAK_CELSIUS = list(range(25, 126, 10))
 LEAK_OFFSETS = (-4.5e-3, 0.0, 4.5e-3)
 
 # Fits must follow the sweep to within these, or the model would not read like the blocks
-VBE_FIT_LIMIT = 100e-6
+VBE_FIT_LIMIT = 20e-6
 DVBE_FIT_LIMIT = 20e-6
 
 
@@ -357,15 +357,15 @@ def thermal_voltage(kelvin):
 
 
 def fit_vbe(kelvin, vbe):
-    """VBE = gap - (gap - ref) T/Tr - eta VT ln(T/Tr), least squares in gap, ref and eta."""
+    """VBE = gap - (gap - ref) T/Tr - eta VT ln(T/Tr) + square (T/Tr - 1)^2, least squares."""
     kelvin = np.asarray(kelvin, dtype=float)
     ratio = kelvin / REFERENCE_KELVIN
-    basis = np.column_stack([1 - ratio, ratio, -thermal_voltage(kelvin) * np.log(ratio)])
-    (gap, reference, eta), *_ = np.linalg.lstsq(basis, np.asarray(vbe, dtype=float), rcond=None)
-    worst = float(np.max(np.abs(basis @ [gap, reference, eta] - vbe)))
+    basis = np.column_stack([1 - ratio, ratio, -thermal_voltage(kelvin) * np.log(ratio), (ratio - 1) ** 2])
+    solution, *_ = np.linalg.lstsq(basis, np.asarray(vbe, dtype=float), rcond=None)
+    worst = float(np.max(np.abs(basis @ solution - vbe)))
     if worst > VBE_FIT_LIMIT:
         raise BlockRunError(f"VBE fit misses the sweep by {worst * 1e6:.0f} uV")
-    return {"vbe_gap": gap, "vbe_ref": reference, "vbe_eta": eta}, worst
+    return dict(zip(("vbe_gap", "vbe_ref", "vbe_eta", "vbe_square"), map(float, solution))), worst
 
 
 def fit_dvbe(kelvin, dvbe, nominal=8.0):
@@ -589,7 +589,7 @@ def vbe_model(params, celsius, supply):
     ratio = kelvin / REFERENCE_KELVIN
     vt = BOLTZMANN_OVER_Q * kelvin
     vbe = (params["vbe_gap"] - (params["vbe_gap"] - params["vbe_ref"]) * ratio - params["vbe_eta"] * vt * math.log(ratio)
-           + params["vbe_supply"] * (supply - 3.3))
+           + params.get("vbe_square", 0.0) * (ratio - 1) ** 2 + params["vbe_supply"] * (supply - 3.3))
     dvbe = (vt * (math.log(params["ratio_nominal"] * (1 + params["ratio_error"])) + params["dvbe_slope"] * (ratio - 1))
             + params["dvbe_supply"] * (supply - 3.3))
     return vbe, dvbe

@@ -24,6 +24,7 @@ module gostherm_analog (
   real vbe_ref = 0.6930;            // VBE_hi at 25 C, 3.3 V (front_end_curvature, tt, schematic)
   real vbe_gap = 1.1600;            // extrapolated VBE at 0 K (front_end_curvature, tt, schematic)
   real vbe_eta = 3.30;              // curvature factor of the VT ln(T) term (front_end_curvature, tt, schematic)
+  real vbe_square = 0.0;            // term in (T/298.15 - 1)^2 left by the bias current's own curvature
   real vbe_supply = 0.0;            // dVBE/dvdda (model_trim block sweep, tt, schematic)
   real ratio_nominal = 8.0;         // drawn current ratio of the front end
   real ratio_error = 0.0;           // relative error of the 1:8 ratio, from the mirrors' mismatch
@@ -112,6 +113,7 @@ module gostherm_analog (
       "vbe_ref": vbe_ref = value;
       "vbe_gap": vbe_gap = value;
       "vbe_eta": vbe_eta = value;
+      "vbe_square": vbe_square = value;
       "vbe_supply": vbe_supply = value;
       "ratio_nominal": ratio_nominal = value;
       "ratio_error": ratio_error = value;
@@ -166,7 +168,7 @@ module gostherm_analog (
     real ratio;
     ratio = (celsius + KELVIN) / (25.0 + KELVIN);
     return vbe_gap - (vbe_gap - vbe_ref) * ratio - vbe_eta * thermal_voltage(celsius) * $ln(ratio)
-           + vbe_supply * (supply - 3.3);
+           + vbe_square * (ratio - 1.0) * (ratio - 1.0) + vbe_supply * (supply - 3.3);
   endfunction
 
   function automatic real dvbe_at(input real celsius, input real supply);

@@ -83,17 +83,18 @@ KELVIN = np.arange(-40, 126, 5) + 273.15
 
 def test_vbe_fit_recovers_its_parameters():
     ratio = KELVIN / runs.REFERENCE_KELVIN
-    vbe = 1.17 - (1.17 - 0.72) * ratio - 3.5 * runs.thermal_voltage(KELVIN) * np.log(ratio)
+    vbe = 1.17 - (1.17 - 0.72) * ratio - 3.5 * runs.thermal_voltage(KELVIN) * np.log(ratio) - 0.02 * (ratio - 1) ** 2
     fit, residual = runs.fit_vbe(KELVIN, vbe)
     assert fit["vbe_gap"] == pytest.approx(1.17, abs=1e-9)
     assert fit["vbe_ref"] == pytest.approx(0.72, abs=1e-9)
     assert fit["vbe_eta"] == pytest.approx(3.5, abs=1e-6)
+    assert fit["vbe_square"] == pytest.approx(-0.02, abs=1e-6)
     assert residual < 1e-9
 
 
 def test_vbe_fit_fails_on_a_kinked_sweep():
     vbe = 0.72 - 2e-3 * (KELVIN - 298.15)
-    vbe[5] += 1e-3
+    vbe[5] += 1e-4
     with pytest.raises(runs.BlockRunError):
         runs.fit_vbe(KELVIN, vbe)
 
