@@ -1,0 +1,16 @@
+Packet run of the model benches
+===============================
+
+The model takes the error of each packet from a short run on the circuit of integrator_charge, whose own 24 cycles take about 300 CPU seconds.
+
+The first short run started the reset 6 us after the supply ramp began, with the clock running from the start.
+In fast mode the bias had not settled by then, and the PTAT packets came out 6% and 1% large while dVBE still moved by 0.5 mV.
+The clock now stands still until the bias has settled (12 us fast, 20 us low power), because the switch driver's edges cost most of the timepoints, and the run holds one reset cycle, one VBE packet and one PTAT packet.
+
+At reltol 3e-4 one mismatch sample stopped with 'timestep too small' on Q2 of the PTAT core at the ``int_rst`` edge, so the run keeps the reltol of 1e-4 and the trtol of 1 of integrator_charge.
+Raising the longest step between edges from 100 ns to a fiftieth of the clock period took nothing off the low-power run.
+
+Each mode takes about 44 CPU seconds: 12 s of start-up and about 8 s for each clocked cycle.
+The two runs are the larger part of model_trim's 125 CPU seconds, against the 90 s it is allowed (see the design-run note).
+
+The first version of the benches also failed on the line 'doAnalyses: pause requested', which ngspice prints when the conversion deck stops at 6 us to raise xtrtol, and which is no error.
