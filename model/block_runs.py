@@ -369,15 +369,18 @@ def fit_vbe(kelvin, vbe):
 
 
 def fit_dvbe(kelvin, dvbe, nominal=8.0):
-    """dVBE = VT (ln(ratio) + slope (T/Tr - 1)), least squares in ln(ratio) and slope."""
+    """dVBE = VT (ln(ratio) + slope (T/Tr - 1) + square (T/Tr - 1)^2), least squares."""
     kelvin = np.asarray(kelvin, dtype=float)
     normalised = np.asarray(dvbe, dtype=float) / thermal_voltage(kelvin)
-    basis = np.column_stack([np.ones_like(kelvin), kelvin / REFERENCE_KELVIN - 1])
-    (logarithm, slope), *_ = np.linalg.lstsq(basis, normalised, rcond=None)
-    worst = float(np.max(np.abs((basis @ [logarithm, slope] - normalised) * thermal_voltage(kelvin))))
+    offset = kelvin / REFERENCE_KELVIN - 1
+    basis = np.column_stack([np.ones_like(kelvin), offset, offset ** 2])
+    solution, *_ = np.linalg.lstsq(basis, normalised, rcond=None)
+    worst = float(np.max(np.abs((basis @ solution - normalised) * thermal_voltage(kelvin))))
     if worst > DVBE_FIT_LIMIT:
         raise BlockRunError(f"dVBE fit misses the sweep by {worst * 1e6:.1f} uV")
-    return {"ratio_nominal": nominal, "ratio_error": math.exp(logarithm) / nominal - 1, "dvbe_slope": slope}, worst
+    logarithm, slope, square = map(float, solution)
+    return {"ratio_nominal": nominal, "ratio_error": math.exp(logarithm) / nominal - 1, "dvbe_slope": slope,
+            "dvbe_square": square}, worst
 
 
 def fit_offset(celsius, offset):
@@ -590,6 +593,6 @@ def vbe_model(params, celsius, supply):
     vt = BOLTZMANN_OVER_Q * kelvin
     vbe = (params["vbe_gap"] - (params["vbe_gap"] - params["vbe_ref"]) * ratio - params["vbe_eta"] * vt * math.log(ratio)
            + params.get("vbe_square", 0.0) * (ratio - 1) ** 2 + params["vbe_supply"] * (supply - 3.3))
-    dvbe = (vt * (math.log(params["ratio_nominal"] * (1 + params["ratio_error"])) + params["dvbe_slope"] * (ratio - 1))
-            + params["dvbe_supply"] * (supply - 3.3))
+    dvbe = (vt * (math.log(params["ratio_nominal"] * (1 + params["ratio_error"])) + params["dvbe_slope"] * (ratio - 1)
+                  + params.get("dvbe_square", 0.0) * (ratio - 1) ** 2) + params["dvbe_supply"] * (supply - 3.3))
     return vbe, dvbe

@@ -29,6 +29,7 @@ module gostherm_analog (
   real ratio_nominal = 8.0;         // drawn current ratio of the front end
   real ratio_error = 0.0;           // relative error of the 1:8 ratio, from the mirrors' mismatch
   real dvbe_slope = 0.0;            // deviation of dVBE/VT from ln(ratio), per unit of T/298.15 - 1
+  real dvbe_square = 0.0;           // and per unit of (T/298.15 - 1)^2
   real dvbe_supply = 0.0;           // ddVBE/dvdda (model_trim block sweep, tt, schematic)
 
   // CAPACITORS, in units of about 100 fF
@@ -118,6 +119,7 @@ module gostherm_analog (
       "ratio_nominal": ratio_nominal = value;
       "ratio_error": ratio_error = value;
       "dvbe_slope": dvbe_slope = value;
+      "dvbe_square": dvbe_square = value;
       "dvbe_supply": dvbe_supply = value;
       "c_vbe": c_vbe = value;
       "c_ptat": c_ptat = value;
@@ -174,8 +176,8 @@ module gostherm_analog (
   function automatic real dvbe_at(input real celsius, input real supply);
     real ratio;
     ratio = (celsius + KELVIN) / (25.0 + KELVIN);
-    return thermal_voltage(celsius) * ($ln(ratio_nominal * (1.0 + ratio_error)) + dvbe_slope * (ratio - 1.0))
-           + dvbe_supply * (supply - 3.3);
+    return thermal_voltage(celsius) * ($ln(ratio_nominal * (1.0 + ratio_error)) + dvbe_slope * (ratio - 1.0)
+           + dvbe_square * (ratio - 1.0) * (ratio - 1.0)) + dvbe_supply * (supply - 3.3);
   endfunction
 
   // OP-AMP EQUATIONS

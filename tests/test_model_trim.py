@@ -101,10 +101,11 @@ def test_vbe_fit_fails_on_a_kinked_sweep():
 
 def test_dvbe_fit_recovers_ratio_and_slope():
     ratio = KELVIN / runs.REFERENCE_KELVIN
-    dvbe = runs.thermal_voltage(KELVIN) * (math.log(8 * 1.02) + 0.01 * (ratio - 1))
+    dvbe = runs.thermal_voltage(KELVIN) * (math.log(8 * 1.02) + 0.01 * (ratio - 1) + 0.03 * (ratio - 1) ** 2)
     fit, _ = runs.fit_dvbe(KELVIN, dvbe)
     assert fit["ratio_error"] == pytest.approx(0.02, abs=1e-9)
     assert fit["dvbe_slope"] == pytest.approx(0.01, abs=1e-9)
+    assert fit["dvbe_square"] == pytest.approx(0.03, abs=1e-9)
 
 
 def test_dvbe_fit_sees_a_low_ratio():

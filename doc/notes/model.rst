@@ -24,10 +24,10 @@ Equations
 The front end, with T in kelvin, T_r = 298.15 K and V_T = kT/q:
 
 - VBE_hi(T) = V_gap − (V_gap − VBE_r)·T/T_r − η·V_T·ln(T/T_r) + c·(T/T_r − 1)² + s_vbe·(vdda − 3.3 V)
-- ΔVBE(T) = V_T·(ln(8·(1 + ε_ratio)) + k·(T/T_r − 1)) + s_dvbe·(vdda − 3.3 V)
+- ΔVBE(T) = V_T·(ln(8·(1 + ε_ratio)) + k·(T/T_r − 1) + k_2·(T/T_r − 1)²) + s_dvbe·(vdda − 3.3 V)
 
 ε_ratio carries the mismatch of the 1:8 current ratio and of the two transistors.
-The square term takes up the curvature of the bias current itself: without it the fit missed the tt sweep by 62 uV at -40 C, and with it by 1.7 uV.
+The square terms take up the curvature of the bias current itself. Without it the VBE fit missed the tt sweep by 62 uV at -40 C, and with it by 1.7 uV. Without k_2 the ΔVBE fit missed one slow_cold sample by 18 uV.
 
 The integrator is solved by charge on vg against vcm, in capacitor units, with e = vg − vcm and x = vint − vcm.
 The op-amp with gain A and offset V_os holds e = V_os − x/A.
@@ -56,7 +56,7 @@ The defaults typed into the model are from the tt runs named in its comments.
    * - parameters
      - block run
      - how they are read
-   * - V_gap, VBE_r, η, c, ε_ratio, k
+   * - V_gap, VBE_r, η, c, ε_ratio, k, k_2
      - front-end DC sweep, ptat_core and front_end, -40 to 125 C in 5 C steps at 3.3 V
      - least squares; the bench fails if either fit misses the sweep by more than 20 uV
    * - s_vbe, s_dvbe
