@@ -82,6 +82,9 @@ def main():
         print(f"{name}_plateau_c = {span:.3f}")
         print(f"{name}_plateau_code = {code}")
         print(f"{name}_worst_code_error = {worst:.3f}")
+    differing = sum(finite != ideal for (_, finite, _), (_, ideal, _) in zip(results["finite"], results["ideal"]))
+    print(f"points_differing = {differing}")
+    print(f"points = {len(temperatures)}")
     for (celsius, finite, mu), (_, ideal, _) in zip(results["finite"], results["ideal"]):
         print(f"point {celsius:8.3f} C  4096 mu {4096 * mu:9.3f}  finite {finite}  ideal {ideal}")
     return 0

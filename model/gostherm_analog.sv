@@ -20,17 +20,17 @@ module gostherm_analog (
   real vdda = 3.3;
 
   // FRONT END
-  // Defaults from front_end_curvature and opamp_offset at tt, schematic, no mismatch
-  real vbe_ref = 0.6930;            // VBE_hi at 25 C, 3.3 V (front_end_curvature, tt, schematic)
-  real vbe_gap = 1.1600;            // extrapolated VBE at 0 K (front_end_curvature, tt, schematic)
-  real vbe_eta = 3.30;              // curvature factor of the VT ln(T) term (front_end_curvature, tt, schematic)
-  real vbe_square = 0.0;            // term in (T/298.15 - 1)^2 left by the bias current's own curvature
-  real vbe_supply = 0.0;            // dVBE/dvdda (model_trim block sweep, tt, schematic)
+  // Defaults from the block runs of model_trim at tt without mismatch, op-amp and sc_network extracted
+  real vbe_ref = 0.72307;           // VBE_hi at 25 C and 3.3 V (front-end sweep, tt)
+  real vbe_gap = 1.03641;           // extrapolated VBE at 0 K (front-end sweep, tt)
+  real vbe_eta = 0.8617;            // factor of the VT ln(T) term (front-end sweep, tt)
+  real vbe_square = -0.02436;       // term in (T/298.15 - 1)^2 left by the bias current's own curvature
+  real vbe_supply = 1.746e-3;       // dVBE/dvdda (front-end sweep at 2.97 and 3.63 V, tt)
   real ratio_nominal = 8.0;         // drawn current ratio of the front end
-  real ratio_error = 0.0;           // relative error of the 1:8 ratio, from the mirrors' mismatch
-  real dvbe_slope = 0.0;            // deviation of dVBE/VT from ln(ratio), per unit of T/298.15 - 1
-  real dvbe_square = 0.0;           // and per unit of (T/298.15 - 1)^2
-  real dvbe_supply = 0.0;           // ddVBE/dvdda (model_trim block sweep, tt, schematic)
+  real ratio_error = 0.06007;       // relative error of the 1:8 ratio, transistors and mirrors (front-end sweep, tt)
+  real dvbe_slope = 0.1055;         // deviation of dVBE/VT from ln(ratio), per unit of T/298.15 - 1
+  real dvbe_square = 0.00368;       // and per unit of (T/298.15 - 1)^2
+  real dvbe_supply = 1.84e-5;       // ddVBE/dvdda (front-end sweep at 2.97 and 3.63 V, tt)
 
   // CAPACITORS, in units of about 100 fF
   real c_vbe = 2.0;                 // C_vbe units (sc_network)
@@ -42,30 +42,30 @@ module gostherm_analog (
   real cap_error_ptat = 0.0;        // relative error of C_ptat against C_int
 
   // OP-AMP
-  // Offset against temperature, t = (T - 25 C)/100, per mode and chop state (opamp_offset, tt, schematic)
-  real offset_fast_chop0 = 0.0, offset_fast_chop0_t1 = 0.0, offset_fast_chop0_t2 = 0.0;
-  real offset_fast_chop1 = 0.0, offset_fast_chop1_t1 = 0.0, offset_fast_chop1_t2 = 0.0;
-  real offset_lowpower_chop0 = 0.0, offset_lowpower_chop0_t1 = 0.0, offset_lowpower_chop0_t2 = 0.0;
-  real offset_lowpower_chop1 = 0.0, offset_lowpower_chop1_t1 = 0.0, offset_lowpower_chop1_t2 = 0.0;
-  real gain_fast = 14000.0;         // DC gain, 82.9 dB (opamp_ac, extracted, lowest corner)
-  real gain_lowpower = 14000.0;     // DC gain, 82.9 dB (opamp_ac, extracted, lowest corner)
+  // Offset against temperature, t = (T - 25 C)/100, per mode and chop state (offset run, tt)
+  real offset_fast_chop0 = 3.5e-6, offset_fast_chop0_t1 = 7.9e-6, offset_fast_chop0_t2 = 2.0e-6;
+  real offset_fast_chop1 = 3.5e-6, offset_fast_chop1_t1 = 7.9e-6, offset_fast_chop1_t2 = 2.0e-6;
+  real offset_lowpower_chop0 = -1.7e-6, offset_lowpower_chop0_t1 = -94.9e-6, offset_lowpower_chop0_t2 = 84.8e-6;
+  real offset_lowpower_chop1 = -1.7e-6, offset_lowpower_chop1_t1 = -94.9e-6, offset_lowpower_chop1_t2 = 84.8e-6;
+  real gain_fast = 15736.0;         // DC gain, 83.9 dB (offset run, AC at 0.1 Hz, tt)
+  real gain_lowpower = 20766.0;     // DC gain, 86.3 dB (offset run, AC at 0.1 Hz, tt)
   integer chop_hold_low = 0;        // 1 holds the chopper in its first state whatever chop does
 
   // PACKETS
   // Relative error of each packet against C_sel times its front-end step: settling, switch charge
-  // and ratio mismatch of the branch (integrator_charge, tt, schematic)
-  real packet_error_vbe_fast = 0.0;
-  real packet_error_ptat_fast = 0.0;
-  real packet_error_vbe_lowpower = 0.0;
-  real packet_error_ptat_lowpower = 0.0;
+  // and ratio mismatch of the branch (packet run, tt)
+  real packet_error_vbe_fast = -7.66e-3;
+  real packet_error_ptat_fast = -6.72e-3;
+  real packet_error_vbe_lowpower = -5.95e-3;
+  real packet_error_ptat_lowpower = -6.56e-3;
 
   // LEAKAGE INTO VG
   // Current at 125 C against vg - vcm, each switch state, halving every leak_halving_c below
-  // (sc_leakage, fast_hot, extracted: 75, 91 and 136 fA/mV)
-  real leak_hold = 0.0, leak_hold_slope = 75e-12;
-  real leak_vbe = 0.0, leak_vbe_slope = 91e-12;
-  real leak_ptat = 0.0, leak_ptat_slope = 136e-12;
-  real leak_halving_c = 10.0;
+  // (leakage run, tt: 68, 83 and 125 fA/mV)
+  real leak_hold = -0.15e-15, leak_hold_slope = 67.6e-12;
+  real leak_vbe = -0.15e-15, leak_vbe_slope = 82.5e-12;
+  real leak_ptat = -0.15e-15, leak_ptat_slope = 124.8e-12;
+  real leak_halving_c = 7.6;
 
   // COMPARATOR AND TIMING
   real cmp_offset = 0.0;            // input offset against vcm (not measured, set to zero)
