@@ -9,9 +9,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
 import block_runs  # noqa: E402
 import trim  # noqa: E402
 
-CELSIUS = list(range(-40, 126, 5))
-SUPPLIES = (2.97, 3.3, 3.63)
-MODES = {"fast": True, "lowpower": False}
+# Model parameters that a design run may set with --at, over what the block runs give
+SETTABLE = ("c_vbe", "c_ptat", "c_int", "gain_fast", "gain_lowpower", "chop_hold_low",
+            "offset_fast_chop0", "offset_fast_chop1", "offset_lowpower_chop0", "offset_lowpower_chop1")
 
 
 def main():
@@ -25,14 +25,10 @@ def main():
             offset_log, packet_logs = block_runs.run_block_decks(folder, header, netlist, corner_celsius, pool)
             params, analog = block_runs.parameters_from_runs(folder, corner_celsius, offset_log, packet_logs)
             params.update({name: float(os.environ[f"SIGNOFF_{name.upper()}"])
-                           for name in ("c_vbe", "c_ptat", "c_int", "gain_fast", "gain_lowpower", "chop_hold_low")
-                           if f"SIGNOFF_{name.upper()}" in os.environ})
+                           for name in SETTABLE if f"SIGNOFF_{name.upper()}" in os.environ})
             params_path = folder / "model_params.txt"
             block_runs.write_parameters(params_path, params)
-            points = [(mode, supply, celsius) for mode in MODES for supply in SUPPLIES for celsius in CELSIUS]
-            runs = {point: pool.submit(block_runs.run_model, vvp.result(), params_path, point[2], point[1], MODES[point[0]])
-                    for point in points}
-            codes = {point: run.result()[0] for point, run in runs.items()}
+            codes = block_runs.trim_codes(vvp.result(), params_path, pool)
         errors = trim.trim_errors(codes)
         worst_point, worst_error = trim.worst(errors)
         supply_move = trim.supply_term(errors)
@@ -46,7 +42,7 @@ def main():
     print(f"supply_term_c = {supply_move:.4f}")
     for name, value in analog.items():
         print(f"{name} = {value:.6g}")
-    for point in points:
+    for point in codes:
         name = trim.point_name(*point)
         print(f"error_{name}_c = {errors[point]:.4f}")
         print(f"code_{name} = {codes[point]}")

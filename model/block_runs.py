@@ -48,13 +48,13 @@ def simulate(folder, name, deck, strict=True):
                             stderr=subprocess.STDOUT, text=True)
     log = result.stdout
     (folder / f"{name}.log").write_text(log)
-    if result.returncode != 0:
-        raise BlockRunError(f"{name}: ngspice exited with {result.returncode}, see {name}.log")
     patterns = (r"timestep too small", r"no convergence", r"simulation\(s\) aborted")
-    for pattern in ((r"^\s*Error\b",) if strict else ()) + patterns:
+    for pattern in patterns + ((r"^\s*Error\b",) if strict else ()):
         found = re.search(pattern, log, re.M | re.I)
         if found:
             raise BlockRunError(f"{name}: '{found.group(0).strip()}' in {name}.log")
+    if result.returncode != 0:
+        raise BlockRunError(f"{name}: ngspice exited with {result.returncode}, see {name}.log")
     return log
 
 
@@ -242,7 +242,11 @@ CHARGE_TIMING = (("pulse(0 {vddd} {0.5/fclk}", "pulse(0 {vddd} {(first_clock+0.5
                  ("(14+cycles)", "(first_run+cycles)"), ("{14.6/fclk}", "{(first_run+0.6)/fclk}"))
 
 
-def packet_deck(header, netlist, mode):
+# Supply ramps of the packet run: integrator_charge's own 5 us, and 7 us for a second attempt
+PACKET_RAMPS = ("5u", "7u")
+
+
+def packet_deck(header, netlist, mode, ramp=PACKET_RAMPS[0]):
     """A few integrator cycles on the blocks of integrator_charge, with a short start-up.
 
     The circuit is read from the integrator_charge deck, with its reset and run windows moved
@@ -258,6 +262,10 @@ def packet_deck(header, netlist, mode):
     circuit = re.sub(r"^\.param fclk=\S+ mode=\S+ cycles=\S+", f".param fclk={timing['fclk']} mode={int(mode == 'fast')} "
                      f"cycles={PACKET_CYCLES}", circuit, count=1, flags=re.M)
     circuit = circuit.replace(".include spice/integrator.spice", f".include {ROOT}/spice/integrator.spice")
+    for supply in ("vdd", "vddd"):
+        if f"pwl(0 0 5u {{{supply}}})" not in circuit:
+            raise BlockRunError(f"integrator_charge no longer ramps {supply} over 5 us")
+        circuit = circuit.replace(f"pwl(0 0 5u {{{supply}}})", f"pwl(0 0 {ramp} {{{supply}}})")
     first_run = timing["first_run"]
     stdcells = KIT / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
     return f"""Gostherm model blocks, integrator packets in {mode} mode
@@ -538,11 +546,27 @@ def write_parameters(path, params):
     Path(path).write_text("".join(f"{name} {value:.12g}\n" for name, value in sorted(params.items())))
 
 
+def packet_run(folder, header, netlist, mode):
+    """The packet run, tried again on a longer supply ramp when the first stops on a timestep.
+
+    At fast_hot Q2 of the PTAT core stopped one mismatch sample 1.7 us into the 5 us ramp with
+    'timestep too small'; the same sample ran on a 7 us ramp, with packets within 40 uV of a run at
+    reltol 5e-5.
+    """
+    for attempt, ramp in enumerate(PACKET_RAMPS):
+        try:
+            return simulate(folder, f"packet_{mode}", packet_deck(header, netlist, mode, ramp))
+        except BlockRunError as error:
+            if "timestep too small" not in str(error).lower() or attempt == len(PACKET_RAMPS) - 1:
+                raise
+            Path(folder, f"packet_{mode}.log").rename(Path(folder, f"packet_{mode}_ramp_{ramp}.log"))
+    raise BlockRunError(f"no packet run in {mode} mode")
+
+
 def run_block_decks(folder, header, netlist, corner_celsius, pool, modes=tuple(PACKET_TIMING),
                     offset_celsius=OFFSET_CELSIUS):
     """Run the block decks, at most three at a time; returns the offset run's log and the packet runs' logs of modes."""
-    jobs = {mode: pool.submit(simulate, folder, f"packet_{mode}", packet_deck(header, netlist, mode))
-            for mode in modes}
+    jobs = {mode: pool.submit(packet_run, folder, header, netlist, mode) for mode in modes}
     simulate(folder, "front_end", front_end_deck(header, netlist, folder, corner_celsius))
     levels = core_levels(folder, corner_celsius, offset_celsius)
     offset_log = simulate(folder, "offset", offset_deck(header, netlist, levels))
@@ -602,3 +626,15 @@ def vbe_model(params, celsius, supply):
     dvbe = (vt * (math.log(params["ratio_nominal"] * (1 + params["ratio_error"])) + params["dvbe_slope"] * (ratio - 1)
                   + params.get("dvbe_square", 0.0) * (ratio - 1) ** 2) + params["dvbe_supply"] * (supply - 3.3))
     return vbe, dvbe
+
+
+# TRIM CONVERSIONS
+TRIM_CELSIUS = list(range(-40, 126, 5))
+MODES = {"fast": True, "lowpower": False}
+
+
+def trim_codes(vvp, params_path, pool, supplies=SUPPLIES):
+    """Codes of full conversions in both modes at every 5 C from -40 C to 125 C and at each supply."""
+    points = [(mode, supply, celsius) for mode in MODES for supply in supplies for celsius in TRIM_CELSIUS]
+    runs = {point: pool.submit(run_model, vvp, params_path, point[2], point[1], MODES[point[0]]) for point in points}
+    return {point: run.result()[0] for point, run in runs.items()}

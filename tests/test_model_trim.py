@@ -256,3 +256,19 @@ def test_garbled_parameter_fails(short_model, tmp_path):
     params.write_text("vbe_ref seven\n")
     with pytest.raises(runs.BlockRunError):
         runs.run_model(short_model, params, 25, 3.3, True)
+
+
+# DECKS FROM THE PROJECT'S BENCHES
+def test_packet_deck_moves_the_windows_and_the_ramp():
+    deck = runs.packet_deck("header.spice", "cells.spice", "lowpower", ramp="7u")
+    assert "pulse(0 {vddd} {(first_clock+0.5)/fclk}" in deck
+    assert "{first_run/fclk+200n}" in deck and "{10/fclk" not in deck
+    assert "pwl(0 0 7u {vdd})" in deck and "pwl(0 0 5u" not in deck
+    assert ".param fclk=100000.0 mode=0 cycles=2" in deck
+
+
+def test_conversion_deck_includes_the_sign_off_files():
+    deck = runs.conversion_deck("/run/header.spice", "/run/cells.spice")
+    lines = deck.splitlines()
+    assert lines[1:3] == [".include /run/header.spice", ".include /run/cells.spice"]
+    assert "$ROOT" not in deck and "reltol=2e-4" in deck
