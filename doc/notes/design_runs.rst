@@ -187,3 +187,103 @@ integrator_loop at tt now gives 0.57 mV a VBE packet, -0.39 mV a PTAT packet and
 CPU times were 3 to 30 s for ptat_startup, opamp_ac, opamp_offset, comparator_decision and vcm_kick, about 1 s for sc_leakage, 208 to 388 s for switch_timing (the longest at slow_cold_high) and 266 to 302 s for integrator_charge.
 
 The figures in this note come from the runs named above, with the op-amp and sc_network extracted and the other blocks on the schematic.
+
+Runs on the real-number model
+-----------------------------
+
+These runs use model_trim and the model with parameters from its own block runs (op-amp and sc_network extracted, the other blocks on the schematic).
+Every error is after the host's two-point trim at 25 C and 105 C, taken at 3.3 V for each mode and applied at 2.97, 3.3 and 3.63 V, over -40 C to 125 C in 5 C steps.
+One count of a 4096-cycle code is about 0.21 K, so each error carries up to about a count of quantisation at the point and at the trim points.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - corner
+     - setting
+     - worst error after trim
+     - where
+   * - DR8
+     - tt, no mismatch
+     - C_ptat 13 units (alpha 6.5)
+     - 1.60 C
+     - low power, 2.97 V, -40 C
+   * - DR8
+     - tt, no mismatch
+     - C_ptat 14 units (alpha 7, as built)
+     - 0.87 C
+     - low power, 2.97 V, -40 C
+   * - DR8
+     - tt, no mismatch
+     - C_ptat 15 units (alpha 7.5)
+     - 0.80 C
+     - fast, 3.63 V, -40 C
+   * - R2.3
+     - tt, slow_cold, fast_hot, mismatch
+     - supply term, the largest move of the error from 3.3 V to either other supply
+     - 0.203 to 0.216 C
+     - at the cold end
+   * - DR13
+     - fast_hot, mismatch sample 2
+     - the sample as measured (+2.21 mV fast, chop low)
+     - 0.34 C
+     - fast, 3.63 V, 75 C
+   * - DR13
+     - fast_hot, mismatch sample 2
+     - offset set to -3.77 mV chop low and +3.77 mV chop high, chopped
+     - 0.38 C
+     - low power, 2.97 V, 120 C
+   * - DR13
+     - fast_hot, mismatch sample 2
+     - the same offset with ``chop`` held low in the model
+     - 0.35 C
+     - fast, 3.63 V, 125 C
+
+At 3.3 V the built ratio leaves 0.24 C fast and 0.66 C low-power at -40 C, and 0.11 C at 125 C, so the -40 C end still sets the error, as front_end_curvature found.
+One unit of C_ptat either side moves the worst error by +0.73 C and -0.08 C, and its sign at -40 C flips between 14 and 15 units.
+The two modes differ by about two counts at the trim points because their packet errors differ (-0.77% and -0.67% fast, -0.59% and -0.66% low-power for the VBE and the PTAT packet at tt), which moves alpha by +0.09% and -0.06%.
+
+Held low, the 3.77 mV offset takes 69 counts off the 25 C code and 56 off the 125 C code in low-power mode, against the chopped run, and the two-point trim takes nearly all of that out.
+The current into vg at that offset is about 470 fA at 125 C from the leakage run's 125 fA/mV, which moves a low-power packet by about 5e-5 of its size, below a count.
+The offset of the 3 sigma sample is set in the model, since the kit draws a new sample for every deck; the rest of the parameters are those of mismatch sample 2 of model_trim at fast_hot.
+
+DR9 runs the model at tt with the op-amp gain set to 82.9 dB in both modes, the lowest DC gain of opamp_ac over the corners, against 180 dB, in 0.01 C steps over 69.9 to 71.9 C, where mu = 2/5.
+At 82.9 dB the 4096-cycle code differs from the one at 180 dB at 1 of 201 points, and no code holds over more than 0.21 C at either gain.
+At 60 dB, run as a check that the model shows the effect at all, 24 of 201 points differ and code 1639 holds over 0.26 C.
+The dead zone at the lowest corner gain is therefore below one count of a 4096-cycle conversion in this incremental modulator, well inside the 0.1 C that the plan books.
+
+model_trim and model_match runs that close the rows:
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - corner
+     - result
+     - CPU time
+   * - model_trim, 2 mismatch samples
+     - tt
+     - 0.41 and 0.50 C
+     - 160 s a sample (the first DC deck)
+   * - model_trim, 2 mismatch samples
+     - slow_cold
+     - 0.76 and 0.88 C
+     - 165 s a sample
+   * - model_trim, 2 mismatch samples
+     - fast_hot
+     - 0.34 C (sample 2); sample 1 stopped on a timestep in the packet run's supply ramp, before the retry on a 7 us ramp
+     - 92 s a sample
+   * - model_trim, no mismatch
+     - tt
+     - 0.87 C
+     - about 125 s
+   * - model_match
+     - tt at 25 C
+     - code 45 on transistors and 45 in the model
+     - 674 s
+   * - model_match
+     - slow_cold at 25 C
+     - code 45 on transistors and 45 in the model
+     - 612 s
+
+model_trim takes 125 to 165 CPU seconds a sample against its 90 s: the two packet runs take about 44 s each, the front-end and offset runs 17 s and the 204 model conversions about 20 s.
