@@ -221,8 +221,8 @@ One count of a 4096-cycle code is about 0.21 K, so each error carries up to abou
    * - R2.3
      - tt, slow_cold, fast_hot, mismatch
      - supply term, the largest move of the error from 3.3 V to either other supply
-     - 0.203 to 0.216 C
-     - at the cold end
+     - 0.203 to 0.216 C, one count
+     - over the range
    * - DR13
      - fast_hot, mismatch sample 2
      - the sample as measured (+2.21 mV fast, chop low)
@@ -238,6 +238,8 @@ One count of a 4096-cycle code is about 0.21 K, so each error carries up to abou
      - the same offset with ``chop`` held low in the model
      - 0.35 C
      - fast, 3.63 V, 125 C
+
+The supply term comes from VBE, which rises 1.75 mV per volt of vdda with dVBE nearly still (18 uV/V), so a reading at 2.97 V sits about 0.14 C above the one at 3.3 V on average over the range and a reading at 3.63 V about 0.14 C below, at most one count from it (tt, no mismatch, built ratio).
 
 At 3.3 V the built ratio leaves 0.24 C fast and 0.66 C low-power at -40 C, and 0.11 C at 125 C, so the -40 C end still sets the error, as front_end_curvature found.
 One unit of C_ptat either side moves the worst error by +0.73 C and -0.08 C, and its sign at -40 C flips between 14 and 15 units.
