@@ -73,7 +73,7 @@ The defaults typed into the model are from the tt runs named in its comments.
      - values at 125 C, and a log-linear fit of G
    * - ε_packet for each branch and mode
      - the circuit of integrator_charge, one VBE and one PTAT packet after a one-cycle reset, in each mode at the corner temperature
-     - the step of vint against −(C_sel/C_int)·(ΔV − V_os), with V_os read at the end of that run's own reset
+     - the step of vint against −(C_sel/C_int)·(ΔV − V_os), with V_os read at the end of that run's own reset; a run that stops on a timestep in its 5 us supply ramp is run once more on a 7 us ramp
    * - C_vbe, C_ptat, C_int
      - drawn units of sc_network (2, 14, 16)
      - a model parameter for the capacitor-ratio runs

@@ -8,6 +8,9 @@ In fast mode the bias had not settled by then, and the PTAT packets came out 6% 
 The clock now stands still until the bias has settled (12 us fast, 20 us low power), because the switch driver's edges cost most of the timepoints, and the run holds one reset cycle, one VBE packet and one PTAT packet.
 
 At reltol 3e-4 one mismatch sample stopped with 'timestep too small' on Q2 of the PTAT core at the ``int_rst`` edge, so the run keeps the reltol of 1e-4 and the trtol of 1 of integrator_charge.
+At fast_hot one mismatch sample stopped the same way on Q2, 1.7 us into the 5 us supply ramp of the fast run.
+The same sample ran on a 7 us ramp and at reltol 5e-5 on the 5 us ramp, with packets within 40 uV of each other, so a run that stops on a timestep is now run once more on the 7 us ramp.
+
 Raising the longest step between edges from 100 ns to a fiftieth of the clock period took nothing off the low-power run.
 
 Each mode takes about 44 CPU seconds: 12 s of start-up and about 8 s for each clocked cycle.
