@@ -273,8 +273,8 @@ model_trim and model_match runs that close the rows:
      - 165 s a sample
    * - model_trim, 2 mismatch samples
      - fast_hot
-     - 0.34 C (sample 2); sample 1 stopped on a timestep in the packet run's supply ramp, before the retry on a 7 us ramp
-     - 92 s a sample
+     - 0.40 and 0.34 C, sample 1 on the packet run's second supply ramp
+     - 111 s a sample
    * - model_trim, no mismatch
      - tt
      - 0.87 C
