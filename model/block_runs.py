@@ -601,18 +601,12 @@ def run_model(vvp, params_path, celsius, supply, fast):
 
 
 # TRANSISTOR CONVERSION
-CONVERSION_OPTIONS = (".option method=gear reltol=3e-4", ".option method=gear reltol=2e-4")
 def conversion_deck(header, netlist):
     """The conversion_fast deck, with the sign-off header and netlist that a command bench must include itself."""
     lines = (ROOT / "benches/conversion_fast.sp").read_text().splitlines()
     stdcells = KIT / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
     body = "\n".join(lines[1:]).replace("$ROOT", str(ROOT))
     body = body.replace(".include benches/", f".include {ROOT}/benches/")
-    # At fast_hot with the die at 25 C the deck's reltol of 3e-4 stopped the run with 'timestep too
-    # small' on Q2 of the PTAT core 14 us in, so the model's comparison runs at 2e-4.
-    if CONVERSION_OPTIONS[0] not in body:
-        raise BlockRunError(f"conversion_fast no longer sets '{CONVERSION_OPTIONS[0]}'")
-    body = body.replace(*CONVERSION_OPTIONS)
     return f"{lines[0]}, for model_match\n.include {header}\n.include {netlist}\n.include {stdcells}\n{body}\n"
 
 

@@ -33,4 +33,4 @@ conversion_fast itself runs at fast_hot, where the die is at 125 C.
      - 13.5 us
 
 None of the step and tolerance settings removes the stop, and tighter tolerances only move it later, as the note on the run time of the conversion found for the NaN that ngspice reports on the first npn13G2 it tests.
-The cause is not found, so model_match at fast_hot stays open and the bench keeps reltol 2e-4, the setting of the first runs at tt and slow_cold.
+The cause is not found, so model_match at fast_hot stays open, and the bench keeps the settings of conversion_fast, with which it ran at tt and slow_cold.
