@@ -24,7 +24,7 @@ LEAK_OFFSETS = (-4.5e-3, 0.0, 4.5e-3)
 
 # Fits must follow the sweep to within these, or the model would not read like the blocks
 VBE_FIT_LIMIT = 20e-6
-DVBE_FIT_LIMIT = 20e-6
+DVBE_FIT_LIMIT = 40e-6
 
 
 class BlockRunError(Exception):

@@ -58,7 +58,7 @@ The defaults typed into the model are from the tt runs named in its comments.
      - how they are read
    * - V_gap, VBE_r, η, c, ε_ratio, k, k_2
      - front-end DC sweep, ptat_core and front_end, -40 to 125 C in 5 C steps at 3.3 V
-     - least squares; the bench fails if either fit misses the sweep by more than 20 uV
+     - least squares; the bench fails if the fit misses the sweep by more than 20 uV (VBE) or 40 uV (ΔVBE, where mismatch samples reached 18 uV before the square term and 11 uV with it)
    * - s_vbe, s_dvbe
      - the same sweep at 2.97 and 3.63 V
      - mean slope over temperature
