@@ -265,8 +265,8 @@ model_trim and model_match runs that close the rows:
      - CPU time
    * - model_trim, 2 mismatch samples
      - tt
-     - 0.41 and 0.50 C
-     - 160 s a sample (the first DC deck)
+     - 0.37 and 0.50 C
+     - 116 s a sample
    * - model_trim, 2 mismatch samples
      - slow_cold
      - 0.76 and 0.88 C
@@ -288,4 +288,4 @@ model_trim and model_match runs that close the rows:
      - code 45 on transistors and 45 in the model
      - 612 s
 
-model_trim takes 125 to 165 CPU seconds a sample against its 90 s: the two packet runs take about 44 s each, the front-end and offset runs 17 s and the 204 model conversions about 20 s.
+model_trim takes 111 to 165 CPU seconds a sample against its 90 s: the two packet runs take about 44 s each, the front-end and offset runs 17 s and the 204 model conversions about 20 s.
