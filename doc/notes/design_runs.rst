@@ -289,3 +289,8 @@ model_trim and model_match runs that close the rows:
      - 612 s
 
 model_trim takes 111 to 165 CPU seconds a sample against its 90 s: the two packet runs take about 44 s each, the front-end and offset runs 17 s and the 204 model conversions about 20 s.
+
+The planted mirror-chopper fault (the gates of the op-amp's mirror chopper swapped between ``chop_hv`` and ``chop_hv_b`` in the schematic and the layout) was applied to a copy and built with ``make netlists layout``.
+opamp_ac then finds no unity-gain frequency at tt, slow_cold and fast_hot, so pm_fast, pm_lowpower and gbw_fast give no value and fail.
+In the offset run that model_trim takes, at tt without mismatch, the op-amp gain turns from +15,736 to -15,736 in fast mode (and from +20,766 to -20,751 low-power), and the fast offset at 125 C goes from 14 uV to 556 mV, while at 25, 85 and -40 C it stays within 20 uV, because a DC operating point of a follower with positive feedback still exists.
+model_trim refuses a gain below 100, so the fault stops it.
