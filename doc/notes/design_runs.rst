@@ -281,12 +281,16 @@ model_trim and model_match runs that close the rows:
      - about 125 s
    * - model_match
      - tt at 25 C
-     - code 45 on transistors and 45 in the model
-     - 674 s
+     - code 45 on transistors and 45 in the model (VBE 0.72307 V in both, dVBE 54.947 mV against 54.925 mV)
+     - 582 s
    * - model_match
      - slow_cold at 25 C
      - code 45 on transistors and 45 in the model
      - 612 s
+   * - model_match
+     - fast_hot at 25 C
+     - no value: the transistor conversion stops on a timestep (see the note on model_match at fast_hot)
+     - 
 
 model_trim takes 111 to 165 CPU seconds a sample against its 90 s: the two packet runs take about 44 s each, the front-end and offset runs 17 s and the 204 model conversions about 20 s.
 
