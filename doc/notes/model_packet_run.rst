@@ -14,6 +14,6 @@ The same sample ran on a 7 us ramp and at reltol 5e-5 on the 5 us ramp, with pac
 Raising the longest step between edges from 100 ns to a fiftieth of the clock period took nothing off the low-power run.
 
 Each mode takes about 44 CPU seconds: 12 s of start-up and about 8 s for each clocked cycle.
-The two runs are the larger part of model_trim's 125 CPU seconds, against the 90 s it is allowed (see the design-run note).
+The two runs are the larger part of model_trim's 111 to 165 CPU seconds a sample, against the 90 s it is allowed (see the design-run note).
 
 The first version of the benches also failed on the line 'doAnalyses: pause requested', which ngspice prints when the conversion deck stops at 6 us to raise xtrtol, and which is no error.
