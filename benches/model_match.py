@@ -17,8 +17,7 @@ def main():
     block_runs.spiceinit(folder)
     try:
         with ThreadPoolExecutor(max_workers=4) as pool:
-            conversion = pool.submit(block_runs.simulate, folder, "conversion",
-                                     block_runs.conversion_deck(header, netlist), False)
+            conversion = pool.submit(block_runs.conversion_run, folder, header, netlist)
             vvp = pool.submit(block_runs.compile_model, folder, True)
             # the model runs at the corner's own temperature, so the offset is read there alone
             offset_log, packet_logs = block_runs.run_block_decks(folder, header, netlist, celsius, pool, ("fast",),

@@ -601,13 +601,36 @@ def run_model(vvp, params_path, celsius, supply, fast):
 
 
 # TRANSISTOR CONVERSION
-def conversion_deck(header, netlist):
+# Integration of the second attempt of the transistor conversion
+CONVERSION_METHODS = (".option method=gear reltol=3e-4", ".option method=trap reltol=3e-4")
+
+
+def conversion_deck(header, netlist, method=CONVERSION_METHODS[0]):
     """The conversion_fast deck, with the sign-off header and netlist that a command bench must include itself."""
     lines = (ROOT / "benches/conversion_fast.sp").read_text().splitlines()
     stdcells = KIT / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
     body = "\n".join(lines[1:]).replace("$ROOT", str(ROOT))
     body = body.replace(".include benches/", f".include {ROOT}/benches/")
+    if CONVERSION_METHODS[0] not in body:
+        raise BlockRunError(f"conversion_fast no longer sets '{CONVERSION_METHODS[0]}'")
+    body = body.replace(CONVERSION_METHODS[0], method)
     return f"{lines[0]}, for model_match\n.include {header}\n.include {netlist}\n.include {stdcells}\n{body}\n"
+
+
+def conversion_run(folder, header, netlist):
+    """The transistor conversion, run once more with trapezoidal integration when gear stops on a timestep.
+
+    At fast_hot with the die at 25 C every gear run stopped with 'timestep too small' on Q2 of the
+    PTAT core (see the note on model_match at fast_hot), and the trapezoidal run did not.
+    """
+    for attempt, method in enumerate(CONVERSION_METHODS):
+        try:
+            return simulate(folder, "conversion", conversion_deck(header, netlist, method), False)
+        except BlockRunError as error:
+            if "timestep too small" not in str(error).lower() or attempt == len(CONVERSION_METHODS) - 1:
+                raise
+            Path(folder, "conversion.log").rename(Path(folder, "conversion_gear.log"))
+    raise BlockRunError("no transistor conversion")
 
 
 def vbe_model(params, celsius, supply):

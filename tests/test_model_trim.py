@@ -271,4 +271,5 @@ def test_conversion_deck_includes_the_sign_off_files():
     deck = runs.conversion_deck("/run/header.spice", "/run/cells.spice")
     lines = deck.splitlines()
     assert lines[1:3] == [".include /run/header.spice", ".include /run/cells.spice"]
-    assert "$ROOT" not in deck and "reltol=3e-4" in deck
+    assert "$ROOT" not in deck and "method=gear reltol=3e-4" in deck
+    assert "method=trap reltol=3e-4" in runs.conversion_deck("h", "n", runs.CONVERSION_METHODS[1])
