@@ -31,6 +31,13 @@ conversion_fast itself runs at fast_hot, where the die is at 125 C.
      - 12.0 us
    * - host clock edges of 5 ns in place of 2 ns
      - 13.5 us
+   * - gear of order 1
+     - 6.0 us
+   * - trapezoidal integration
+     - none: code 45, 128 steered cycles, 14.7 ns of phase-2 margin, 483 CPU s
 
-None of the step and tolerance settings removes the stop, and tighter tolerances only move it later, as the note on the run time of the conversion found for the NaN that ngspice reports on the first npn13G2 it tests.
-The cause is not found, so model_match at fast_hot stays open, and the bench keeps the settings of conversion_fast, with which it ran at tt and slow_cold.
+None of the gear settings removes the stop, and tighter tolerances only move it later, as the note on the run time of the conversion found for the NaN that ngspice reports on the first npn13G2 it tests.
+Trapezoidal integration at the deck's reltol ran the whole conversion.
+The cause of the gear stop is not found.
+model_match therefore runs the deck as conversion_fast has it and, only when that stops on a timestep, once more with trapezoidal integration, so tt and slow_cold keep the settings with which they were run.
+At fast_hot the failed gear run costs about a minute before the trapezoidal one.
