@@ -289,8 +289,8 @@ model_trim and model_match runs that close the rows:
      - 612 s
    * - model_match
      - fast_hot at 25 C
-     - no value: the transistor conversion stops on a timestep (see the note on model_match at fast_hot)
-     - 
+     - code 45 on transistors (trapezoidal, after the gear run stopped, see the note on model_match at fast_hot) and 45 in the model
+     - 584 s
 
 model_trim takes 111 to 165 CPU seconds a sample against its 90 s: the two packet runs take about 44 s each, the front-end and offset runs 17 s and the 204 model conversions about 20 s.
 
