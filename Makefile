@@ -55,6 +55,7 @@ include sizing/sizing.mk
 include layout/layout.mk
 include doc/doc.mk
 include flow/flow.mk
+include model/model.mk
 
 # MAIN JOB
 conversion: build
