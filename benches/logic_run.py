@@ -78,12 +78,17 @@ def reset_test():
     print(f"unknown_outputs = {total}")
 
 
+# The model runs without packet errors, leakage and op-amp offset, so that the code must land within the
+# quantisation and the dead zone of the model's own mu; model_trim and model_match judge the rest.
+PARAMS = ROOT / "benches/logic_bench_params.txt"
+
+
 def logic_bench(model):
     bench = compile_bench("logic_bench", [RTL, model, ROOT / "benches/logic_bench.sv"])
     total = 0
     for temperature in TEMPERATURES:
         name = f"logic_bench_{temperature}C"
-        text = simulate(bench, name, [f"+temp_c={temperature}"])
+        text = simulate(bench, name, [f"+temp_c={temperature}", f"+model_params={PARAMS}"])
         for line in re.findall(r"^FAIL .*$", text, re.M):
             print(f"{temperature} C: {line}")
         failures = figure(text, "failures", name)

@@ -19,7 +19,8 @@ def main():
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     block_runs.spiceinit(folder)
     try:
-        with ThreadPoolExecutor(max_workers=4) as pool:
+        # One worker beside this process, because signoff runs the samples side by side
+        with ThreadPoolExecutor(max_workers=1) as pool:
             vvp = pool.submit(block_runs.compile_model, folder)
             corner_celsius = round(float(os.environ['SIGNOFF_TEMP']))
             offset_log, packet_logs = block_runs.run_block_decks(folder, header, netlist, corner_celsius, pool)

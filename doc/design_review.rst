@@ -37,7 +37,7 @@ Findings on the plan
      - NMOS junction leakage on the virtual ground at 125 C, about 50 fA, costs about 2 K in low-power mode.
      - high
      - Bottom-plate and reset switches are hv PMOS in an n-well at vcm; leakage budget 5 fA; the model carries a leakage term.
-     - sc_leakage, a DC run of sc_network at fast_hot in each switch state (extracted): 0.15 fA in the hold, VBE and PTAT phase-2 states and 0 in reset with vg at vcm. Met. With the op-amp offset on vg the current rises with vg - vcm, which DR10 and DR12 take up. The model's leakage term is not built yet.
+     - sc_leakage, a DC run of sc_network at fast_hot in each switch state (extracted): 0.15 fA in the hold, VBE and PTAT phase-2 states and 0 in reset with vg at vcm. Met. With the op-amp offset on vg the current rises with vg - vcm, which DR10 and DR12 take up. The model's leakage term is built: model_trim reads the current into vg against vg - vcm from 25 to 125 C (68, 83 and 125 fA/mV at 125 C at tt, extracted sc_network) and carries it into every model conversion.
    * - DR5
      - The start-up wait counted from ``rst_n``, so with vdda late and ``start`` high a conversion ran on an unbiased front end and still gave ``done``.
      - medium
@@ -57,12 +57,12 @@ Findings on the plan
      - The -40 C residual after trim moves about 1.7 K per unit of alpha, and an rhigh core resistor doubles the curvature error.
      - medium
      - rppd core resistor; alpha = 7.5 as 15Cu over 2Cu, final ratio from a curvature sweep.
-     - The core resistor is rppd (ptat_core). front_end_curvature (tt, schematic) sweeps the front end from -40 to 125 C: the largest error after a 25/105 C trim is 0.97, 0.18, -0.58 and -1.31 K at alpha 6.5, 7, 7.5 and 8, so C_ptat is 14 units and alpha is 7 (see the note on the capacitor ratio). Not run yet: model_trim at the built alpha and one unit either side comes with the model.
+     - The core resistor is rppd (ptat_core). front_end_curvature (tt, schematic) sweeps the front end from -40 to 125 C: the largest error after a 25/105 C trim is 0.97, 0.18, -0.58 and -1.31 K at alpha 6.5, 7, 7.5 and 8, so C_ptat is 14 units and alpha is 7 (see the note on the capacitor ratio). model_trim at tt without mismatch (model, ``make`` target in model/model.mk): worst error after trim 1.60, 0.87 and 0.80 C at C_ptat 13, 14 (built) and 15 units over C_vbe 2. Met at the built ratio. This run was made before the model's DC block runs were tightened to reltol 1e-6 and was not repeated.
    * - DR9
      - The dead-zone estimate was off by two, 1.5e-4 in mu (0.11 K) where under 0.05 K was booked.
      - low
      - C_int = 16Cu, booked as 1e-4 (0.1 K at 80 dB).
-     - Not run yet: model_trim at the lowest corner gain with fine steps near mu = 2/5 comes with the model.
+     - Model at the lowest DC gain of the extracted op-amp (82.9 dB) against 180 dB, 0.01 C steps around mu = 2/5: the codes differ at 1 of 201 points and no code holds longer than 0.21 C. At 60 dB, 24 points differ and one code holds 0.26 C. The dead zone is below one count of a 4096-cycle code. Met.
 
 Second review
 -------------
@@ -88,7 +88,7 @@ A second reading of the plan raised four cases, each checked here against the de
    * - R2.3
      - The trim bench reads only at the supply used for trimming, so a supply-dependent error is trimmed out and never seen.
      - model_trim takes trim coefficients at 3.3 V and reads at 2.97, 3.3 and 3.63 V with the same mismatch seed; a supply term joins the error budget.
-     - Not built yet: the rule is part of the model_trim bench, which is on the pending list.
+     - Built. model_trim takes the trim at 3.3 V and reads at 2.97, 3.3 and 3.63 V with the same mismatch seed. The supply term was at most 0.21 C (one count) at all three corners on two samples each: a reading at 2.97 V sits about 0.14 C above one at 3.3 V and one at 3.63 V about 0.14 C below, because VBE moves 1.75 mV per volt. model_trim prints it as ``supply_term_c``.
    * - R2.4
      - A one-cycle ``start`` during the bias wait is lost while ``busy`` reads low, so the host waits for a ``done`` that never comes.
      - ``busy`` is high whenever ``start`` would not be accepted, including reset and every bias wait. ``busy`` falling without ``done`` means the conversion was abandoned.
@@ -128,7 +128,7 @@ The rows below keep what the later runs gave.
      - No bench could see the leakage, and a miswired chopper would pass every row.
      - medium
      - The fixed-seed integrator run of DR10, opamp_offset in both chop states, and a planted chopper fault that moves a figure of the model.
-     - leakage_drift and opamp_offset as in DR10 and DR11. signoff picks the mismatch seeds of a row, so the single seed near 3 sigma is taken as the nearest of 30 samples. Not built yet: the model and its chopper fault come with the model.
+     - leakage_drift and opamp_offset as in DR10 and DR11. signoff picks the mismatch seeds of a row, so the single seed near 3 sigma is taken as the nearest of 30 samples. The model takes half the sum and half the difference of the two offsets from its own unity-gain runs. A planted fault swaps the gates of the mirror chopper in the schematic and the layout: opamp_ac then finds no unity-gain frequency at any corner, so pm_fast fails, and in model_trim's offset run the op-amp gain turns from +15,736 to -15,736 and the 125 C offset goes from 14 uV to 556 mV, which model_trim refuses. With ``chop`` held low in the model at a fast_hot sample whose offset was set to -3.77 mV, the low-power code falls by 69 counts at 25 C and the error after trim is 0.35 C against 0.38 C chopped, so the trim removes nearly all of it. Built.
    * - DR14
      - At the 8 MHz floor the fast phase 2 leaves 3.5e-4 of settling error, and the input chopper adds resistance in the loop and capacitance at vg.
      - low

@@ -148,7 +148,8 @@ def front_end_deck(header, netlist, folder, corner_celsius):
     return f"""Gostherm model blocks, front end against temperature and supply
 .include {header}
 .include {netlist}
-.option klu gmin=1e-11
+* Newton stops within reltol of each node, 73 uV of VBE at 1e-4, so the DC runs take 1e-6
+.option klu gmin=1e-11 reltol=1e-6
 
 * SUPPLIES
 vsupply supply 0 dc 3.3
@@ -206,7 +207,7 @@ def offset_deck(header, netlist, core_levels):
     return f"""Gostherm model blocks, op-amp offset in each mode and chop state
 .include {header}
 .include {netlist}
-.option klu gmin=1e-11
+.option klu gmin=1e-11 reltol=1e-6
 .csparam high={{vdd}}
 {circuit_of(ROOT / "benches/opamp_offset.sp")}
 * NEWTON START
@@ -565,7 +566,7 @@ def packet_run(folder, header, netlist, mode):
 
 def run_block_decks(folder, header, netlist, corner_celsius, pool, modes=tuple(PACKET_TIMING),
                     offset_celsius=OFFSET_CELSIUS):
-    """Run the block decks, at most three at a time; returns the offset run's log and the packet runs' logs of modes."""
+    """Run the block decks, the packet runs on the pool beside the others; returns the offset run's log and the packet runs' logs of modes."""
     jobs = {mode: pool.submit(packet_run, folder, header, netlist, mode) for mode in modes}
     simulate(folder, "front_end", front_end_deck(header, netlist, folder, corner_celsius))
     levels = core_levels(folder, corner_celsius, offset_celsius)

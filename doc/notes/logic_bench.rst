@@ -8,7 +8,7 @@ Logic bench
 -----------
 
 benches/logic_bench.sv connects the conversion control (``CYCLES_LOG2`` = 12) to the real-number model of the analog part pin to pin and runs every conversion for the full 4096 cycles.
-The model runs on its default parameters at -40, 25 and 125 C, one simulation each, with the host clock at 1 MHz in fast mode and 100 kHz in low-power mode.
+The model runs at -40, 25 and 125 C, one simulation each, on its default parameters with the packet errors, the leakage and the op-amp offsets set to zero by benches/logic_bench_params.txt, with the host clock at 1 MHz in fast mode and 100 kHz in low-power mode.
 Two overrides sit between the model and the control: one takes ``bias_ok`` away as a supply dip would, and one holds every decision at one.
 
 Every conversion that ends with ``done`` is checked as follows:
@@ -22,7 +22,10 @@ Every conversion that ends with ``done`` is checked as follows:
 The sequence covers ``start`` held from reset with ``bias_ok`` late (nothing integrates before it, and the first ``done`` carries a full conversion), back-to-back conversions, ``start`` while busy, a start refused without ``bias_ok``, a one-cycle ``start`` in the last cycle of the bias wait (ignored) and in the first idle cycle (accepted), a loss of ``bias_ok`` in the second half (abandoned without ``done``), a change of ``fast_mode`` in each half (abandoned and restarted under the new mode), and the counter's saturation.
 At every falling edge ``int_rst`` is the complement of ``run``, ``done`` and ``busy`` are never high together, ``chop`` is low outside ``run`` and no output is unknown, and ``chop`` is low 1 ns after every rise of ``int_rst``.
 
-One run of ``signoff sim signoff/gostherm.toml logic_bench --corner tt`` gave 0 failures of 101 checks at each temperature, in 5.4 s of CPU and 4.8 s of wall time.
+Once the model's defaults took the block runs' packet errors, leakage and offsets, the bench missed 18 checks: the codes moved by up to 2.2 counts from 4096 μ (1118 against 1115.8 at -40 C in low-power mode, where the unchopped offset of the defaults is about 96 uV).
+Those terms are the model's job, judged by model_trim and model_match, and μ leaves them out, so the bench now sets them to zero and checks the control against the ideal ratio.
+
+One run of ``signoff sim signoff/gostherm.toml logic_bench --corner tt`` with the first defaults gave 0 failures of 101 checks at each temperature, in 5.4 s of CPU and 4.8 s of wall time, and one with the parameter file on the final model gave 0 failures as well.
 The codes were 1086, 1436 and 2039 at -40, 25 and 125 C in both modes, against 4096 μ of 1085.46, 1435.67 and 2039.42.
 
 Reset test
