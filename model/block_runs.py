@@ -243,11 +243,13 @@ CHARGE_TIMING = (("pulse(0 {vddd} {0.5/fclk}", "pulse(0 {vddd} {(first_clock+0.5
                  ("(14+cycles)", "(first_run+cycles)"), ("{14.6/fclk}", "{(first_run+0.6)/fclk}"))
 
 
-# Supply ramps of the packet run: integrator_charge's own 5 us, and 7 us for a second attempt
-PACKET_RAMPS = ("5u", "7u")
+# Attempts of the packet run: integrator_charge's own 5 us ramp under gear, a 7 us ramp, and
+# trapezoidal integration
+PACKET_ATTEMPTS = (("5u", "gear"), ("7u", "gear"), ("5u", "trap"))
+CHARGE_OPTION = ".option method=gear reltol=1e-4 klu gmin=1e-11 trtol=1"
 
 
-def packet_deck(header, netlist, mode, ramp=PACKET_RAMPS[0]):
+def packet_deck(header, netlist, mode, ramp="5u", method="gear"):
     """A few integrator cycles on the blocks of integrator_charge, with a short start-up.
 
     The circuit is read from the integrator_charge deck, with its reset and run windows moved
@@ -267,6 +269,9 @@ def packet_deck(header, netlist, mode, ramp=PACKET_RAMPS[0]):
         if f"pwl(0 0 5u {{{supply}}})" not in circuit:
             raise BlockRunError(f"integrator_charge no longer ramps {supply} over 5 us")
         circuit = circuit.replace(f"pwl(0 0 5u {{{supply}}})", f"pwl(0 0 {ramp} {{{supply}}})")
+    if CHARGE_OPTION not in circuit:
+        raise BlockRunError(f"integrator_charge no longer holds '{CHARGE_OPTION}'")
+    circuit = circuit.replace(CHARGE_OPTION, CHARGE_OPTION.replace("method=gear", f"method={method}"))
     first_run = timing["first_run"]
     stdcells = KIT / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
     return f"""Gostherm model blocks, integrator packets in {mode} mode
@@ -291,7 +296,9 @@ let offset = reset_vint - reset_vcm
 echo "offset_v = $&offset"
 
 * STEERED WINDOW
-meas tran steer_start when v(xdrive.run_hv)=half_hv rise=1
+* The level shifter can cross half its supply in the ramp, so the search starts at the reset
+let steer_from = {timing['first_reset']} * tclk
+meas tran steer_start when v(xdrive.run_hv)=half_hv rise=1 from=$&steer_from
 let steer_cycle = floor(steer_start / tclk - 0.5)
 echo "steer_cycle = $&steer_cycle"
 
@@ -548,19 +555,20 @@ def write_parameters(path, params):
 
 
 def packet_run(folder, header, netlist, mode):
-    """The packet run, tried again on a longer supply ramp when the first stops on a timestep.
+    """The packet run, tried again on a longer ramp and then with trapezoidal integration when it
+    stops on a timestep.
 
-    At fast_hot Q2 of the PTAT core stopped one mismatch sample 1.7 us into the 5 us ramp with
-    'timestep too small'; the same sample ran on a 7 us ramp, with packets within 40 uV of a run at
-    reltol 5e-5.
+    At fast_hot Q2 of the PTAT core stopped one mismatch sample in the 5 us ramp, which ran on a
+    7 us ramp, and four more on clock edges under gear on both ramps. Trapezoidal runs of those went
+    through, and on a sample that ran both ways the packets agreed within 6 uV of 74 mV.
     """
-    for attempt, ramp in enumerate(PACKET_RAMPS):
+    for attempt, (ramp, method) in enumerate(PACKET_ATTEMPTS):
         try:
-            return simulate(folder, f"packet_{mode}", packet_deck(header, netlist, mode, ramp))
+            return simulate(folder, f"packet_{mode}", packet_deck(header, netlist, mode, ramp, method))
         except BlockRunError as error:
-            if "timestep too small" not in str(error).lower() or attempt == len(PACKET_RAMPS) - 1:
+            if "timestep too small" not in str(error).lower() or attempt == len(PACKET_ATTEMPTS) - 1:
                 raise
-            Path(folder, f"packet_{mode}.log").rename(Path(folder, f"packet_{mode}_ramp_{ramp}.log"))
+            Path(folder, f"packet_{mode}.log").rename(Path(folder, f"packet_{mode}_{method}_{ramp}.log"))
     raise BlockRunError(f"no packet run in {mode} mode")
 
 

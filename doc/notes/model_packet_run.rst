@@ -9,7 +9,14 @@ The clock now stands still until the bias has settled (12 us fast, 20 us low pow
 
 At reltol 3e-4 one mismatch sample stopped with 'timestep too small' on Q2 of the PTAT core at the ``int_rst`` edge, so the run keeps the reltol of 1e-4 and the trtol of 1 of integrator_charge.
 At fast_hot one mismatch sample stopped the same way on Q2, 1.7 us into the 5 us supply ramp of the fast run.
-The same sample ran on a 7 us ramp and at reltol 5e-5 on the 5 us ramp, with packets within 40 uV of each other, so a run that stops on a timestep is now run once more on the 7 us ramp.
+The same sample ran on a 7 us ramp and at reltol 5e-5 on the 5 us ramp, with packets within 40 uV of each other, so a run that stopped on a timestep was first run once more on the 7 us ramp.
+
+On ten samples at fast_hot that was not enough: four samples stopped on Q2 under gear on both ramps, in the fast or the low-power run.
+Trapezoidal runs of the same four decks went through, and on a sample that ran both ways the packets agreed within 6 uV of 74 mV (fast and low-power).
+A run that stops on a timestep is now run again on the 7 us ramp, and then with trapezoidal integration on the 5 us ramp.
+
+A fifth sample gave no packets in the low-power run, because ``run_hv`` of the switch driver crossed half its supply at 2.5 us, inside the supply ramp, and the search for the steered window took that crossing for the start of ``run``.
+The search now starts at the reset.
 
 Raising the longest step between edges from 100 ns to a fiftieth of the clock period took nothing off the low-power run.
 

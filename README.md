@@ -105,11 +105,11 @@ The project needs `signoff`, the sign-off command of the workplace, which judges
 | `xschem/` | leaf-cell schematics and the project's MOS and npn13G2 symbols, which carry junction areas and the self-heating switch |
 | `layout/` | Magic Tcl scripts of the drawn op-amp and capacitor network, their pictures, and the project's own layout-rule measure |
 | `spice/` | hand-written SPICE above the leaf cells: integrator, macro, and the compiled-logic wrapper |
-| `benches/` | ngspice testbenches and the two command benches |
+| `benches/` | ngspice testbenches, the command benches (supply, model_trim, model_match) and the Icarus logic bench and reset test |
 | `rtl/` | conversion control in SystemVerilog |
 | `sizing/` | device characterisation and the geometric program that sizes the op-amp |
-| `model/` | the nominal temperature line (the real-number model comes later) |
-| `flow/` | Yosys synthesis to kit standard cells and the SPICE writer for its netlist |
+| `model/` | the real-number SystemVerilog model of the analog part, its block runs and fits, the two-point trim, and the nominal temperature line |
+| `flow/` | Yosys synthesis to kit standard cells, the SPICE writer for its netlist, and the stock OpenROAD flow of the conversion control with its constraints |
 | `signoff/` | the locked limits, the macro's configuration (gostherm), the drawn core's (core) and the pending list |
 | `doc/` | datasheet and the script that draws its plots, design review table and design notes |
 | `tests/` | project tests, their inputs in `tests/cases/` and planted faults in `tests/faults/` |
