@@ -94,7 +94,7 @@ Two commands do all set-up on a fresh machine of the project's kind and run the 
 | `make` | makes a Python environment under `build/` from `requirements.txt`, builds the netlists, the logic, the op-amp sizing and the drawn layouts from source, runs a 128-cycle fast conversion at the typical corner on transistors and prints its code with the temperature it reads on the nominal, untrimmed line |
 | `make check` | builds, runs the project's tests, `signoff run` on each configuration in `signoff/`, and prints `signoff/pending` |
 
-`.ci/run` installs any missing Debian package it uses and runs `make build` and `make check`; make installs the Python packages. The machine image supplies ngspice 45, xschem, Magic, KLayout, Icarus Verilog, Yosys and the IHP SG13G2 PDK under `$PDK_ROOT`.
+`.ci/run` installs any missing Debian package it uses and runs `make build` and `make check`; make installs the Python packages. The machine image supplies ngspice 45, xschem, Magic, Netgen, KLayout, Icarus Verilog, Yosys, OpenROAD with its stock flow under `$FLOW_HOME`, and the IHP SG13G2 PDK under `$PDK_ROOT`.
 
 The project needs `signoff`, the sign-off command of the workplace, which judges every row of the specification from the project's benches. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which lists every row, cell and fault not yet met or built.
 
