@@ -31,6 +31,7 @@ TRIM_LINE = re.compile(
 )
 TRIM_PREFIX = re.compile(r"^\s*(error|code)_(fast|lowpower)_")
 RUN_FOLDER = re.compile(r"^(?P<corner>[a-z_]+?)_sample_(?P<sample>\d+)$")
+FAILED_RUN = re.compile(r"^model_trim: ", re.M)
 STATE_LINE = re.compile(r"^loop gain of state (?P<mode>fast|lowpower)_(?P<state>[a-z]+)_(?P<chop>[01]) "
                         r"written to loop_gain_(?P=mode)\.dat$")
 
@@ -41,9 +42,9 @@ class InputError(Exception):
 
 # MODEL TRIM RUNS
 def parse_trim_log(path):
-    """Error and code of each (mode, supply, temperature) point in one model_trim run.log."""
+    """Error and code of each (mode, supply, temperature) point in one model_trim command.log."""
     if not path.is_file():
-        raise InputError(f"{path}: no run.log")
+        raise InputError(f"{path}: no command.log")
     errors, codes = {}, {}
     for number, line in enumerate(path.read_text().splitlines(), 1):
         if not TRIM_PREFIX.match(line):
@@ -96,7 +97,13 @@ def read_trim_runs(reports, corners):
         corner, sample = (match["corner"], int(match["sample"])) if match else (run.name, 0)
         if corner not in corners:
             continue
-        runs[(corner, sample)] = parse_trim_log(run / "run.log")
+        log = run / "command.log"
+        # A sample whose bench stopped with its own message gave no value; it is left out and
+        # the legend counts the samples drawn
+        if log.is_file() and FAILED_RUN.search(log.read_text()) and "error_c =" not in log.read_text():
+            print(f"plots: {corner} sample {sample} gave no value and is left out", file=sys.stderr)
+            continue
+        runs[(corner, sample)] = parse_trim_log(log)
     for corner in corners:
         if not any(key[0] == corner for key in runs):
             raise InputError(f"{folder}: no model_trim run at {corner}")

@@ -21,7 +21,7 @@ def case(tmp_path):
 
 
 def trim_log(case, run="tt_sample_1"):
-    return case / "spec/model_trim" / run / "run.log"
+    return case / "spec/model_trim" / run / "command.log"
 
 
 # MODEL TRIM LINES
@@ -77,8 +77,14 @@ def test_other_figures_are_left_alone(case):
 
 def test_missing_run_log_fails(case):
     trim_log(case).unlink()
-    with pytest.raises(plots.InputError, match="no run.log"):
+    with pytest.raises(plots.InputError, match="no command.log"):
         plots.read_trim_runs(case, plots.CORNERS)
+
+
+def test_sample_that_gave_no_value_is_left_out(case):
+    trim_log(case, "tt_sample_2").write_text("model_trim: VBE packet is -7.348% off its capacitor ratio\n")
+    runs = plots.read_trim_runs(case, plots.CORNERS)
+    assert ("tt", 1) in runs and ("tt", 2) not in runs
 
 
 def test_missing_corner_fails(case):
