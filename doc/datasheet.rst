@@ -271,13 +271,12 @@ Asserting ``rst_n`` also abandons a conversion, and clears ``code`` to 0.
 Electrical characteristics
 --------------------------
 
-The figures come from the signoff reports of the CI run on commit 63b4e6d, in the configurations
+The figures come from the signoff reports of the CI run on commit 5759820, in the configurations
 gostherm (the macro) and core (the drawn op-amp and capacitor network). Each row is one row of the
 specification's limits, and the run column names the configuration and the testbench. "Extracted
 core" means that the op-amp and the capacitor network are simulated from their extracted layouts
 (capacitance only) and every other block from its schematic with junction areas and estimated wire
-loads. "Model" means the real-number SystemVerilog model. Rows marked "not measured yet" have no
-testbench yet.
+loads. "Model" means the real-number SystemVerilog model. The worst over mismatch samples is given where a row has samples.
 
 .. list-table::
    :header-rows: 1
@@ -294,27 +293,27 @@ testbench yet.
    * - trim_error
      - Error after two-point trim at 25 and 105 C, -40 to 125 C, both modes, 10 mismatch samples
      - ≤ 2.5 C
-     - not measured yet
-     - not measured yet
-     - not measured yet
+     - 1.81 C
+     - 2.09 C
+     - 1.29 C over 9 samples, no value from sample 3
      - model
-     - CI 63b4e6d, gostherm, model_trim
+     - CI 5759820, gostherm, model_trim
    * - trim_error_stretch
      - The same, stretch goal
      - ≤ 2.0 C
-     - not measured yet
-     - not measured yet
-     - not measured yet
+     - 1.81 C
+     - 2.09 C
+     - 1.29 C over 9 samples, no value from sample 3
      - model
-     - CI 63b4e6d, gostherm, model_trim
+     - CI 5759820, gostherm, model_trim
    * - model_match
      - Code of a 128-cycle conversion at 25 C, model against transistors
      - ≤ 2 counts
-     - not measured yet
-     - not measured yet
-     - not measured yet
+     - 0
+     - 0
+     - 0
      - model and extracted core
-     - CI 63b4e6d, gostherm, model_match
+     - CI 5759820, gostherm, model_match
    * - conversion_fast
      - Code of a 128-cycle fast conversion against 128·μ of the same run
      - ≤ 2 counts
@@ -322,7 +321,7 @@ testbench yet.
      - 0.230
      - 0.600
      - extracted core
-     - CI 63b4e6d, gostherm, conversion_fast
+     - CI 5759820, gostherm, conversion_fast
    * - conversion_lowpower
      - The same in low-power mode
      - ≤ 2 counts
@@ -330,7 +329,7 @@ testbench yet.
      -
      -
      - extracted core
-     - CI 63b4e6d, gostherm, conversion_lowpower
+     - CI 5759820, gostherm, conversion_lowpower
    * - gbw_fast
      - Fast-mode op-amp gain-bandwidth into 2 pF
      - ≥ 5 MHz
@@ -338,7 +337,7 @@ testbench yet.
      - 9.64 MHz
      - 14.26 MHz
      - extracted core
-     - CI 63b4e6d, gostherm, opamp_ac
+     - CI 5759820, gostherm, opamp_ac
    * - pm_fast
      - Fast-mode phase margin at the integrator's feedback factor into 2 pF, lowest over the
        integrator and chop states
@@ -347,7 +346,7 @@ testbench yet.
      - 67.6 deg
      - 63.5 deg
      - extracted core
-     - CI 63b4e6d, gostherm, opamp_ac
+     - CI 5759820, gostherm, opamp_ac
    * - pm_lowpower
      - The same in low-power mode
      - ≥ 60 deg
@@ -355,7 +354,7 @@ testbench yet.
      - 65.4 deg
      - 62.4 deg
      - extracted core
-     - CI 63b4e6d, gostherm, opamp_ac
+     - CI 5759820, gostherm, opamp_ac
    * - offset_sigma
      - Op-amp input offset sigma before trim, 30 mismatch samples
      - ≤ 3 mV
@@ -363,7 +362,7 @@ testbench yet.
      -
      -
      - extracted core
-     - CI 63b4e6d, gostherm, opamp_offset
+     - CI 5759820, gostherm, opamp_offset
    * - startup
      - PTAT core settled after the supply ramp, least to greatest over vdda 2.97 and 3.63 V and
        -40 and 125 C
@@ -372,7 +371,7 @@ testbench yet.
      - 5.26 to 6.68 us
      - 3.28 to 4.09 us
      - schematic, extracted op-amp as load
-     - CI 63b4e6d, gostherm, ptat_startup
+     - CI 5759820, gostherm, ptat_startup
    * - supply_fast
      - Supply current in fast mode, vdda and vddd summed
      - ≤ 120 uA
@@ -380,7 +379,7 @@ testbench yet.
      -
      -
      - extracted core
-     - CI 63b4e6d, gostherm, supply
+     - CI 5759820, gostherm, supply
    * - supply_lowpower
      - Supply current in low-power mode, vdda and vddd summed
      - ≤ 30 uA
@@ -388,47 +387,47 @@ testbench yet.
      -
      -
      - extracted core
-     - CI 63b4e6d, gostherm, supply
+     - CI 5759820, gostherm, supply
    * - logic_bench
      - Failed checks of the self-checking bench of the conversion control around the model
      - 0 checks
-     - not measured yet
+     - 0
      -
      -
      - model
-     - CI 63b4e6d, gostherm, logic_bench
+     - CI 5759820, gostherm, logic_bench
    * - logic_reset
      - Outputs unknown after reset in Icarus
      - 0 outputs
-     - not measured yet
+     - 0
      -
      -
      - RTL
-     - CI 63b4e6d, gostherm, logic_reset
+     - CI 5759820, gostherm, logic_reset
    * - route_violations
      - Routing violations of the logic in the kit's stock OpenROAD flow
      - 0
-     - not measured yet
+     - 0
      -
      -
      - routed logic
-     - CI 63b4e6d, gostherm, flow
+     - CI 5759820, gostherm, flow
    * - slack_slow
      - Worst setup or hold slack at the slow corner with a 5% derate
      - ≥ 0 ns
-     - not measured yet
+     - 0.533
      -
      -
      - routed logic
-     - CI 63b4e6d, gostherm, flow
+     - CI 5759820, gostherm, flow
    * - slack_fast
      - Worst setup or hold slack at the fast corner with a 5% derate
      - ≥ 0 ns
-     - not measured yet
+     - 0.105
      -
      -
      - routed logic
-     - CI 63b4e6d, gostherm, flow
+     - CI 5759820, gostherm, flow
    * - gbw_fast (core)
      - Fast-mode op-amp gain-bandwidth into 2 pF
      - ≥ 5 MHz
@@ -436,7 +435,7 @@ testbench yet.
      - 9.64 MHz
      - 14.26 MHz
      - extracted core
-     - CI 63b4e6d, core, opamp_ac
+     - CI 5759820, core, opamp_ac
    * - pm_fast (core)
      - Fast-mode phase margin, lowest over the integrator and chop states
      - ≥ 60 deg
@@ -444,7 +443,7 @@ testbench yet.
      - 67.6 deg
      - 63.5 deg
      - extracted core
-     - CI 63b4e6d, core, opamp_ac
+     - CI 5759820, core, opamp_ac
    * - pm_lowpower (core)
      - Low-power phase margin, lowest over the integrator and chop states
      - ≥ 60 deg
@@ -452,7 +451,7 @@ testbench yet.
      - 65.4 deg
      - 62.4 deg
      - extracted core
-     - CI 63b4e6d, core, opamp_ac
+     - CI 5759820, core, opamp_ac
 
 The logic, reset and flow rows run at one setting, listed under tt. The low-power conversion, the
 offset and the supply current run at tt alone.
@@ -478,7 +477,7 @@ ground.
      - 0.0056 K
      - extracted core
      - worst of 30
-     - CI 63b4e6d, gostherm, leakage_drift
+     - CI 5759820, gostherm, leakage_drift
 
 Further figures from the same runs, with no limit of their own:
 

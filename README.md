@@ -20,33 +20,33 @@ The [datasheet](doc/datasheet.rst) gives the pins, the timing of a conversion, t
 
 ## Results
 
-Each figure names its corner and the run that made it. "CI 63b4e6d" is the `.ci/run` of commit 63b4e6d, and the configuration and bench follow it (`signoff sim signoff/CONFIG.toml BENCH --corner CORNER` runs one of them alone). "Extracted" means the drawn op-amp and capacitor network are simulated from their extracted layouts (capacitance), with the other blocks as schematics; "schematic" means transistor netlists from xschem with estimated wire loads; "model" means the real-number SystemVerilog model run in Icarus with parameters from block simulations at the same corner and mismatch sample. There is one row for each row of the locked limits of the macro (gostherm) and of the drawn core (core), and the project's own leakage_drift row. Rows that are not met or not built stand in `signoff/pending`.
+Each figure names its corner and the run that made it. "CI 5759820" is the `.ci/run` of commit 5759820, and the configuration and bench follow it (`signoff sim signoff/CONFIG.toml BENCH --corner CORNER` runs one of them alone). "Extracted" means the drawn op-amp and capacitor network are simulated from their extracted layouts (capacitance), with the other blocks as schematics; "schematic" means transistor netlists from xschem with estimated wire loads; "model" means the real-number SystemVerilog model run in Icarus with parameters from block simulations at the same corner and mismatch sample. There is one row for each row of the locked limits of the macro (gostherm) and of the drawn core (core), and the project's own leakage_drift row. Rows that are not met or not built stand in `signoff/pending`.
 
 | row | limit | tt | slow_cold | fast_hot | source | run |
 |---|---|---|---|---|---|---|
 | trim_error, error after two-point trim at 25 and 105 C, -40 to 125 C, both modes, supplies 2.97/3.3/3.63 V, 10 mismatch samples | at most 2.5 C | 1.81 C | 2.09 C | 1.29 C over 9 samples, no value for sample 3 (listed in `signoff/pending`) | model, parameters from block runs on the extracted core | CI 5759820, gostherm model_trim |
 | trim_error_stretch, the same, stretch | at most 2.0 C | 1.81 C | 2.09 C, missed | 1.29 C over 9 samples | model | CI 5759820, gostherm model_trim |
 | model_match, code of a 128-cycle conversion at 25 C, model against transistors | at most 2 counts | 0 (45 and 45) | 0 (45 and 45) | 0 (45 and 45) | model against extracted | CI 5759820, gostherm model_match |
-| conversion_fast, code error of a 128-cycle fast conversion | at most 2 counts | 0.554 (45 against 44.45) | 0.230 (35 against 34.77) | 0.600 (60 against 59.40) | extracted | CI 63b4e6d, gostherm conversion_fast |
+| conversion_fast, code error of a 128-cycle fast conversion | at most 2 counts | 0.554 (45 against 44.45) | 0.230 (35 against 34.77) | 0.600 (60 against 59.40) | extracted | CI 5759820, gostherm conversion_fast |
 | analog error of the same conversion (code plus residue against 128·μ) | plan: 0.5 count | 0.088 | 0.089 | 0.098 | extracted | as above |
-| conversion_lowpower, the same in low-power mode | at most 2 counts | 0.565 (45 against 44.44), analog error 0.063 | | | extracted | CI 63b4e6d, gostherm conversion_lowpower |
-| gbw_fast, fast-mode gain-bandwidth into 2 pF | at least 5 MHz | 11.92 MHz | 9.64 MHz | 14.26 MHz | extracted | CI 63b4e6d, gostherm opamp_ac |
-| pm_fast, lowest phase margin over the integrator and chop states | at least 60 degrees | 66.3 | 67.6 | 63.5 | extracted | CI 63b4e6d, gostherm opamp_ac |
-| pm_lowpower, the same in low-power mode | at least 60 degrees | 64.2 | 65.4 | 62.4 | extracted | CI 63b4e6d, gostherm opamp_ac |
-| core gbw_fast, the same row in the drawn core's configuration | at least 5 MHz | 11.92 MHz | 9.64 MHz | 14.26 MHz | extracted | CI 63b4e6d, core opamp_ac |
-| core pm_fast | at least 60 degrees | 66.3 | 67.6 | 63.5 | extracted | CI 63b4e6d, core opamp_ac |
-| core pm_lowpower | at least 60 degrees | 64.2 | 65.4 | 62.4 | extracted | CI 63b4e6d, core opamp_ac |
-| low-power gain-bandwidth (plan: 0.95 MHz) | | 1.247 MHz | 1.008 MHz | 1.499 MHz | extracted | CI 63b4e6d, core opamp_ac |
-| offset_sigma, op-amp input offset, chop low, 30 mismatch samples | at most 3 mV | 0.875 mV | | | extracted | CI 63b4e6d, gostherm opamp_offset |
-| startup, PTAT core settled after the supply ramp, at 2.97/3.63 V and -40/125 C | at most 20 us | 4.27 to 5.24 us | 5.26 to 6.68 us | 3.28 to 4.09 us | schematic bias with the extracted op-amp as its load | CI 63b4e6d, gostherm ptat_startup |
-| supply_fast, both supplies summed | at most 120 uA | 114.8 uA (vdda 113.70, vddd 1.09) | | | extracted | CI 63b4e6d, gostherm supply |
-| supply_lowpower, both supplies summed | at most 30 uA | 25.7 uA (vdda 25.56, vddd 0.14) | | | extracted | CI 63b4e6d, gostherm supply |
+| conversion_lowpower, the same in low-power mode | at most 2 counts | 0.565 (45 against 44.44), analog error 0.063 | | | extracted | CI 5759820, gostherm conversion_lowpower |
+| gbw_fast, fast-mode gain-bandwidth into 2 pF | at least 5 MHz | 11.92 MHz | 9.64 MHz | 14.26 MHz | extracted | CI 5759820, gostherm opamp_ac |
+| pm_fast, lowest phase margin over the integrator and chop states | at least 60 degrees | 66.3 | 67.6 | 63.5 | extracted | CI 5759820, gostherm opamp_ac |
+| pm_lowpower, the same in low-power mode | at least 60 degrees | 64.2 | 65.4 | 62.4 | extracted | CI 5759820, gostherm opamp_ac |
+| core gbw_fast, the same row in the drawn core's configuration | at least 5 MHz | 11.92 MHz | 9.64 MHz | 14.26 MHz | extracted | CI 5759820, core opamp_ac |
+| core pm_fast | at least 60 degrees | 66.3 | 67.6 | 63.5 | extracted | CI 5759820, core opamp_ac |
+| core pm_lowpower | at least 60 degrees | 64.2 | 65.4 | 62.4 | extracted | CI 5759820, core opamp_ac |
+| low-power gain-bandwidth (plan: 0.95 MHz) | | 1.247 MHz | 1.008 MHz | 1.499 MHz | extracted | CI 5759820, core opamp_ac |
+| offset_sigma, op-amp input offset, chop low, 30 mismatch samples | at most 3 mV | 0.875 mV | | | extracted | CI 5759820, gostherm opamp_offset |
+| startup, PTAT core settled after the supply ramp, at 2.97/3.63 V and -40/125 C | at most 20 us | 4.27 to 5.24 us | 5.26 to 6.68 us | 3.28 to 4.09 us | schematic bias with the extracted op-amp as its load | CI 5759820, gostherm ptat_startup |
+| supply_fast, both supplies summed | at most 120 uA | 114.8 uA (vdda 113.70, vddd 1.09) | | | extracted | CI 5759820, gostherm supply |
+| supply_lowpower, both supplies summed | at most 30 uA | 25.7 uA (vdda 25.56, vddd 0.14) | | | extracted | CI 5759820, gostherm supply |
 | logic_bench, failed checks of the self-checking bench around the model | 0 checks | 0 of 303 | | | RTL with the model | CI 5759820, gostherm logic_bench |
 | logic_reset, outputs unknown after reset in Icarus | 0 outputs | 0 (RTL 0, gate netlist 0) | | | RTL and gate netlist | CI 5759820, gostherm logic_reset |
 | route_violations, stock OpenROAD flow | 0 violations | 0 (routing DRC 0, antenna 0) | | | routed logic | CI 5759820, gostherm flow |
 | slack_slow, worst setup or hold slack at the slow corner, 5% derate | at least 0 ns | 0.534 ns (hold; setup 19.72) | | | routed logic | CI 5759820, gostherm flow |
 | slack_fast, worst setup or hold slack at the fast corner, 5% derate | at least 0 ns | 0.105 ns (hold; setup 19.89) | | | routed logic | CI 5759820, gostherm flow |
-| leakage_drift (project row), error from leakage into vg after chopping, 30 samples | at most 0.2 K | | | 0.0056 K | extracted | CI 63b4e6d, gostherm leakage_drift |
+| leakage_drift (project row), error from leakage into vg after chopping, 30 samples | at most 0.2 K | | | 0.0056 K | extracted | CI 5759820, gostherm leakage_drift |
 
 The logic and flow rows run once, at one setting, and are listed under tt.
 
