@@ -88,7 +88,7 @@ A second reading of the plan raised four cases, each checked here against the de
    * - R2.3
      - The trim bench reads only at the supply used for trimming, so a supply-dependent error is trimmed out and never seen.
      - model_trim takes trim coefficients at 3.3 V and reads at 2.97, 3.3 and 3.63 V with the same mismatch seed; a supply term joins the error budget.
-     - Built. model_trim takes the trim at 3.3 V and reads at 2.97, 3.3 and 3.63 V with the same mismatch seed. The supply term was at most 0.21 C (one count) at all three corners on two samples each: a reading at 2.97 V sits about 0.14 C above one at 3.3 V and one at 3.63 V about 0.14 C below, because VBE moves 1.75 mV per volt. model_trim prints it as ``supply_term_c``.
+     - Built. model_trim takes the trim at 3.3 V and reads at 2.97, 3.3 and 3.63 V with the same mismatch seed. The supply term was 0.21 to 0.22 C (one count) over the 29 samples of the three corners that gave a value in the CI run of 5759820: a reading at 2.97 V sits about 0.14 C above one at 3.3 V and one at 3.63 V about 0.14 C below, because VBE moves 1.75 mV per volt. model_trim prints it as ``supply_term_c``.
    * - R2.4
      - A one-cycle ``start`` during the bias wait is lost while ``busy`` reads low, so the host waits for a ``done`` that never comes.
      - ``busy`` is high whenever ``start`` would not be accepted, including reset and every bias wait. ``busy`` falling without ``done`` means the conversion was abandoned.
