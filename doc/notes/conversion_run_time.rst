@@ -65,6 +65,8 @@ We reproduced the stop on 40 us of the fast conversion at tt and took it apart:
 - Apart from those in the supply ramp, the stops fell 13 to 17 ns after a clock edge, where the gap delay ramps slowly and the step had grown to 5 ns, so the next step landed in the switching that follows the gap.
 
 The NaN itself was not traced to one device.
+A later try trapped the invalid-operation exception of the floating-point unit in the ngspice process, on the model_match conversion that stops at fast_hot with the die at 25 C.
+The kit's PSP 103 MOS model raised it about half a million times before the stop, mostly at four places of its evaluation code, and ngspice's own code some thirty million times, so the first invalid operation does not point at the NaN either.
 Breakpoints every 4 ns from 6 ns to 34 ns after each clock edge, from sources that drive only a resistor, keep the step short across the gap.
 They carried the fast conversion at ``reltol=1e-3`` through tt and slow_cold, but not through fast_hot or the low-power conversion, as the next section shows.
 At ``reltol=1e-4`` the same breakpoints add 7% timepoints and save nothing.
