@@ -4,7 +4,6 @@ Design review
 The plan was reviewed before any circuit was designed, by reviewers who had only the specification and the plan.
 Each finding below was fixed in the plan before design started.
 The table keeps, for each finding, the test or run that covers it in this project and what that run gave.
-"Not run yet" names the part of the work that will run it.
 
 Findings on the plan
 --------------------
