@@ -82,7 +82,7 @@ The conversion decks run at reltol 3e-4 with breakpoints across the non-overlap 
 | model_trim (block runs and 204 model conversions, one mismatch sample) | tt | 2.1 min a sample (10 samples, 21.4 min in all) | 1.9 to 3.7 min a sample | |
 | flow (stock OpenROAD flow, two cores) | | 1.5 min | 2.5 min | |
 
-At reltol 1e-4 the fast conversion took 14.0 CPU minutes at tt (69,064 timepoints) with the same code; between the two tolerances VBE agrees within 1 uV and the analog error within 0.004 count. The CPU time of one deck moves by about a tenth between runs with the same timepoints. The low-power conversion stays over the plan's 10 minutes in every run and stands on the pending list as conversion_run_time. The whole `.ci/run` of commit 5759820 on a fresh clone with an empty HOME took about 2,250 s of wall time on 8 cores, over the plan's 30 minutes (listed in `signoff/pending` as ci_wall_time). signoff takes the rows in the order of the locked limits, so the 30 model_trim samples and the three model_match conversions ran ahead of the conversion benches and the supply bench. That run ended SIGNOFF PASS on the core configuration and SIGNOFF FAIL on the macro's, on the fast_hot sample of model_trim that gave no value, which is now listed in `signoff/pending`.
+At reltol 1e-4 the fast conversion took 14.0 CPU minutes at tt (69,064 timepoints) with the same code; between the two tolerances VBE agrees within 1 uV and the analog error within 0.004 count. The CPU time of one deck moves by about a tenth between runs with the same timepoints. The low-power conversion stays over the plan's 10 minutes in every run and stands on the pending list as conversion_run_time. The whole `.ci/run` of commit 0af86ee on a fresh clone with an empty HOME took 2,047 s of wall time on 8 cores, over the plan's 30 minutes (listed in `signoff/pending` as ci_wall_time), and ended SIGNOFF PASS on the core configuration and SIGNOFF OPEN on the macro's. signoff takes the rows in the order of the locked limits, so the 30 model_trim samples and the three model_match conversions run ahead of the conversion benches and the supply bench. The run before it, on 5759820, took about 2,250 s and ended SIGNOFF FAIL, on the fast_hot sample of model_trim that gave no value, which is now listed in `signoff/pending`. The figures of the two runs are the same.
 
 ## Design runs
 
