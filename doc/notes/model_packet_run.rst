@@ -24,3 +24,8 @@ Each mode takes about 44 CPU seconds: 12 s of start-up and about 8 s for each cl
 The two runs are the larger part of model_trim's 111 to 165 CPU seconds a sample, against the 90 s it is allowed (see the design-run note).
 
 The first version of the benches also failed on the line 'doAnalyses: pause requested', which ngspice prints when the conversion deck stops at 6 us to raise xtrtol, and which is no error.
+
+One fast_hot sample still gives no value (sample 3 of the ten that CI runs).
+Its fast packet run ends the reset with vint 14.4 mV from vcm, where the other samples sit within 3 mV and the same sample's low-power run within 0.4 mV, and its VBE packet comes out 7.3% off the capacitor ratio, so the bench refuses it.
+The cause has not been found; the reset may not settle in fast mode for that sample, which a longer reset in the packet run would show.
+The row stands in signoff/pending.

@@ -78,9 +78,12 @@ The conversion decks run at reltol 3e-4 with breakpoints across the non-overlap 
 | conversion_fast | fast_hot | 9.2 min | 12.6 min | 53,996 |
 | conversion_lowpower (128 cycles at 100 kHz) | tt | 10.6 to 11.4 min | 13.6 min | 63,412 |
 | supply (four simulations at once, tt) | tt | 34.4 min in all | 14.1 min of wall time | |
-| model_match (128-cycle fast conversion on transistors and in the model, 25 C) | tt, slow_cold, fast_hot | 9.7, 10.2 and 9.7 min | 11.8 to 12.3 min | |
-| model_trim (block runs and 204 model conversions, one mismatch sample) | tt | 2.1 min a sample (10 samples, 21.4 min in all) | 1.9 to 3.7 min a sample | |
+| model_match (128-cycle fast conversion on transistors and in the model, 25 C) | tt, slow_cold, fast_hot | 9.7, 10.2 and 9.7 min (a) | 11.8 to 12.3 min | |
+| model_trim (block runs and 204 model conversions, one mismatch sample) | tt | 2.1 min a sample (10 samples, 21.4 min in all) (b) | 1.9 to 3.7 min a sample | |
+| model_trim | slow_cold, fast_hot | 2.8 and 1.9 min a sample (a) | as above | |
 | flow (stock OpenROAD flow, two cores) | | 1.5 min | 2.5 min | |
+
+(a) From runs of two samples or one corner made before the model's DC block runs were set to reltol 1e-6 and before the packet run's retries were added, so they do not count the retries that some fast_hot samples take now. (b) Before the packet run's retries were added. The elapsed times come from the file times of the runs in the CI of 5759820.
 
 At reltol 1e-4 the fast conversion took 14.0 CPU minutes at tt (69,064 timepoints) with the same code; between the two tolerances VBE agrees within 1 uV and the analog error within 0.004 count. The CPU time of one deck moves by about a tenth between runs with the same timepoints. The low-power conversion stays over the plan's 10 minutes in every run and stands on the pending list as conversion_run_time. The whole `.ci/run` of commit 0af86ee on a fresh clone with an empty HOME took 2,047 s of wall time on 8 cores, over the plan's 30 minutes (listed in `signoff/pending` as ci_wall_time), and ended SIGNOFF PASS on the core configuration and SIGNOFF OPEN on the macro's. signoff takes the rows in the order of the locked limits, so the 30 model_trim samples and the three model_match conversions run ahead of the conversion benches and the supply bench. The run before it, on 5759820, took about 2,250 s and ended SIGNOFF FAIL, on the fast_hot sample of model_trim that gave no value, which is now listed in `signoff/pending`. The figures of the two runs are the same.
 
