@@ -222,7 +222,9 @@ Timing
 ------
 
 Every event is on a rising edge of ``clk``, counted from the edge at which ``start`` is sampled
-high while the macro is idle.
+high while the macro is idle. The edge numbers come from an Icarus run of the RTL with the 12-bit
+count, which is not part of CI; logic_bench (RTL with the model, CI) checks the 4096 cycles of
+``run``, the two halves of ``chop``, the reset ahead of ``run`` and the one-cycle ``done``.
 
 .. list-table::
    :header-rows: 1
