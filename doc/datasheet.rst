@@ -95,7 +95,8 @@ Pins
    * - code[11:0]
      - output
      - vddd
-     - Ones count of the last completed conversion
+     - Ones count of the last completed conversion, the number of its cycles in which the VBE
+       branch was selected
    * - done
      - output
      - vddd
@@ -174,17 +175,19 @@ The characteristics are simulated at three corners, which the table of character
 Conversion
 ----------
 
-In each clock cycle the comparator's decision selects one branch of the capacitor network. The VBE
-branch takes C_vbe·VBE out of the integrator and the PTAT branch puts C_ptat·ΔVBE in, so over N
-cycles the fraction of PTAT cycles settles at ::
+In each clock cycle the comparator's decision selects one branch of the capacitor network. With
+``sel`` high the switch driver steers the VBE branch, which takes C_vbe·VBE out of the integrator,
+and with ``sel`` low the PTAT branch, which puts C_ptat·ΔVBE in. Over N cycles the charges balance
+when the fraction of VBE cycles is ::
 
-    μ = α·ΔVBE / (VBE + α·ΔVBE),  α = C_ptat/C_vbe = 7
+    μ = n1/N = α·ΔVBE / (VBE + α·ΔVBE),  α = C_ptat/C_vbe = 7
 
-and the code is N·μ with N = 4096. In the sweep of the front end at tt (schematic, outside CI) μ
-runs from about 0.272 at -40 C to 0.462 at 125 C. The code then runs from about 1114 to 1892, some
-4.7 counts per kelvin, so one count is about 0.21 K. The op-amp is chopped halfway through the
-conversion, which cancels its offset and the part of the virtual-ground leakage that is linear in
-the offset.
+The ones counter counts the cycles of ``run`` in which the comparator selects the VBE branch
+(``cmp`` high, the logic-level copy of ``sel``), so the code is n1 = N·μ with N = 4096. In the
+sweep of the front end at tt (schematic, outside CI) μ runs from about 0.272 at -40 C to 0.462 at
+125 C. The code then runs from about 1114 to 1892, some 4.7 counts per kelvin, so one count is
+about 0.21 K. The op-amp is chopped halfway through the conversion, which cancels its offset and
+the part of the virtual-ground leakage that is linear in the offset.
 
 Trim and temperature
 --------------------

@@ -116,21 +116,20 @@ def read_trim_runs(reports, corners):
     return runs
 
 
-def worst(values):
-    """The value of largest magnitude; a tie goes to the positive one."""
-    values = list(values)
-    if not values:
-        raise InputError("no values to take the worst of")
-    return max(values, key=lambda value: (abs(value), value))
-
-
-def worst_over_samples(runs):
-    """{(corner, mode, supply, temp): worst error over the samples of that corner}."""
+def spread_over_samples(runs):
+    """{(corner, mode, supply, temp): (lowest, highest) error over the samples of that corner}."""
     gathered = {}
     for (corner, _), (errors, _) in runs.items():
         for (mode, supply, temp), value in errors.items():
             gathered.setdefault((corner, mode, supply, temp), []).append(value)
-    return {key: worst(values) for key, values in gathered.items()}
+    return {key: (min(values), max(values)) for key, values in gathered.items()}
+
+
+def spread_lines(spread, corner, mode, supply):
+    """Temperatures with the lowest and the highest error at each, in rising temperature."""
+    points = sorted((temp, low, high) for (c, m, s, temp), (low, high) in spread.items()
+                    if c == corner and m == mode and s == supply)
+    return [p[0] for p in points], [p[1] for p in points], [p[2] for p in points]
 
 
 # OP-AMP LOOP GAIN
@@ -233,28 +232,29 @@ def supply_styles(keys):
 
 
 def draw_trim(runs, corners, source, run, output):
-    errors = worst_over_samples(runs)
-    styles = supply_styles(errors)
+    spread = spread_over_samples(runs)
+    styles = supply_styles(spread)
     samples = {corner: sum(1 for key in runs if key[0] == corner) for corner in corners}
     figure, axes = plt.subplots(1, 2, figsize=(9, 3.8), sharey=True)
     for axis, mode in zip(axes, MODES):
         for corner in corners:
+            colour = COLOURS.get(corner)
             for supply, style in styles.items():
-                points = sorted((temp, value) for (c, m, s, temp), value in errors.items()
-                                if c == corner and m == mode and s == supply)
-                if not points:
+                temps, lowest, highest = spread_lines(spread, corner, mode, supply)
+                if not temps:
                     continue
-                axis.plot([p[0] for p in points], [p[1] for p in points], style, marker=".",
-                          color=COLOURS.get(corner), label=f"{corner}, {supply:.2f} V")
+                axis.fill_between(temps, lowest, highest, color=colour, alpha=0.08, linewidth=0)
+                axis.plot(temps, highest, style, marker=".", color=colour, label=f"{corner}, {supply:.2f} V")
+                axis.plot(temps, lowest, style, marker=".", color=colour)
         for bound, pattern in ((TRIM_LIMIT_C, "-"), (TRIM_STRETCH_C, ":")):
             for sign in (1, -1):
                 axis.axhline(sign * bound, color="0.5", linestyle=pattern, linewidth=0.8)
         axis.set_title(f"{MODE_NAMES[mode]} mode")
         axis.set_xlabel("temperature (C)")
         axis.grid(alpha=0.3)
-    axes[0].set_ylabel("worst error after trim (C)")
+    axes[0].set_ylabel("lowest and highest error after trim (C)")
     counts = ", ".join(f"{corner} {samples[corner]}" for corner in corners)
-    axes[1].legend(fontsize=7, title=f"samples: {counts}", title_fontsize=7)
+    axes[1].legend(fontsize=7, title=f"over the samples: {counts}", title_fontsize=7)
     figure.tight_layout(rect=(0, 0.04, 1, 1))
     footer(figure, source, run)
     save(figure, output)

@@ -1,7 +1,9 @@
 # OP-AMP SIZING
-# The parameters, sizes and op-amp schematic under sizing/ and xschem/ are
-# generated. The build makes them afresh under build/sizing, and the tests
-# compare the two; sizing-update copies a new result over the committed views.
+# The parameters and sizes under sizing/ are generated. The build makes them
+# afresh under build/sizing, and the tests compare the two and hold the sizes
+# in xschem/opamp.sch to them. sizing-update copies a new result over the
+# committed files, and the op-amp schematic must then be edited in xschem to
+# match.
 .PHONY: sizing sizing-update
 
 sizing: build/sizing/opamp_sizes.json
@@ -15,4 +17,3 @@ build/sizing/opamp_sizes.json: sizing/size_opamp.py sizing/gp.py build/sizing/de
 
 sizing-update: build/sizing/opamp_sizes.json
 	cp build/sizing/device_params.json build/sizing/opamp_sizes.json sizing/
-	$(PYTHON) xschem/draw_opamp.py

@@ -11,6 +11,7 @@ plots = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(plots)
 
 CASE = ROOT / "tests/cases/model_trim_small"
+SPREAD = ROOT / "tests/cases/model_trim_spread"
 
 
 @pytest.fixture
@@ -33,21 +34,30 @@ def test_line_format():
     assert len(errors) == 24
 
 
-def test_worst_over_samples():
+def test_spread_over_samples():
     runs = plots.read_trim_runs(CASE, plots.CORNERS)
-    worst = plots.worst_over_samples(runs)
-    assert worst[("slow_cold", "fast", 2.97, -40)] == pytest.approx(1.3)
-    assert worst[("fast_hot", "fast", 2.97, 125)] == pytest.approx(-0.65)
-    assert worst[("slow_cold", "lowpower", 3.63, -40)] == pytest.approx(1.48)
+    spread = plots.spread_over_samples(runs)
+    assert spread[("slow_cold", "fast", 2.97, -40)] == pytest.approx((1.2, 1.3))
+    assert spread[("fast_hot", "fast", 2.97, 125)] == pytest.approx((-0.65, -0.55))
+    assert spread[("slow_cold", "lowpower", 3.63, -40)] == pytest.approx((1.38, 1.48))
 
 
-@pytest.mark.parametrize("values, expected", [
-    ([0.3, -0.5], -0.5), ([-0.5, 0.3], -0.5),
-    ([0.5, -0.3], 0.5), ([-0.3, 0.5], 0.5),
-    ([-0.4, 0.4], 0.4), ([0.4, -0.4], 0.4),
-])
-def test_worst_in_both_orders(values, expected):
-    assert plots.worst(values) == expected
+def test_spread_keeps_both_signs():
+    # The samples of this case fall on both sides of zero, so each bound comes from another sample
+    spread = plots.spread_over_samples(plots.read_trim_runs(SPREAD, ("tt",)))
+    assert spread[("tt", "fast", 2.97, -40)] == pytest.approx((-0.9, 0.6))
+    assert spread[("tt", "lowpower", 3.63, 125)] == pytest.approx((-0.38, 0.32))
+    temps, lowest, highest = plots.spread_lines(spread, "tt", "fast", 2.97)
+    assert temps == [-40, 25, 125]
+    assert lowest == pytest.approx([-0.9, -0.1, -0.5])
+    assert highest == pytest.approx([0.6, 0.1, 0.2])
+
+
+def test_spread_of_one_sample_is_its_value(case):
+    for run in ("tt_sample_2", "slow_cold_sample_2", "fast_hot_sample_2"):
+        shutil.rmtree(case / "spec/model_trim" / run)
+    spread = plots.spread_over_samples(plots.read_trim_runs(case, plots.CORNERS))
+    assert spread[("tt", "fast", 2.97, 125)] == pytest.approx((-0.35, -0.35))
 
 
 @pytest.mark.parametrize("line", [
@@ -128,6 +138,13 @@ def test_no_runs_fails(tmp_path):
 def test_draws_model_plots(tmp_path, plot):
     output = tmp_path / f"{plot}.png"
     assert plots.main([plot, "--reports", str(CASE), "--run", "test", "--output", str(output)]) == 0
+    assert output.stat().st_size > 1000
+
+
+def test_draws_trim_plot_of_one_corner(tmp_path):
+    output = tmp_path / "trim.png"
+    assert plots.main(["trim", "--reports", str(SPREAD), "--run", "test", "--output", str(output),
+                       "--corners", "tt"]) == 0
     assert output.stat().st_size > 1000
 
 

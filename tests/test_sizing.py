@@ -156,47 +156,148 @@ def test_opamp_meets_targets(opamp_solution):
 
 
 # SCHEMATIC AGAINST THE SIZING OUTPUT
+# W and L must agree within 1 nm. The program puts every size on its 0.05 um grid and rounds it to
+# 0.1 nm in the JSON, and six significant figures in the schematic are within 0.5 nm up to the
+# 400 um width limit, so 1 nm admits the written form of a number but never a changed size.
+SIZE_TOLERANCE_UM = 0.001
+SIZES = ROOT / "sizing" / "opamp_sizes.json"
+SCHEMATIC = ROOT / "xschem" / "opamp.sch"
+WIDE_M2 = ROOT / "tests" / "cases" / "opamp_wide_m2.sch"
+INSTANCE = re.compile(r"C \{[^{}]+\} -?[\d.]+ -?[\d.]+ \d \d \{(?P<attributes>[^{}]*)\}")
+
+
+class SchematicError(Exception):
+    pass
+
 
 def schematic_devices(path):
+    """Attributes of each named instance in an xschem schematic."""
+    if not path.is_file():
+        raise SchematicError(f"{path}: no schematic")
+    lines = path.read_text().splitlines()
+    if not lines or not lines[0].startswith("v {xschem version="):
+        raise SchematicError(f"{path}: not an xschem schematic")
     devices = {}
-    for line in path.read_text().splitlines():
+    for number, line in enumerate(lines, 1):
         if not line.startswith("C {"):
             continue
-        attributes = dict(re.findall(r"(\w+)=([^\s}]+)", line))
-        if "name" in attributes:
-            devices[attributes["name"]] = attributes
+        match = INSTANCE.fullmatch(line)
+        if not match:
+            raise SchematicError(f"{path}:{number}: garbled instance line")
+        attributes = dict(re.findall(r"(\w+)=(\S+)", match["attributes"]))
+        name = attributes.get("name")
+        if not name:
+            raise SchematicError(f"{path}:{number}: instance without a name")
+        if name in devices:
+            raise SchematicError(f"{path}:{number}: {name} placed twice")
+        devices[name] = attributes
     return devices
 
 
-def micro(value):
-    return float(value.rstrip("u")) if value.endswith("u") else float(value) * 1e6
+def micrometres(value):
+    """A length as xschem carries it, 111.6u or 0.5e-6 (metres)."""
+    if value.endswith("u"):
+        return float(value[:-1])
+    return float(value) * 1e6
 
 
-def test_schematic_matches_sizes():
-    sizes = json.loads((ROOT / "sizing" / "opamp_sizes.json").read_text())
-    drawn = schematic_devices(ROOT / "xschem" / "opamp.sch")
+def size_mismatches(schematic, sizes):
+    """Every way in which the op-amp schematic departs from the sizing output; empty if none."""
+    try:
+        drawn = schematic_devices(schematic)
+    except SchematicError as error:
+        return [str(error)]
+    problems = []
+
+    def compare_length(name, key, expected):
+        written = drawn[name].get(key)
+        try:
+            value = micrometres(written)
+        except (AttributeError, ValueError):
+            problems.append(f"{name} {key}={written} is not a length")
+            return
+        if not abs(value - expected) <= SIZE_TOLERANCE_UM:
+            problems.append(f"{name} {key}={written} against {expected} um")
+
+    def compare_count(name, key, written, expected):
+        if str(written) != str(expected):
+            problems.append(f"{name} {key}={written} against {expected}")
+
+    # MOS DEVICES
     for name, device in sizes["devices"].items():
-        assert name in drawn, f"{name} is not in xschem/opamp.sch"
-        assert drawn[name]["model"] == device["model"]
-        assert micro(drawn[name]["w"]) == pytest.approx(device["w_um"], rel=1e-6), name
-        assert micro(drawn[name]["l"]) == pytest.approx(device["l_um"], rel=1e-6), name
-        assert int(drawn[name]["ng"]) == device["ng"], name
-    capacitors = [name for name in drawn if name.startswith("Cc[")]
-    assert len(capacitors) == 1
-    high, low = map(int, re.match(r"Cc\[(\d+):(\d+)\]", capacitors[0]).groups())
-    assert high - low + 1 == sizes["cc"]["units"]
-    assert micro(drawn[capacitors[0]]["w"]) == pytest.approx(sizes["cc"]["w_um"], rel=1e-6)
-    assert micro(drawn["Rz"]["l"]) == pytest.approx(sizes["rz"]["l_um"], rel=1e-6)
-    assert micro(drawn["Rz"]["w"]) == pytest.approx(sizes["rz"]["w_um"], rel=1e-6)
+        if name not in drawn:
+            problems.append(f"{name} is not in the schematic")
+            continue
+        if drawn[name].get("model") != device["model"]:
+            problems.append(f"{name} model={drawn[name].get('model')} against {device['model']}")
+        compare_length(name, "w", device["w_um"])
+        compare_length(name, "l", device["l_um"])
+        compare_count(name, "ng", drawn[name].get("ng"), device["ng"])
+        compare_count(name, "m", drawn[name].get("m", "1"), 1)
+    for name, attributes in drawn.items():
+        if attributes.get("model", "").startswith("sg13_") and name not in sizes["devices"]:
+            problems.append(f"{name} is not in the sizing output")
+
+    # MILLER CAPACITOR AND ZERO RESISTOR
+    arrays = [name for name in drawn if re.fullmatch(r"Cc\[\d+:\d+\]", name)]
+    if len(arrays) != 1:
+        problems.append(f"{len(arrays)} Cc arrays in the schematic")
+    else:
+        name = arrays[0]
+        high, low = map(int, re.findall(r"\d+", name))
+        compare_count(name, "units", abs(high - low) + 1, sizes["cc"]["units"])
+        compare_length(name, "w", sizes["cc"]["w_um"])
+        compare_length(name, "l", sizes["cc"]["l_um"])
+        compare_count(name, "m", drawn[name].get("m"), 1)
+    if "Rz" not in drawn:
+        problems.append("Rz is not in the schematic")
+    else:
+        compare_length("Rz", "w", sizes["rz"]["w_um"])
+        compare_length("Rz", "l", sizes["rz"]["l_um"])
+        compare_count("Rz", "m", drawn["Rz"].get("m"), 1)
+    return problems
 
 
-def test_schematic_parser_sees_a_change(tmp_path):
-    text = (ROOT / "xschem" / "opamp.sch").read_text()
+@pytest.fixture(scope="module")
+def sizes():
+    return json.loads(SIZES.read_text())
+
+
+def test_schematic_matches_sizes(sizes):
+    assert size_mismatches(SCHEMATIC, sizes) == []
+
+
+def test_wrong_width_fails(sizes):
+    assert "M2 w=157.65u against 157.6 um" in size_mismatches(WIDE_M2, sizes)
+
+
+def test_written_form_passes(tmp_path, sizes):
+    width = sizes["devices"]["M1a"]["w_um"]
     changed = tmp_path / "opamp.sch"
-    sizes = json.loads((ROOT / "sizing" / "opamp_sizes.json").read_text())
-    width = sizes["devices"]["M2"]["w_um"]
-    changed.write_text(re.sub(r"(name=M2 w=)[^\s]+", rf"\g<1>{2 * width}u", text))
-    assert micro(schematic_devices(changed)["M2"]["w"]) == pytest.approx(2 * width)
+    changed.write_text(re.sub(r"(name=M1a w=)\S+", rf"\g<1>{width * 1e-6:.7e}", SCHEMATIC.read_text()))
+    assert size_mismatches(changed, sizes) == []
+
+
+@pytest.mark.parametrize("edit, problem", [
+    (lambda text: text.replace("name=MB1 w=", "name=MB1 w=x"), "MB1 w="),
+    (lambda text: text.replace("name=MSF ", "name=MSF m=2 "), "MSF m=2"),
+    (lambda text: text.replace("name=M5 ", "name=M5X "), "M5 is not in the schematic"),
+    (lambda text: text.replace("Cc[24:0]", "Cc[9:0]"), "units=10"),
+    (lambda text: text.replace("{name=Rz w=", "{name=Rz w"), "Rz w=None"),
+    (lambda text: text.replace("lab=vdda}", "lab=vdda"), "garbled"),
+    (lambda text: "\n".join(text.splitlines()[:100]) + "\n", "MSF is not in the schematic"),
+    (lambda text: text.split("name=M2 w=")[0] + "name=M2 w=", "garbled"),
+    (lambda text: "", "not an xschem schematic"),
+])
+def test_garbled_schematic_fails(tmp_path, sizes, edit, problem):
+    changed = tmp_path / "opamp.sch"
+    changed.write_text(edit(SCHEMATIC.read_text()))
+    problems = size_mismatches(changed, sizes)
+    assert any(problem in line for line in problems), problems
+
+
+def test_missing_schematic_fails(tmp_path, sizes):
+    assert size_mismatches(tmp_path / "opamp.sch", sizes) == [f"{tmp_path / 'opamp.sch'}: no schematic"]
 
 
 def _numbers(tree, prefix=""):

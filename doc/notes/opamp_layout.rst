@@ -10,7 +10,7 @@ Wire loads in the schematic
 ---------------------------
 
 lvs refused the schematic because it held the estimated wire loads (cparasitic), which are ideal elements and can't be drawn.
-Now that extraction gives the real loads, xschem/draw_opamp.py no longer places them, as for sc_network.
+Now that extraction gives the real loads, the op-amp schematic holds none, as for sc_network.
 
 Lower gate pads
 ---------------
