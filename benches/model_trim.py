@@ -19,9 +19,10 @@ def main():
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     block_runs.spiceinit(folder)
     try:
+        if not block_runs.MODEL_PROGRAM.exists():
+            raise OSError(f"{block_runs.MODEL_PROGRAM} is missing, run make build")
         # One worker beside this process, because signoff runs the samples side by side
         with ThreadPoolExecutor(max_workers=1) as pool:
-            vvp = pool.submit(block_runs.compile_model, folder)
             corner_celsius = round(float(os.environ['SIGNOFF_TEMP']))
             offset_log, packet_logs = block_runs.run_block_decks(folder, header, netlist, corner_celsius, pool)
             params, analog = block_runs.parameters_from_runs(folder, corner_celsius, offset_log, packet_logs)
@@ -29,7 +30,7 @@ def main():
                            for name in SETTABLE if f"SIGNOFF_{name.upper()}" in os.environ})
             params_path = folder / "model_params.txt"
             block_runs.write_parameters(params_path, params)
-            codes = block_runs.trim_codes(vvp.result(), params_path, pool)
+            codes = block_runs.trim_codes(block_runs.MODEL_PROGRAM, params_path, pool)
         errors = trim.trim_errors(codes)
         worst_point, worst_error = trim.worst(errors)
         supply_move = trim.supply_term(errors)

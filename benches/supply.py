@@ -18,10 +18,19 @@ MODES = {"fast": {"fclk": 1e6, "mode": 1}, "lowpower": {"fclk": 1e5, "mode": 0}}
 WINDOW_DELAY_CYCLES = 5
 WINDOW_CYCLES = 10
 
-# Cycles simulated: reset and bias wait (14 in the macro's 128-cycle control, 38
-# in the logic alone), 5 of clear, the window and a few to spare
-MACRO_CYCLES = {"fast": 40, "lowpower": 40}
-LOGIC_CYCLES = 64
+# Cycles simulated: run rises after about 24.5 cycles in the macro's 128-cycle
+# control, where the bias hold releases on the third phase 1 after the flag, and
+# after 42.5 in the logic alone; the window ends 15 cycles later, and 1.5 cycles
+# are left to spare
+MACRO_CYCLES = {"fast": 41, "lowpower": 41}
+LOGIC_CYCLES = 59
+
+# The logic does the same work in every cycle of either mode, so one run in fast mode gives
+# both: its charge per cycle over the window, less the leakage, scales with the clock.
+LOGIC_MODE = "fast"
+
+# Leakage is read from 0.3 to 0.45 of a period after each clock edge of the window
+QUIET = (0.3, 0.45)
 
 
 class BenchError(Exception):
@@ -116,6 +125,23 @@ tran {0.02 / fclk} {stop}
 {window(fclk, "run")}meas tran iddd avg i(vddd_source) from=$&window_from to=$&window_to
 let logic_ua = -1e6 * iddd
 echo "logic_ua = $&logic_ua"
+
+* LEAKAGE
+* The clock edges fall on whole and half periods and cmp 0.1 period after them
+let half = {period / 2}
+let quiet = 0
+let count = 0
+let start = ceil(window_from / half) * half
+while start + half <= window_to
+  let quiet_from = start + {QUIET[0] * period}
+  let quiet_to = start + {QUIET[1] * period}
+  meas tran level avg i(vddd_source) from=$&quiet_from to=$&quiet_to
+  let quiet = quiet + level
+  let count = count + 1
+  let start = start + half
+end
+let leakage_ua = -1e6 * quiet / count
+echo "leakage_ua = $&leakage_ua"
 .endc
 .end
 """
@@ -150,22 +176,25 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     spiceinit(folder)
     runs = {}
-    with ThreadPoolExecutor(max_workers=4) as pool:
+    logic_setting = MODES[LOGIC_MODE]
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        runs["logic"] = pool.submit(simulate, folder, "logic", logic_deck(**logic_setting, cycles=LOGIC_CYCLES),
+                                    LOGIC_CYCLES / logic_setting["fclk"], ["window_to", "logic_ua", "leakage_ua"])
         for mode, setting in MODES.items():
             cycles = MACRO_CYCLES[mode]
-            runs[mode, "macro"] = pool.submit(simulate, folder, f"{mode}_macro", macro_deck(**setting, cycles=cycles),
-                                             cycles / setting["fclk"], ["window_to", "analog_ua", "interface_ua"])
-            runs[mode, "logic"] = pool.submit(simulate, folder, f"{mode}_logic",
-                                             logic_deck(**setting, cycles=LOGIC_CYCLES),
-                                             LOGIC_CYCLES / setting["fclk"], ["window_to", "logic_ua"])
+            runs[mode] = pool.submit(simulate, folder, f"{mode}_macro", macro_deck(**setting, cycles=cycles),
+                                     cycles / setting["fclk"], ["window_to", "analog_ua", "interface_ua"])
     try:
-        for mode in MODES:
-            macro = runs[mode, "macro"].result()
-            logic = runs[mode, "logic"].result()
-            total = macro["analog_ua"] + macro["interface_ua"] + logic["logic_ua"]
+        logic = runs["logic"].result()
+        print(f"vddd_logic_leakage_ua = {logic['leakage_ua']:.4f}")
+        for mode, setting in MODES.items():
+            macro = runs[mode].result()
+            switching = (logic["logic_ua"] - logic["leakage_ua"]) * setting["fclk"] / logic_setting["fclk"]
+            logic_ua = logic["leakage_ua"] + switching
+            total = macro["analog_ua"] + macro["interface_ua"] + logic_ua
             print(f"{mode}_vdda_ua = {macro['analog_ua']:.3f}")
             print(f"{mode}_vddd_interface_ua = {macro['interface_ua']:.3f}")
-            print(f"{mode}_vddd_logic_ua = {logic['logic_ua']:.3f}")
+            print(f"{mode}_vddd_logic_ua = {logic_ua:.3f}")
             print(f"{mode}_ua = {total:.3f}")
     except BenchError as error:
         print(f"supply: {error}", file=sys.stderr)

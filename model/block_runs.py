@@ -126,8 +126,8 @@ def temperature_sweeps(corner_celsius):
 
 
 # Core nodes that the offset run starts Newton from, read from the front-end run at each temperature
-CORE_NODES = ("pbias", "iref_op", "vcm", "bias_ok", "xcore.n1", "xcore.e1", "xcore.e2", "xcore.e2r", "xcore.x",
-              "xcore.vgr", "xcore.vr", "xcore.ve", "xcore.y", "xcore.z", "xcore.okb", "xcore.a", "xcore.b")
+CORE_NODES = ("pbias", "iref_op", "vcm", "bias_ok_hv", "xcore.n1", "xcore.e1", "xcore.e2", "xcore.e2r", "xcore.x",
+              "xcore.vgr", "xcore.vr", "xcore.ve", "xcore.y", "xcore.z", "xcore.okb", "xcore.yb", "xcore.zs", "xcore.zh")
 OFFSET_CELSIUS = (-40, 25, 85, 125)
 FRONT_END_SAVED = ("vbe_hi", "vbe_lo", "gnd_bjt") + CORE_NODES
 
@@ -158,15 +158,15 @@ vlogic logic 0 dc {{vddd}}
 rlogic logic vddd 5
 
 * BLOCKS
-xcore vdda vddd 0 pbias iref_op vcm bias_ok ptat_core
-xflag_load bias_ok 0 cparasitic C=5f
+xcore vdda 0 pbias iref_op vcm bias_ok_hv ptat_core
+xflag_load bias_ok_hv 0 cparasitic C=5f
 xfront vdda 0 pbias vbe_hi vbe_lo gnd_bjt front_end
 xkelvin gnd_bjt 0 Rparasitic r=0.5
 xbias_diode iref_op iref_op 0 0 sg13_hv_nmos w=33.6u l=4u ng=8 m=1 as=7.644p ad=6.384p ps=45.64u pd=36.64u
 
 .nodeset v(pbias)=1.9 v(xcore.n1)=1.52 v(xcore.e1)=0.67 v(xcore.e2)=0.61 v(xcore.e2r)=0.67 v(xcore.x)=0.89
 .nodeset v(xcore.vgr)=2.3 v(xcore.vr)=1.38 v(xcore.ve)=0.67 v(xcore.y)=3.2 v(xcore.z)=3.2 v(iref_op)=0.57
-.nodeset v(xcore.okb)=0 v(xcore.a)=0 v(xcore.b)={{vddd}} v(bias_ok)={{vddd}}
+.nodeset v(xcore.okb)=0 v(xcore.yb)=0 v(xcore.zs)=0.05 v(xcore.zh)=0.01 v(bias_ok_hv)=3.3
 .nodeset v(vbe_hi)=0.72 v(vbe_lo)=0.67 v(gnd_bjt)=0
 
 .control
@@ -230,17 +230,19 @@ set high = "$&high"
 
 
 # PACKETS
-# Cycles of the short packet run in each mode: reset from FIRST_RESET, run from FIRST_RUN for
-# PACKET_CYCLES cycles, which steer one VBE packet and then one PTAT packet.
-# The clock starts at FIRST_CLOCK, once the bias has settled, because the switch driver's edges
-# cost most of the timepoints.
-PACKET_TIMING = {"fast": {"fclk": 1e6, "first_clock": 12, "first_reset": 11, "first_run": 13},
-                 "lowpower": {"fclk": 1e5, "first_clock": 2, "first_reset": 1, "first_run": 3}}
+# Cycles of the short packet run in each mode: reset until FIRST_RUN, then PACKET_CYCLES cycles,
+# which steer one VBE packet and then one PTAT packet. As in the macro, the clock runs from the
+# start of the supply ramp and int_rst is high from the start through the bias wait (13 us fast,
+# 30 us low power), so the integrator never comes out of the ramp open.
+PACKET_TIMING = {"fast": {"fclk": 1e6, "first_run": 13},
+                 "lowpower": {"fclk": 1e5, "first_run": 3}}
 PACKET_CYCLES = 2
 
-# Timing strings of the integrator_charge deck that the packet run moves
-CHARGE_TIMING = (("pulse(0 {vddd} {0.5/fclk}", "pulse(0 {vddd} {(first_clock+0.5)/fclk}"), ("{10/fclk", "{first_reset/fclk"), ("{14/fclk", "{first_run/fclk"),
-                 ("(14+cycles)", "(first_run+cycles)"), ("{14.6/fclk}", "{(first_run+0.6)/fclk}"))
+# Timing strings of the integrator_charge deck that the packet run moves. The reset source then
+# follows the vddd ramp, which the ramp replacement below moves with the supplies.
+CHARGE_TIMING = (("pwl(0 0 {10/fclk+200n} 0 {10/fclk+200n+edge} {vddd}", "pwl(0 0 5u {vddd}"),
+                 ("{14/fclk", "{first_run/fclk"), ("(14+cycles)", "(first_run+cycles)"),
+                 ("{14.6/fclk}", "{(first_run+0.6)/fclk}"))
 
 
 # Attempts of the packet run: integrator_charge's own 5 us ramp under gear, a 7 us ramp, and
@@ -252,9 +254,9 @@ CHARGE_OPTION = ".option method=gear reltol=1e-4 klu gmin=1e-11 trtol=1"
 def packet_deck(header, netlist, mode, ramp="5u", method="gear"):
     """A few integrator cycles on the blocks of integrator_charge, with a short start-up.
 
-    The circuit is read from the integrator_charge deck, with its reset and run windows moved
-    earlier. vint against vcm at the end of the reset is the op-amp's offset, which the model
-    carries apart from the packets.
+    The circuit is read from the integrator_charge deck, with its reset held from the start and
+    its run window moved earlier. vint against vcm at the end of the reset is the op-amp's offset,
+    which the model carries apart from the packets.
     """
     timing = PACKET_TIMING[mode]
     circuit = circuit_of(ROOT / "benches/integrator_charge.sp")
@@ -268,7 +270,7 @@ def packet_deck(header, netlist, mode, ramp="5u", method="gear"):
     for supply in ("vdd", "vddd"):
         if f"pwl(0 0 5u {{{supply}}})" not in circuit:
             raise BlockRunError(f"integrator_charge no longer ramps {supply} over 5 us")
-        circuit = circuit.replace(f"pwl(0 0 5u {{{supply}}})", f"pwl(0 0 {ramp} {{{supply}}})")
+        circuit = circuit.replace(f"pwl(0 0 5u {{{supply}}}", f"pwl(0 0 {ramp} {{{supply}}}")
     if CHARGE_OPTION not in circuit:
         raise BlockRunError(f"integrator_charge no longer holds '{CHARGE_OPTION}'")
     circuit = circuit.replace(CHARGE_OPTION, CHARGE_OPTION.replace("method=gear", f"method={method}"))
@@ -278,7 +280,7 @@ def packet_deck(header, netlist, mode, ramp="5u", method="gear"):
 .include {header}
 .include {netlist}
 .include {stdcells}
-.param first_clock={timing['first_clock']} first_reset={timing['first_reset']} first_run={first_run}
+.param first_run={first_run}
 {circuit}
 .control
 save v(vint) v(vcm) v(vbe_hi) v(vbe_lo) v(gnd_bjt) v(xdrive.run_hv)
@@ -296,8 +298,8 @@ let offset = reset_vint - reset_vcm
 echo "offset_v = $&offset"
 
 * STEERED WINDOW
-* The level shifter can cross half its supply in the ramp, so the search starts at the reset
-let steer_from = {timing['first_reset']} * tclk
+* The level shifter can cross half its supply in the ramp, so the search starts at the end of the reset
+let steer_from = {first_run} * tclk
 meas tran steer_start when v(xdrive.run_hv)=half_hv rise=1 from=$&steer_from
 let steer_cycle = floor(steer_start / tclk - 0.5)
 echo "steer_cycle = $&steer_cycle"
@@ -587,6 +589,11 @@ def run_block_decks(folder, header, netlist, corner_celsius, pool, modes=tuple(P
 MODEL_SOURCES = ("rtl/conversion_control.sv", "model/gostherm_analog.sv", "model/model_tb.sv")
 
 
+# The 4096-cycle model as Verilator builds it in make build; it runs a conversion in a tenth of
+# the time that Icarus takes and gives the same codes
+MODEL_PROGRAM = ROOT / "build/model/model_4096"
+
+
 def compile_model(folder, short=False):
     output = Path(folder) / ("model_128.vvp" if short else "model_4096.vvp")
     sources = list(MODEL_SOURCES)
@@ -600,9 +607,11 @@ def compile_model(folder, short=False):
     return output
 
 
-def run_model(vvp, params_path, celsius, supply, fast):
-    result = subprocess.run(["vvp", "-n", str(vvp), f"+model_params={params_path}", f"+temp_c={celsius}",
-                             f"+vdda={supply}", f"+fast={int(fast)}"], capture_output=True, text=True)
+def run_model(program, params_path, celsius, supply, fast):
+    """One conversion of the model, compiled by Icarus (a .vvp file) or built by Verilator."""
+    command = ["vvp", "-n", str(program)] if Path(program).suffix == ".vvp" else [str(program)]
+    result = subprocess.run(command + [f"+model_params={params_path}", f"+temp_c={celsius}", f"+vdda={supply}",
+                                       f"+fast={int(fast)}"], capture_output=True, text=True)
     if result.returncode != 0 or "FATAL" in result.stdout:
         raise BlockRunError(f"model run at {celsius} C, {supply} V failed: {(result.stdout + result.stderr).strip()[-300:]}")
     values = figures(result.stdout, ["code", "mu", "cycles"], "model output")
@@ -659,8 +668,9 @@ TRIM_CELSIUS = list(range(-40, 126, 5))
 MODES = {"fast": True, "lowpower": False}
 
 
-def trim_codes(vvp, params_path, pool, supplies=SUPPLIES):
+def trim_codes(program, params_path, pool, supplies=SUPPLIES):
     """Codes of full conversions in both modes at every 5 C from -40 C to 125 C and at each supply."""
     points = [(mode, supply, celsius) for mode in MODES for supply in supplies for celsius in TRIM_CELSIUS]
-    runs = {point: pool.submit(run_model, vvp, params_path, point[2], point[1], MODES[point[0]]) for point in points}
+    runs = {point: pool.submit(run_model, program, params_path, point[2], point[1], MODES[point[0]])
+            for point in points}
     return {point: run.result()[0] for point, run in runs.items()}

@@ -261,7 +261,8 @@ def test_garbled_parameter_fails(short_model, tmp_path):
 # DECKS FROM THE PROJECT'S BENCHES
 def test_packet_deck_moves_the_windows_and_sets_the_method():
     deck = runs.packet_deck("header.spice", "cells.spice", "lowpower", ramp="7u", method="trap")
-    assert "pulse(0 {vddd} {(first_clock+0.5)/fclk}" in deck
+    assert "pulse(0 {vddd} {0.5/fclk}" in deck
+    assert "reset_ideal 0 pwl(0 0 7u {vddd}\n+ {first_run/fclk+200n} {vddd}" in deck
     assert "{first_run/fclk+200n}" in deck and "{10/fclk" not in deck
     assert ".option method=trap reltol=1e-4" in deck and "method=gear" not in deck
     assert "pwl(0 0 7u {vdd})" in deck and "pwl(0 0 5u" not in deck

@@ -2,7 +2,8 @@ Real-number model of the analog part
 ====================================
 
 The model (``model/gostherm_analog.sv``) stands for ptat_core, front_end, the integrator, switch_driver and the comparator, and faces the conversion control pin to pin (``clk``, ``run``, ``int_rst``, ``fast``, ``chop`` in, ``cmp`` and ``bias_ok`` out).
-It runs a full 4096-cycle conversion in Icarus in about 0.1 s.
+It runs a full 4096-cycle conversion in Icarus in about 0.15 s.
+model_trim runs it as ``make build`` builds it with Verilator (``build/model/model_4096``), which takes about 0.012 s a conversion and gave the same 204 codes as Icarus on the parameters of a tt run.
 Its parameters are read at time 0 from a file of ``name value`` lines named by ``+model_params=``, with the die temperature in ``+temp_c=`` and vdda in ``+vdda=``.
 An unknown name or an unreadable line stops the run with ``$fatal``.
 
@@ -72,7 +73,7 @@ The defaults typed into the model are from the tt runs named in its comments.
      - the circuit of sc_leakage, DC sweep 25 to 125 C with vg at vcm and at vcm ± 4.5 mV
      - values at 125 C, and a log-linear fit of G
    * - ε_packet for each branch and mode
-     - the circuit of integrator_charge, one VBE and one PTAT packet after a one-cycle reset, in each mode at the corner temperature
+     - the circuit of integrator_charge, clocked from the start of the supply ramp with the integrator reset through the bias wait, then one VBE and one PTAT packet, in each mode at the corner temperature
      - the step of vint against −(C_sel/C_int)·(ΔV − V_os), with V_os read at the end of that run's own reset; a run that stops on a timestep in its 5 us supply ramp is run once more on a 7 us ramp
    * - C_vbe, C_ptat, C_int
      - drawn units of sc_network (2, 14, 16)

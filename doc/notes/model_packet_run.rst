@@ -5,7 +5,8 @@ The model takes the error of each packet from a short run on the circuit of inte
 
 The first short run started the reset 6 us after the supply ramp began, with the clock running from the start.
 In fast mode the bias had not settled by then, and the PTAT packets came out 6% and 1% large while dVBE still moved by 0.5 mV.
-The clock now stands still until the bias has settled (12 us fast, 20 us low power), because the switch driver's edges cost most of the timepoints, and the run holds one reset cycle, one VBE packet and one PTAT packet.
+The clock then stood still until the bias had settled (12 us fast, 20 us low power), because the switch driver's edges cost most of the timepoints, and the run held one reset cycle, one VBE packet and one PTAT packet.
+That left the integrator open through the power-up. The run now clocks from the start with the integrator in reset through the bias wait (see the note on the power-up of the model's packet run).
 
 At reltol 3e-4 one mismatch sample stopped with 'timestep too small' on Q2 of the PTAT core at the ``int_rst`` edge, so the run keeps the reltol of 1e-4 and the trtol of 1 of integrator_charge.
 At fast_hot one mismatch sample stopped the same way on Q2, 1.7 us into the 5 us supply ramp of the fast run.
@@ -16,16 +17,13 @@ Trapezoidal runs of the same four decks went through, and on a sample that ran b
 A run that stops on a timestep is now run again on the 7 us ramp, and then with trapezoidal integration on the 5 us ramp.
 
 A fifth sample gave no packets in the low-power run, because ``run_hv`` of the switch driver crossed half its supply at 2.5 us, inside the supply ramp, and the search for the steered window took that crossing for the start of ``run``.
-The search now starts at the reset.
+The search starts at the end of the reset.
 
 Raising the longest step between edges from 100 ns to a fiftieth of the clock period took nothing off the low-power run.
 
-Each mode takes about 44 CPU seconds: 12 s of start-up and about 8 s for each clocked cycle.
-The two runs are the larger part of model_trim's 111 to 165 CPU seconds a sample, against the 90 s it is allowed (see the design-run note).
+With the clock standing still, each mode took about 44 CPU seconds: 12 s of start-up and about 8 s for each clocked cycle.
+The two runs were the larger part of model_trim's 111 to 165 CPU seconds a sample, against the 90 s it is allowed (see the design-run note).
 
 The first version of the benches also failed on the line 'doAnalyses: pause requested', which ngspice prints when the conversion deck stops at 6 us to raise xtrtol, and which is no error.
 
-One fast_hot sample still gives no value (sample 3 of the ten that CI runs).
-Its fast packet run ends the reset with vint 14.4 mV from vcm, where the other samples sit within 3 mV and the same sample's low-power run within 0.4 mV, and its VBE packet comes out 7.3% off the capacitor ratio, so the bench refuses it.
-The cause has not been found; the reset may not settle in fast mode for that sample, which a longer reset in the packet run would show.
-The row stands in signoff/pending.
+One fast_hot sample (sample 3 of the ten that CI runs) gave no value, because vcm had not recovered from the open power-up when the reset ended. The note on the power-up of the model's packet run gives the cause and the fix.
