@@ -7,15 +7,15 @@ PYTHON := $(VENV)/bin/python
 KIT_CELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 CELLS := ptat_core front_end opamp sc_network switch_driver comparator
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
-# The crossings configuration is a design run outside CI
-CONFIGS := $(filter-out %.limits.toml signoff/crossings.toml,$(wildcard signoff/*.toml))
+# The crossings and power-up mismatch configurations are design runs outside CI
+CONFIGS := $(filter-out %.limits.toml signoff/crossings.toml signoff/powerup_mismatch.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build python netlists logic conversion check tests signoff pending clean
-.PHONY: design_runs duty_runs ratio_runs late_supply mode_change crossings
+.PHONY: all build python netlists logic model conversion check tests signoff pending clean
+.PHONY: design_runs duty_runs ratio_runs late_supply mode_change bias_dip powerup_mismatch crossings
 
 all: conversion
 
-build: python netlists logic sizing layout
+build: python netlists logic model sizing layout
 
 # PYTHON PACKAGES
 # The project's scripts run in a virtual environment of their own, so that a
@@ -51,6 +51,19 @@ build/logic/conversion_control_gates.json: rtl/conversion_control.sv flow/synth_
 build/logic/conversion_control.spice: build/logic/conversion_control_gates.json flow/gates_to_spice.py
 	$(PYTHON) flow/gates_to_spice.py $< $(KIT_CELLS) --top conversion_control -o $@
 
+# MODEL
+# model_trim runs 204 full conversions of the model in each sample, so the model is built once
+# here with Verilator, which runs a conversion about ten times faster than Icarus.
+MODEL_SOURCES := rtl/conversion_control.sv model/gostherm_analog.sv model/model_tb.sv
+
+model: build/model/model_4096
+
+build/model/model_4096: $(MODEL_SOURCES)
+	@mkdir -p build/model
+	verilator --binary --timing -Wno-ZERODLY --top-module model_tb --Mdir build/model/obj -o model_4096 \
+	  $^ > build/model/verilator.log 2>&1 || { tail -20 build/model/verilator.log; exit 1; }
+	cp build/model/obj/model_4096 $@
+
 include sizing/sizing.mk
 include layout/layout.mk
 include doc/doc.mk
@@ -63,13 +76,22 @@ conversion: build
 	$(PYTHON) model/nominal_line.py build/conversion_tt.log
 
 # CHECKS
-check: tests signoff pending
+# .ci/run starts the tests and the configurations side by side with make -j.
+# signoff hands out its runs in the order of the locked rows, so each
+# configuration takes twice as many runs at once as there are cores, and the
+# conversions and the supply bench behind the 30 model_trim samples start sooner.
+SIGNOFF_RUNS ?= 16
+
+check: tests signoff
+	@$(MAKE) --no-print-directory pending
 
 tests: build
 	$(PYTHON) -m pytest -q tests
 
-signoff: build
-	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+signoff: $(CONFIGS:signoff/%.toml=signoff-%)
+
+signoff-%: build
+	signoff run -j $(SIGNOFF_RUNS) signoff/$*.toml
 
 # DESIGN RUNS
 # Long runs of the design review and the crossings, outside CI. Each run keeps its own folder
@@ -78,7 +100,7 @@ RUNS := build/design_runs
 CROSSINGS := slow_cold_high,fast_hot_low,tt_passives_high,tt_passives_low
 CROSSING_BENCHES := ptat_startup opamp_ac opamp_offset comparator_decision switch_timing sc_leakage vcm_kick integrator_charge
 
-design_runs: duty_runs ratio_runs late_supply mode_change
+design_runs: duty_runs ratio_runs late_supply mode_change bias_dip
 
 # The 55% run stops with 'timestep too small' on the PTAT core's Q2, so 54.9% is run as well
 duty_runs: build
@@ -94,6 +116,12 @@ ratio_runs: build
 
 late_supply: build
 	signoff sim -j 1 signoff/gostherm.toml late_supply --corner tt --out $(RUNS)/late_supply
+
+powerup_mismatch: build
+	signoff sim -j 2 signoff/powerup_mismatch.toml powerup --out $(RUNS)/powerup_mismatch
+
+bias_dip: build
+	signoff sim -j 1 signoff/gostherm.toml bias_dip --corner tt --out $(RUNS)/bias_dip
 
 mode_change: build
 	signoff sim -j 1 signoff/gostherm.toml mode_change --corner tt --out $(RUNS)/mode_change

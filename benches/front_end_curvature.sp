@@ -7,7 +7,7 @@ vlogic logic 0 {vddd}
 rlogic logic vddd 5
 
 * BLOCKS
-xcore vdda vddd 0 pbias iref_op vcm bias_ok ptat_core
+xcore vdda 0 pbias iref_op vcm bias_ok_hv ptat_core
 xfront vdda 0 pbias vbe_hi vbe_lo gnd_bjt front_end
 xkelvin gnd_bjt 0 Rparasitic r=0.5
 
@@ -18,7 +18,7 @@ xamp vdda 0 vdda iref_amp vcm amp_out amp_out opamp
 xamp_load amp_out 0 cap_cmim w=36.5e-6 l=36.5e-6 m=1
 xsample_hi vbe_hi vcm cap_cmim w=31.6e-6 l=31.6e-6 m=1
 xsample_lo vbe_lo vcm cap_cmim w=31.6e-6 l=31.6e-6 m=1
-xlogic_in bias_ok 0 cparasitic C=5f
+xflag_load bias_ok_hv 0 cparasitic C=5f
 
 .control
 save v(vbe_lo) v(vbe_hi) v(gnd_bjt)

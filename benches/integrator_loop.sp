@@ -35,13 +35,13 @@ rchop chop_ideal chop_in 1k
 xchop_buffer chop chop_in vddd 0 sg13g2_buf_2
 
 * BLOCKS
-xbias vdda vddd 0 pbias iref_op vcm bias_ok ptat_core
+xbias vdda 0 pbias iref_op vcm bias_ok_hv ptat_core
 xfront vdda 0 pbias vbe_hi vbe_lo gnd_bjt front_end
 xkelvin gnd_bjt 0 Rparasitic r=0.5
 xint vdda 0 fast_hv chop_hv chop_hv_b iref_op vcm vbe_hi vbe_lo gnd_bjt vint
 + v_top_gnd v_top_hi v_bot_cm_b v_bot_vg_b p_top_hi p_top_lo p_bot_cm_b p_bot_vg_b rst_b integrator
 xdrive vdda vddd 0 clk run int_rst fast chop sel selb fast_hv chop_hv chop_hv_b cmp_clk
-+ v_top_gnd v_top_hi v_bot_cm_b v_bot_vg_b p_top_hi p_top_lo p_bot_cm_b p_bot_vg_b rst_b switch_driver
++ v_top_gnd v_top_hi v_bot_cm_b v_bot_vg_b p_top_hi p_top_lo p_bot_cm_b p_bot_vg_b rst_b bias_ok_hv bias_ok switch_driver
 xcomp vdda vddd 0 cmp_clk vint vcm sel selb cmp comparator
 xload_cmp cmp 0 cparasitic C=5f
 xchop_wire chop_hv 0 cparasitic c=10f

@@ -18,8 +18,8 @@ vlogic logic 0 pwl(0 0 {ramp} {vddd})
 rlogic logic vddd 5
 
 * BIAS AND FRONT END
-xcore vdda vddd 0 pbias iref_op vcm bias_ok ptat_core
-xflag_load bias_ok 0 cparasitic C=5f
+xcore vdda 0 pbias iref_op vcm bias_ok_hv ptat_core
+xflag_load bias_ok_hv 0 cparasitic C=5f
 xfront vdda 0 pbias vbe_hi vbe_lo gnd_bjt front_end
 xkelvin gnd_bjt 0 Rparasitic r=0.5
 

@@ -1,15 +1,16 @@
 * Supplies, host drivers and pin loads around the Gostherm macro
 * The including deck sets fclk, duty, mode (1 fast, 0 low power) and tstart, and may
-* delay the analog supply by tvdda after its own parameter line.
+* delay the analog supply by tvdda, or dip it to vdip from tdip on, after its own parameter line.
 
 .include spice/integrator.spice
 .include spice/gostherm.spice
 .include spice/conversion_logic_cosim.spice
 
-.param tclk={1/fclk} edge=2n ramp=5u trst={3/fclk} rhost=200 rsupply=1 tvdda=0
+.param tclk={1/fclk} edge=2n ramp=5u trst={3/fclk} rhost=200 rsupply=1 tvdda=0 tdip=1 vdip=0 dip_width=2u
 
 * SUPPLIES
-vdda_source vdda_in 0 pwl(0 0 {tvdda+1n} 0 {tvdda+ramp} {vdd})
+vdda_source vdda_in 0 pwl(0 0 {tvdda+1n} 0 {tvdda+ramp} {vdd} {tdip} {vdd} {tdip+1u} {vdip}
++ {tdip+1u+dip_width} {vdip} {tdip+2u+dip_width} {vdd})
 rdda vdda_in vdda {rsupply}
 vddd_source vddd_in 0 pwl(0 0 {ramp} {vddd})
 rddd vddd_in vddd {rsupply}

@@ -6,8 +6,8 @@ opamp_ac: open-loop gain and loop gain of the op-amp in every integrator state a
 * and the integrator's output y. The gate arguments follow sc_network's ports, 'hi' at vdda and 'lo' at 0.
 .subckt loop vdda vddd vss fast_hv chop_in rst_b v_top_gnd v_top_hi v_bot_cm_b v_bot_vg_b
 + p_top_hi p_top_lo p_bot_cm_b p_bot_vg_b
-xcore vdda vddd vss pbias iref_op vcm bias_ok ptat_core
-xflag_load bias_ok vss cparasitic C=5f
+xcore vdda vss pbias iref_op vcm bias_ok_hv ptat_core
+xflag_load bias_ok_hv vss cparasitic C=5f
 xfront vdda vss pbias vbe_hi vbe_lo gnd_bjt front_end
 xkelvin gnd_bjt vss Rparasitic r=0.5
 xchop vdda vss chop_in chop_hv chop_hv_b chop_buffer
@@ -85,7 +85,7 @@ xloop vdda vddd 0 fast_hv chop_in rst_b v_top_gnd v_top_hi v_bot_cm_b v_bot_vg_b
 .param ns_x=1.4 ns_vg=1.4 ns_vbe_hi=0.72 ns_vbe_lo=0.67 ns_gnd_bjt=0 ns_y=1.39
 .param ns_caps_vbe_bot=1.39 ns_caps_ptat_bot=1.39 ns_pbias={vdd-1.4} ns_core_n1=1.52 ns_core_e1=0.67 ns_core_e2=0.61
 .param ns_core_e2r=0.67 ns_core_x=0.89 ns_core_vgr=2.3 ns_core_vr=1.38 ns_core_ve=0.67 ns_core_y={vdd-0.1}
-.param ns_core_z={vdd-0.1} ns_iref_op=0.57 ns_core_okb=0 ns_core_a=0 ns_core_b=1.2 ns_bias_ok=1.2
+.param ns_core_z={vdd-0.1} ns_iref_op=0.57 ns_core_okb=0 ns_core_yb=0 ns_core_zh=0.1 ns_bias_ok_hv={vdd}
 .param ns_g2s=0 ns_fast_b=0
 .nodeset v(xloop.xdut.d1a)={ns_d1a} v(xloop.xdut.d1b)={ns_d1b} v(xloop.xdut.mg)={ns_mg} v(xloop.xdut.x1)={ns_x1}
 .nodeset v(xloop.xdut.tail)={ns_tail} v(xloop.xdut.pb)={ns_pb} v(xloop.x)={ns_x} v(xloop.vg)={ns_vg}
@@ -93,8 +93,8 @@ xloop vdda vddd 0 fast_hv chop_in rst_b v_top_gnd v_top_hi v_bot_cm_b v_bot_vg_b
 .nodeset v(xloop.xcaps.vbe_bot)={ns_caps_vbe_bot} v(xloop.xcaps.ptat_bot)={ns_caps_ptat_bot} v(xloop.pbias)={ns_pbias} v(xloop.xcore.n1)={ns_core_n1}
 .nodeset v(xloop.xcore.e1)={ns_core_e1} v(xloop.xcore.e2)={ns_core_e2} v(xloop.xcore.e2r)={ns_core_e2r} v(xloop.xcore.x)={ns_core_x}
 .nodeset v(xloop.xcore.vgr)={ns_core_vgr} v(xloop.xcore.vr)={ns_core_vr} v(xloop.xcore.ve)={ns_core_ve} v(xloop.xcore.y)={ns_core_y}
-.nodeset v(xloop.xcore.z)={ns_core_z} v(xloop.iref_op)={ns_iref_op} v(xloop.xcore.okb)={ns_core_okb} v(xloop.xcore.a)={ns_core_a}
-.nodeset v(xloop.xcore.b)={ns_core_b} v(xloop.bias_ok)={ns_bias_ok}
+.nodeset v(xloop.xcore.z)={ns_core_z} v(xloop.iref_op)={ns_iref_op} v(xloop.xcore.okb)={ns_core_okb} v(xloop.xcore.yb)={ns_core_yb}
+.nodeset v(xloop.xcore.zh)={ns_core_zh} v(xloop.bias_ok_hv)={ns_bias_ok_hv}
 .nodeset v(xloop.xdut.g2s)={ns_g2s} v(xloop.xdut.fast_b)={ns_fast_b}
 
 .control
@@ -103,8 +103,8 @@ xloop vdda vddd 0 fast_hv chop_in rst_b v_top_gnd v_top_hi v_bot_cm_b v_bot_vg_b
 * The loop in the hold state with chop low is powered up by a 5 us supply ramp, every nodeset is
 * moved to its state 40 us later, and the circuit is parsed again, so that each case starts Newton
 * at its own corner.
-set nodes = ( xloop.xdut.d1a xloop.xdut.d1b xloop.xdut.mg xloop.xdut.x1 xloop.xdut.tail xloop.xdut.pb xloop.x xloop.vg xloop.vbe_hi xloop.vbe_lo xloop.gnd_bjt xloop.y xloop.xcaps.vbe_bot xloop.xcaps.ptat_bot xloop.pbias xloop.xcore.n1 xloop.xcore.e1 xloop.xcore.e2 xloop.xcore.e2r xloop.xcore.x xloop.xcore.vgr xloop.xcore.vr xloop.xcore.ve xloop.xcore.y xloop.xcore.z xloop.iref_op xloop.xcore.okb xloop.xcore.a xloop.xcore.b xloop.bias_ok xloop.xdut.g2s xloop.xdut.fast_b )
-set params = ( ns_d1a ns_d1b ns_mg ns_x1 ns_tail ns_pb ns_x ns_vg ns_vbe_hi ns_vbe_lo ns_gnd_bjt ns_y ns_caps_vbe_bot ns_caps_ptat_bot ns_pbias ns_core_n1 ns_core_e1 ns_core_e2 ns_core_e2r ns_core_x ns_core_vgr ns_core_vr ns_core_ve ns_core_y ns_core_z ns_iref_op ns_core_okb ns_core_a ns_core_b ns_bias_ok ns_g2s ns_fast_b )
+set nodes = ( xloop.xdut.d1a xloop.xdut.d1b xloop.xdut.mg xloop.xdut.x1 xloop.xdut.tail xloop.xdut.pb xloop.x xloop.vg xloop.vbe_hi xloop.vbe_lo xloop.gnd_bjt xloop.y xloop.xcaps.vbe_bot xloop.xcaps.ptat_bot xloop.pbias xloop.xcore.n1 xloop.xcore.e1 xloop.xcore.e2 xloop.xcore.e2r xloop.xcore.x xloop.xcore.vgr xloop.xcore.vr xloop.xcore.ve xloop.xcore.y xloop.xcore.z xloop.iref_op xloop.xcore.okb xloop.xcore.yb xloop.xcore.zh xloop.bias_ok_hv xloop.xdut.g2s xloop.xdut.fast_b )
+set params = ( ns_d1a ns_d1b ns_mg ns_x1 ns_tail ns_pb ns_x ns_vg ns_vbe_hi ns_vbe_lo ns_gnd_bjt ns_y ns_caps_vbe_bot ns_caps_ptat_bot ns_pbias ns_core_n1 ns_core_e1 ns_core_e2 ns_core_e2r ns_core_x ns_core_vgr ns_core_vr ns_core_ve ns_core_y ns_core_z ns_iref_op ns_core_okb ns_core_yb ns_core_zh ns_bias_ok_hv ns_g2s ns_fast_b )
 set levels = ( 1 1 0 0 1 1 0 0 1 )
 let index = 0
 foreach gate rst_b v_top_gnd v_top_hi v_bot_cm_b v_bot_vg_b p_top_hi p_top_lo p_bot_cm_b p_bot_vg_b

@@ -10,8 +10,8 @@ rlogic logic vddd 5
 
 * BIAS
 * The op-amp takes iref_op from the PTAT core and its input from the core's vcm.
-xcore vdda vddd 0 pbias iref_op vcm bias_ok ptat_core
-xflag_load bias_ok 0 cparasitic C=5f
+xcore vdda 0 pbias iref_op vcm bias_ok_hv ptat_core
+xflag_load bias_ok_hv 0 cparasitic C=5f
 
 * GATE LEVELS
 vfast_src fast_node 0 dc {vdd}
@@ -45,7 +45,7 @@ xwire chop_hv vss cparasitic C=20f
 * The PTAT core's own working point, so that Newton does not start from its zero-current state
 .nodeset v(pbias)=1.9 v(xcore.n1)=1.52 v(xcore.e1)=0.67 v(xcore.e2)=0.61 v(xcore.e2r)=0.67 v(xcore.x)=0.89
 .nodeset v(xcore.vgr)=2.3 v(xcore.vr)=1.38 v(xcore.ve)=0.67 v(xcore.y)=3.2 v(xcore.z)=3.2 v(iref_op)=0.57
-.nodeset v(xcore.okb)=0 v(xcore.a)=0 v(xcore.b)=1.2 v(bias_ok)=1.2
+.nodeset v(xcore.okb)=0 v(xcore.yb)=0 v(xcore.zh)=0.1 v(bias_ok_hv)={vdd}
 
 .control
 op

@@ -29,6 +29,12 @@ vchop_source chop_ideal 0 pwl(0 0 4.501u 0 4.503u {vddd} 7.501u {vddd} 7.503u 0)
 rchop chop_ideal chop_in 1k
 xchop_buffer chop chop_in vddd 0 sg13g2_buf_2
 
+* BIAS FLAG
+* ptat_core's flag inverter, high with the supply, so the hold releases on the third phase 1
+vflag_source flag_ideal 0 pwl(0 0 0.1u {vdd})
+rflag flag_ideal bias_ok_hv 10k
+xflag_load bias_ok 0 cparasitic C=5f
+
 * ANALOG NODES
 vcm_source vcm_ideal 0 1.4
 rcm vcm_ideal vcm 1k
@@ -47,7 +53,7 @@ rcmp cmp_in_ideal cmp_in 1k
 
 * DEVICES UNDER TEST
 xdriver vdda_driver vddd_driver 0 clk run int_rst fast chop sel selb fast_hv chop_hv chop_hv_b cmp_clk
-+ v_top_gnd v_top_hi v_bot_cm_b v_bot_vg_b p_top_hi p_top_lo p_bot_cm_b p_bot_vg_b rst_b switch_driver
++ v_top_gnd v_top_hi v_bot_cm_b v_bot_vg_b p_top_hi p_top_lo p_bot_cm_b p_bot_vg_b rst_b bias_ok_hv bias_ok switch_driver
 xnetwork 0 vcm vbe_hi vbe_lo gnd_bjt vg vint
 + v_top_gnd v_top_hi v_bot_cm_b v_bot_vg_b p_top_hi p_top_lo p_bot_cm_b p_bot_vg_b rst_b sc_network
 xcomparator vdda vddd 0 cmp_clk cmp_in vcm sel selb cmp comparator

@@ -7,7 +7,7 @@ vlogic logic 0 {vddd}
 rlogic logic vddd 5
 
 * BLOCKS
-xcore vdda vddd 0 pbias iref_op vcm bias_ok ptat_core
+xcore vdda 0 pbias iref_op vcm bias_ok_hv ptat_core
 xfront vdda 0 pbias vbe_hi vbe_lo 0 front_end
 xdiode iref_op iref_op 0 0 sg13_hv_nmos w=4u l=2u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 

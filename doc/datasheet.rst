@@ -19,11 +19,13 @@ Block diagram
       |    |                                                     ^                      ^  ^  |
       |    +--iref_op, vcm-------------------------------------- | ---------------------+  |  | vint
       |                                                          | phases, rst_b   chop_hv |  v
-      |                                                   switch_driver ------------------+  comparator
-      |                                                          ^ clk, run, int_rst,  <--sel--+  | cmp
-      |                                                          | fast, chop                     |
-      +--bias_ok-------------------------------------> conversion_control <----------------------+
-                                        clk, rst_n, start, fast_mode --^   +--> code[11:0], done, busy
+      +--bias_ok_hv-------------------------------------> switch_driver ------------------+  comparator
+                                                           ^       |   ^                    |      |
+                            clk, run, int_rst, fast, chop  |       |   +-------sel----------+      | cmp
+                                                           |       | bias_ok (from the hold)       |
+                                                           |       v                               |
+                                                       conversion_control <------------------------+
+                                       clk, rst_n, start, fast_mode --^   +--> code[11:0], done, busy
 
 .. list-table::
    :header-rows: 1
@@ -34,7 +36,8 @@ Block diagram
    * - ptat_core
      - Self-biased ΔVBE/R core on an rppd resistor with its start-up circuit. It gives the front end's
        mirror bias ``pbias``, the op-amp's reference current ``iref_op``, the common-mode level
-       ``vcm`` and the ``bias_ok`` flag at the logic level.
+       ``vcm`` and the bias flag ``bias_ok_hv`` at 3.3 V, which compares the unit current with a
+       threshold taken from the core's own current.
    * - front_end
      - Two equal npn13G2 transistors fed by 1 and 8 unit currents of about 1 uA at 25 C (PTAT), with
        a Kelvin ground ``gnd_bjt``.
@@ -47,7 +50,9 @@ Block diagram
        input chopper and a mirror chopper swap once per conversion.
    * - switch_driver
      - Up level shifters, non-overlapping phases with early bottom-plate phases, branch steering by
-       the comparator's decision and the comparator clock.
+       the comparator's decision and the comparator clock. Its bias hold keeps the integrator in
+       reset, with or without a clock, until the third phase 1 after ``bias_ok_hv`` rises, and gives
+       the logic its ``bias_ok`` through a down level shifter.
    * - comparator
      - StrongARM comparator with an SR latch at 3.3 V and a down level shifter to the logic supply.
    * - conversion_control
@@ -255,18 +260,21 @@ next conversion completes.
 Bias wait
 ~~~~~~~~~
 
-After ``rst_n`` is released the macro waits for ``bias_ok`` from the PTAT core, synchronises it over
-two cycles and then waits 32 more cycles before it accepts ``start``. ``busy`` is high throughout.
-The PTAT core settles at most 6.7 us after the start of the supply ramp (startup in the table
-below), and ``bias_ok`` rises before that, so the 32 cycles (32 us in fast mode) cover the rest of
-the settling.
+While the PTAT core's flag is low, the switch driver holds the integrator in reset and ``run`` and
+``chop`` off inside the macro, whether or not ``clk`` runs. The hold releases on the third rising
+``clk`` edge after the flag rises, and the logic's ``bias_ok`` follows the hold. After ``rst_n`` is
+released the macro waits for ``bias_ok``, synchronises it over two cycles and then waits 32 more
+cycles before it accepts ``start``. ``busy`` is high throughout. The flag rises when the front end
+carries about 0.9 of its settled current, so the hold and the 32 cycles (32 us in fast mode) cover
+the rest of the settling. The host may start ``clk`` at any time after the supplies.
 
 Abandoned conversions
 ~~~~~~~~~~~~~~~~~~~~~
 
 A conversion is abandoned without ``done``, and ``code`` keeps its old value, when
 
-- ``bias_ok`` falls, for example on a loss of vdda. The macro then waits for the bias again.
+- the PTAT core's flag falls, for example on a dip of vdda. The hold resets the integrator at once
+  and ``bias_ok`` falls with it, and the macro then waits for the bias again.
 - ``fast_mode`` changes during a conversion. The macro registers the new mode, resets the
   integrator for 4 cycles and starts again in the new mode. The host must change the ``clk``
   frequency together with ``fast_mode``.

@@ -148,3 +148,44 @@ The rows below keep what the later runs gave.
      - high
      - At most 10 CPU minutes for a 128-cycle conversion at every corner.
      - Not met in low-power mode. The decks run at reltol 3e-4 with simulator breakpoints across the non-overlap delay after each clock edge, after two bursts of timepoints at each clock edge instead of four, the clock through a kit buffer, xtrtol 7 once the bias is up, KLU, npn13G2 self-heating off and an 8-cycle bias wait. conversion_fast takes 9.1, 8.9 to 9.3 and 9.2 CPU minutes at tt, slow_cold and fast_hot and conversion_lowpower 10.6 and 11.4 at tt in two runs of the final design, on a shared machine (53,575 to 63,412 accepted timepoints in CI); at tt the code is the same as at reltol 1e-4 and the analog error within 0.004 count. The 'timestep too small' stops that blocked looser tolerances are a NaN in the solution, which ngspice reports at the first BJT that meets it, and not a fault of the npn13G2 (see the note on the run time of the conversion). The whole ``.ci/run`` took 1,246 s of wall time. conversion_lowpower stands on the pending list as conversion_run_time.
+
+Review at the third landing
+---------------------------
+
+The landed macro was read and measured again: a fresh-clone CI run, a probed rerun of the model_trim sample that gave no value, the model with one parameter moved, and short mismatch runs of single blocks.
+The findings below are the part that the power-up, bias and supply work takes up.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run, and result
+   * - DR18
+     - The switch driver's retiming flip-flops powered up with the integrator open in model_trim's fast packet run at fast_hot (sample 3); the op-amp railed, the reset switch's vint diffusion held vcm near vdda - 0.66 V, and the sample gave no value. A host that starts the clock late leaves the product in the same state.
+     - high
+     - While ``bias_ok_hv`` is low the switch driver clears a three-stage register on phase 1 and holds ``int_rst_hv`` high and ``run_hv`` and ``chop_q`` low without a clock; the register releases on the third phase 1 with the flag high, and the logic's ``bias_ok`` is that release through a down level shifter.
+     - powerup (project rows powerup_vcm, powerup_vint and powerup_held, nominal netlist at slow_cold and fast_hot in CI): the host starts the clock 20 us after the supply, and three cases (ramp in fast and low-power mode, railed integrator in low-power mode) are read when the hold releases. RESULT_DR18 See the note on the power-up state of the integrator.
+   * - DR19
+     - The flag compared a unit PMOS with an hv NMOS whose gate was on vddd, and at ff, -40 C, vddd 1.32 V, vdda 2.97 V with wcs passives it stayed low in 7 of 60 mismatch samples.
+     - high
+     - The flag compares the unit current with a degenerated mirror of the core's own NMOS side (MNZ with RZA and RZB of rppd), with hysteresis from RZB and a defined low from the start-up node at zero current; it no longer uses vddd.
+     - ptat_startup (CI, 12 conditions) now prints the current at which the flag rises, falls in a supply dip and returns, and the flag voltage at zero current; at tt the flag rises at 0.87 to 0.99 of the settled front-end current and returns after the dip at 0.61 to 0.82, above where it fell. On the resized core ptat_startup with 30 mismatch samples at each of the five crossings, fast_cold_low (ff, -40 C, vdda 2.97 V, vddd 1.32 V, wcs passives) among them, ended with ``bias_ok_hv`` high in every sample, read it low at zero current and saw it fall and return in the dip (design run, schematic). Met. See the note on the bias_ok threshold and the note on the design runs.
+   * - DR20
+     - The unit current spread 7.75% (1 sigma) with mismatch, and 27 of 100 samples at tt drew more than 120 uA in fast mode; the supply rows judge the nominal netlist alone.
+     - high
+     - Q1 as several instances against many more Q2 and a larger MN1/MN2 pair; the supply current over mismatch is held at tt.
+     - supply_mismatch (project rows, 30 samples at tt in CI): the static vdda current of each sample's operating point in each mode, plus the nominal switching and vddd currents. The split of the former spread was 4.5% from the emitter-area draw, 5.7% from MN1/MN2 and 1.4% from MP1/MP2. The core is now 6 Q1 against 96 Q2 instances, MN1/MN2 at 36 um by 18 um and core branches at a quarter unit: the unit current spreads 1.97% (unit_current_spread, limit 3%). RESULT_DR20 See the note on the supply current over mismatch.
+   * - DR24
+     - A unit current held to 3% still left the fast supply at 114.8 uA with about 3.2 uA of sigma, so the worst of 30 samples would sit near 121 uA.
+     - high
+     - The whole supply current is held: mean plus 3 sigma within 120 uA and 30 uA, by a smaller spread or a lower mean.
+     - supply_mismatch rows supply_fast_3sigma and supply_lowpower_3sigma (statistic 3sigma over 30 samples at tt). The core's branches at a quarter unit and R1 set for the former unit current at slow_cold bring the fast mean to 110.2 uA at 2.36 uA of sigma (mean plus 3 sigma 117.3 uA, highest sample 115.8 uA) and the low-power mean to 23.5 uA at 0.52 uA (25.1 uA, highest 24.6 uA) in the bench's first run (design run before CI). The op-amp's own bias mirror sets about 1.2 uA of the fast sigma whatever the core does. RESULT_DR24
+   * - DR25
+     - The hold acts asynchronously while the logic samples ``bias_ok`` on clock edges, so a 2 to 8 us dip could reset the integrator and drop a packet that the logic still counts; a threshold that follows the core's current compares zero with zero at power-up.
+     - medium
+     - The logic's ``bias_ok`` is the hold itself, so every hold abandons the conversion; the flag has hysteresis and a defined low at zero current.
+     - bias_dip (design run, tt): vdda dips to 1.5 V for 2 us halfway through ``run`` of a 128-cycle conversion with ``start`` held high. bias_dip (design run, tt, drawn core extracted, resized PTAT core): with vdda dipping to 0.5 V for 2 us from 88 us, the logic's ``bias_ok`` falls 0.74 us into the dip, ``run`` ends after 67 of 128 cycles and no ``done`` comes for that conversion. Met. A dip to 1.5 V for 2 us leaves the core's current above the flag's falling threshold, so nothing is held and the conversion runs on; this is listed as supply_dip. ptat_startup shows the defined low and the hysteresis (DR19).

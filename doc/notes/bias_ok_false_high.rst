@@ -6,3 +6,5 @@ In the first ptat_core, the start-up node was pulled up by a weak PMOS string (g
 We reversed the sense. A unit PMOS from pbias now pulls the node up and a weak NMOS string pulls it down, so a core without current always reads as off and turns the start-up injector on. An hv PMOS from vddd, gated by vdda, sets the latch to not-ok while vdda is absent and is off once vdda is above vddd. ptat_startup keeps bias_ok low until the core has started at every corner, and a run with the injector disabled ends with bias_ok low.
 
 The figures in this note come from ptat_startup runs on the schematic.
+
+The latch and its vdda-gated PMOS have since left ptat_core: the logic's ``bias_ok`` now comes from the switch driver's bias hold through its own down level shifter (see the note on the bias_ok threshold).

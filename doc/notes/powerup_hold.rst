@@ -1,0 +1,57 @@
+Power-up state of the integrator
+================================
+
+The switch driver retimes ``run``, ``int_rst`` and ``chop`` on the rising phase 1, in flip-flops that move only on a clock edge.
+Before the clock runs they hold whatever state they powered up in.
+In model_trim's fast packet run at fast_hot, mismatch sample 3, they powered up with the integrator open.
+The op-amp railed high, the reset switch's vint diffusion forward-biased into its n-well at vcm and held vcm near vdda - 0.65 V, where the PMOS input pair has no headroom.
+The loop only came back when the first phase 1 closed the reset, so the offset read at the end of the reset was 14.4 mV and the VBE packet 7.3% off, and the bench refused the sample.
+A host that starts the clock late leaves the product in the same state, so the fix belongs in the circuit and not in the bench.
+
+Fix
+---
+
+The switch driver now holds the integrator in reset while the bias is not good, with or without a clock:
+
+- ptat_core gives its flag at 3.3 V (``bias_ok_hv``), low while the core carries no current (see the note on the bias_ok threshold).
+- A shift register of three flip-flops on the rising phase 1, cleared at once while ``bias_ok_hv`` is low, gives ``release`` on the third phase 1 with the flag high.
+- While ``release`` is low, the slave stages of the retiming flip-flops force ``int_rst_hv`` high and ``run_hv`` and ``chop_q`` low. Their master stages keep clocking, so on release they already hold the control's levels.
+- ``release`` goes back to the logic as ``bias_ok`` through a down level shifter (an hv inverter on vddd and an lv inverter). Every hold that touches the integrator therefore also abandons the conversion in the logic, and a short dip can never drop a packet that the logic still counts.
+
+Without a clock the register never releases, which is the state wanted at power-up.
+The hold depends only on ``bias_ok_hv`` and the clock, and the logic waits on the hold, so the two cannot wait on each other.
+A conversion under way when the flag falls sees ``run_hv`` fall and the reset close at once, and the logic sees ``bias_ok`` fall within a down level shifter's delay.
+
+What the change removed is the open integrator without a clock: the reset is now closed by the hold from the moment the switch driver's logic has a supply until the third phase 1 after the core is up.
+A longer reset in the bench would only have moved the first phase 1 past the railed state.
+
+Power-up bench
+--------------
+
+The powerup bench runs ptat_core, front_end, the integrator, the switch driver and the comparator, with the control's outputs during the bias wait (``int_rst`` high, ``run`` and ``chop`` low) through kit buffers.
+The host starts the clock at 20 us, after the core has settled, so the hold alone keeps the integrator in reset until then.
+It runs three cases in one deck: a 5 us supply ramp in fast mode, the same in low-power mode, and low-power mode from a railed integrator (supplies up, vint at vdda - 0.05 V, vcm at vdda - 0.65 V).
+It prints the largest distance of vint from vcm over the 2 us before the first clock edge (``held_vint_mv``), and, when the logic's ``bias_ok`` rises, vcm against the core's replica of its follower (``vcm_error_mv``) and vint against vcm (``vint_error_mv``).
+The three rows hold each figure to 20 mV, a tenth of the plan's range of vint around vcm.
+
+On the nominal netlist (drawn op-amp and sc_network extracted, other blocks schematic):
+
+==========  =====  ==========  ============  =============  ============  =========
+corner      case   release     vcm error     vint error     held vint     CPU time
+==========  =====  ==========  ============  =============  ============  =========
+slow_cold   fast   22.5 us     3.19 mV       2.74 mV        0.018 mV      175 s
+slow_cold   low    45.0 us     3.14 mV       3.86 mV        0.023 mV
+slow_cold   rail   45.0 us     3.15 mV       3.86 mV        0.020 mV
+==========  =====  ==========  ============  =============  ============  =========
+
+In the railed case at slow_cold vint is at 1.20 V and vcm at 1.18 V 0.2 us after the start, because the hold closes the reset as soon as the switch driver has a supply.
+The vcm figure is mostly the systematic difference between the three follower devices and the replica.
+
+Each run takes about three CPU minutes, most of it in the clocked cycles after the start, at the reltol of 1e-4 and trtol of 1 that the start-up needs (at reltol 3e-4, or at trtol 7, Q2 of the core stopped the run with 'timestep too small').
+Thirty mismatch samples at two corners would cost about three CPU hours, so CI runs the nominal netlist at slow_cold and fast_hot, and ``make powerup_mismatch`` runs 30 samples at both outside CI (see the note on the design runs).
+
+Dip in the middle of a conversion
+---------------------------------
+
+bias_dip runs the macro with the 128-cycle control and ``start`` held high, and dips vdda to 1.5 V for 2 us halfway through ``run``.
+``make bias_dip`` runs it outside CI, and its result is in the note on the design runs.

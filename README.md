@@ -11,11 +11,13 @@ The [datasheet](doc/datasheet.rst) gives the pins, the timing of a conversion, t
    |    |                                                     ^                      ^  ^  |
    |    +--iref_op, vcm-------------------------------------- | ---------------------+  |  | vint
    |                                                          | phases, rst_b   chop_hv |  v
-   |                                                   switch_driver ------------------+  comparator
-   |                                                          ^ clk, run, int_rst,  <--sel--+  | cmp
-   |                                                          | fast, chop                     |
-   +--bias_ok-------------------------------------> conversion_control <----------------------+
-                                     clk, rst_n, start, fast_mode --^   +--> code[11:0], done, busy
+   +--bias_ok_hv-------------------------------------> switch_driver ------------------+  comparator
+                                                        ^       |   ^                    |      |
+                         clk, run, int_rst, fast, chop  |       |   +-------sel----------+      | cmp
+                                                        |       | bias_ok (from the hold)       |
+                                                        |       v                               |
+                                                    conversion_control <------------------------+
+                                    clk, rst_n, start, fast_mode --^   +--> code[11:0], done, busy
 ```
 
 ## Results
@@ -77,15 +79,19 @@ The conversion decks run at reltol 3e-4 with breakpoints across the non-overlap 
 | conversion_fast | slow_cold | 8.9 to 9.3 min | 11.9 min | 52,870 |
 | conversion_fast | fast_hot | 9.2 min | 12.6 min | 53,996 |
 | conversion_lowpower (128 cycles at 100 kHz) | tt | 10.6 to 11.4 min | 13.6 min | 63,412 |
-| supply (four simulations at once, tt) | tt | 34.4 min in all | 14.1 min of wall time | |
+| supply (four simulations at once, tt), before the single logic run | tt | 34.4 min in all | 14.1 min of wall time | |
+| supply (three simulations at once: the macro in each mode and the logic alone in fast mode) | tt | 23.5 min in all, of which about 15.5 min for the logic run (c) | not run in CI yet | |
 | model_match (128-cycle fast conversion on transistors and in the model, 25 C) | tt, slow_cold, fast_hot | 9.7, 10.2 and 9.7 min (a) | 11.8 to 12.3 min | |
 | model_trim (block runs and 204 model conversions, one mismatch sample) | tt | 2.1 min a sample (10 samples, 21.4 min in all) (b) | 1.9 to 3.7 min a sample | |
 | model_trim | slow_cold, fast_hot | 2.8 and 1.9 min a sample (a) | as above | |
+| model_trim, packet run clocked from the start, model in Verilator | tt, fast_hot | 3.7 min without mismatch, 4.0 min a sample at fast_hot (3 samples, one with a second packet run) (c) | not run in CI yet | |
 | flow (stock OpenROAD flow, two cores) | | 1.5 min | 2.5 min | |
 
-(a) From runs of two samples or one corner made before the model's DC block runs were set to reltol 1e-6 and before the packet run's retries were added, so they do not count the retries that some fast_hot samples take now. (b) Before the packet run's retries were added. The elapsed times come from the file times of the runs in the CI of 5759820.
+(a) From runs of two samples or one corner made before the model's DC block runs were set to reltol 1e-6 and before the packet run's retries were added, so they do not count the retries that some fast_hot samples take now. (b) Before the packet run's retries were added. The elapsed times come from the file times of the runs in the CI of 5759820. (c) Runs of this landing with two to six other simulations on the machine. The clocked bias wait takes the fast packet run from about 67 s to 134 s, and the Verilator model takes the 204 conversions from 32 s to 2 s.
 
 At reltol 1e-4 the fast conversion took 14.0 CPU minutes at tt (69,064 timepoints) with the same code; between the two tolerances VBE agrees within 1 uV and the analog error within 0.004 count. The CPU time of one deck moves by about a tenth between runs with the same timepoints. The low-power conversion stays over the plan's 10 minutes in every run and stands on the pending list as conversion_run_time. The whole `.ci/run` of commit 0af86ee on a fresh clone with an empty HOME took 2,047 s of wall time on 8 cores, over the plan's 30 minutes (listed in `signoff/pending` as ci_wall_time), and ended SIGNOFF PASS on the core configuration and SIGNOFF OPEN on the macro's. signoff takes the rows in the order of the locked limits, so the 30 model_trim samples and the three model_match conversions run ahead of the conversion benches and the supply bench. The run before it, on 5759820, took about 2,250 s and ended SIGNOFF FAIL, on the fast_hot sample of model_trim that gave no value, which is now listed in `signoff/pending`. The figures of the two runs are the same.
+
+`.ci/run` now runs the tests and both configurations side by side (`make -j 3 check`), with 16 runs at once in each configuration, so that the conversions and the supply bench, which stand behind the 30 model_trim samples, start sooner. The supply bench runs the logic once, and model_trim takes its model from `make build`. The clocked packet runs take back about as much CPU time as those two changes save, and a processor-sharing model of the schedule, fed with the CPU times above, puts the whole run at 33 to 36 minutes on 8 cores. It has not been run in CI.
 
 ## Design runs
 
@@ -98,9 +104,9 @@ Two commands do all set-up on a fresh machine of the project's kind and run the 
 | command | what it does |
 |---|---|
 | `make` | makes a Python environment under `build/` from `requirements.txt`, builds the netlists, the logic, the op-amp sizing and the drawn layouts from source, runs a 128-cycle fast conversion at the typical corner on transistors and prints its code with the temperature it reads on the nominal, untrimmed line |
-| `make check` | builds, runs the project's tests, `signoff run` on each configuration in `signoff/`, and prints `signoff/pending` |
+| `make check` | builds, runs the project's tests and `signoff run` on each configuration in `signoff/` (side by side under `make -j`), and prints `signoff/pending` |
 
-`.ci/run` installs any missing Debian package it uses and runs `make build` and `make check`; make installs the Python packages. The machine image supplies ngspice 45, xschem, Magic, Netgen, KLayout, Icarus Verilog, Yosys, OpenROAD with its stock flow under `$FLOW_HOME`, and the IHP SG13G2 PDK under `$PDK_ROOT`.
+`.ci/run` installs any missing Debian package it uses and runs `make build` and `make -j 3 check`; make installs the Python packages. The machine image supplies ngspice 45, xschem, Magic, Netgen, KLayout, Icarus Verilog, Verilator, Yosys, OpenROAD with its stock flow under `$FLOW_HOME`, and the IHP SG13G2 PDK under `$PDK_ROOT`.
 
 The project needs `signoff`, the sign-off command of the workplace, which judges every row of the specification from the project's benches. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which lists every row, cell and fault not yet met or built.
 
