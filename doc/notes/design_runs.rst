@@ -95,6 +95,7 @@ With the trapezoidal steps of integrator_charge this bench stopped on Q2 of the 
 Late analog supply
 ------------------
 
+late_supply and mode_change below ran on the design before the bias hold and the resized PTAT core, and were not run again on the present design.
 late_supply ran at tt with the drawn op-amp and sc_network extracted.
 vdda starts to rise 100 us after ``rst_n`` with ``start`` high.
 ``bias_ok`` rises 4.0 us into the ramp and ``run`` 19.50 us after the ramp starts, for 128 cycles.
@@ -187,6 +188,51 @@ integrator_loop at tt now gives 0.57 mV a VBE packet, -0.39 mV a PTAT packet and
 CPU times were 3 to 30 s for ptat_startup, opamp_ac, opamp_offset, comparator_decision and vcm_kick, about 1 s for sc_leakage, 208 to 388 s for switch_timing (the longest at slow_cold_high) and 266 to 302 s for integrator_charge.
 
 The figures in this note come from the runs named above, with the op-amp and sc_network extracted and the other blocks on the schematic.
+
+Dip of the analog supply
+------------------------
+
+bias_dip runs a 128-cycle fast conversion of the macro at tt with ``start`` held high and dips vdda for 2 us from 88 us, halfway through ``run``.
+The drawn op-amp and sc_network are extracted, and the other blocks are schematics with the bias hold and the resized PTAT core.
+
+=====  ====================  ===============  ================  ================  =========
+dip    ``bias_ok`` falls      ``run`` cycles   ``done`` for it    code              CPU time
+=====  ====================  ===============  ================  ================  =========
+0.5 V  0.74 us into the dip   67 of 128        none              none              1,423 s
+1.5 V  never                  128              DIP15_DONE        DIP15_CODE        DIP15_CPU
+=====  ====================  ===============  ================  ================  =========
+
+At 0.5 V the core's current collapses, the flag falls, the hold resets the integrator and the logic abandons the conversion, which meets DR25.
+At 1.5 V the core keeps more than the flag's falling threshold, so nothing is held, while the op-amp and the switches run far below their supply range.
+This stands on the pending list as supply_dip.
+
+bias_ok at the crossings
+------------------------
+
+ptat_startup ran with 30 mismatch samples at each crossing of signoff/crossings.toml on the resized PTAT core (schematic, with the drawn op-amp extracted as its load).
+fast_cold_low is the crossing of DR19 (ff, -40 C, vdda 2.97 V, vddd 1.32 V, wcs passives).
+Each figure is the range over the 30 samples, and each run also dips vdda to 0.8 V after it has settled.
+
+================  ===============  ===============  ============  ============  ============  =========
+crossing          settling         Iu               flag rises    flag falls    flag returns  flag idle
+================  ===============  ===============  ============  ============  ============  =========
+fast_cold_low     10.3 to 11.7 us  0.67 to 0.73 uA  1.53 to 1.68  0.18 to 0.19  0.68 to 0.77  4.5 uV
+slow_cold_high    10.1 to 11.5 us  0.67 to 0.73 uA  1.65 to 1.80  0.49 to 0.53  0.74 to 0.83  9.2 uV
+fast_hot_low      9.8 to 10.1 us   1.39 to 1.51 uA  0.75 to 0.80  0.40 to 0.43  0.54 to 0.60  9.5 uV
+tt_passives_high  8.6 to 10.1 us   0.85 to 0.93 uA  1.17 to 1.26  0.45 to 0.48  0.63 to 0.71  8.0 uV
+tt_passives_low   6.9 to 8.5 us    1.04 to 1.13 uA  1.08 to 1.16  0.38 to 0.41  0.64 to 0.72  8.0 uV
+================  ===============  ===============  ============  ============  ============  =========
+
+The flag columns are the front end's current at each event over its settled current, and the highest flag voltage while the front end carries under 2% of its settled current.
+``bias_ok_hv`` ends high in all 150 runs, reads low at zero current, and falls and returns in the dip.
+At -40 C the flag rises while the front end's current still overshoots its settled value, so the fraction passes 1.
+The other crossing benches were not run again on the present design.
+
+Power-up with mismatch
+----------------------
+
+``make powerup_mismatch`` runs the powerup bench with 30 mismatch samples at slow_cold and at fast_hot (signoff/powerup_mismatch.toml).
+POWERUP_MISMATCH
 
 Runs on the real-number model
 -----------------------------
