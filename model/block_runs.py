@@ -13,6 +13,7 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 KELVIN = 273.15
 REFERENCE_KELVIN = 25.0 + KELVIN
 BOLTZMANN_OVER_Q = 1.380649e-23 / 1.602176634e-19
+SILICON_GAP_V = 1.12
 
 # Drawn units of sc_network, as in the model
 UNITS = {"vbe": 2.0, "ptat": 14.0, "int": 16.0}
@@ -232,9 +233,11 @@ set high = "$&high"
 # PACKETS
 # Cycles of the short packet run in each mode: reset until FIRST_RUN, then PACKET_CYCLES cycles,
 # which steer one VBE packet and then one PTAT packet. As in the macro, the clock runs from the
-# start of the supply ramp and int_rst is high from the start through the bias wait (13 us fast,
-# 30 us low power), so the integrator never comes out of the ramp open.
-PACKET_TIMING = {"fast": {"fclk": 1e6, "first_run": 13},
+# start of the supply ramp and int_rst is high from the start through the bias wait (30 us in
+# both modes), so the integrator never comes out of the ramp open. The PTAT core's quarter-unit
+# branches settle vcm and the op-amp's bias slowly: fast packets read after 13 us were 3 to 20%
+# off, after 22 us 0.14 and 0.25% off their value after 30 or 40 us, which agree within 0.01%.
+PACKET_TIMING = {"fast": {"fclk": 1e6, "first_run": 30},
                  "lowpower": {"fclk": 1e5, "first_run": 3}}
 PACKET_CYCLES = 2
 
@@ -374,16 +377,32 @@ def thermal_voltage(kelvin):
     return BOLTZMANN_OVER_Q * np.asarray(kelvin, dtype=float)
 
 
+def junction_leakage(kelvin):
+    """Temperature law of a junction's saturation current, (T/Tr)^3 exp(Eg/kTr - Eg/kT), 1 at 25 C."""
+    kelvin = np.asarray(kelvin, dtype=float)
+    return (kelvin / REFERENCE_KELVIN) ** 3 * np.exp(SILICON_GAP_V / thermal_voltage(REFERENCE_KELVIN)
+                                                     - SILICON_GAP_V / thermal_voltage(kelvin))
+
+
 def fit_vbe(kelvin, vbe):
-    """VBE = gap - (gap - ref) T/Tr - eta VT ln(T/Tr) + square (T/Tr - 1)^2, least squares."""
+    """VBE = gap - (gap - ref) T/Tr - eta VT ln(T/Tr) + square (T/Tr - 1)^2 + leak L(T), least squares.
+
+    L(T) is junction_leakage. The PTAT core's junctions leak into its quarter-unit branches near 125 C,
+    which lifts the unit current there by a few parts in a thousand.
+    """
     kelvin = np.asarray(kelvin, dtype=float)
     ratio = kelvin / REFERENCE_KELVIN
-    basis = np.column_stack([1 - ratio, ratio, -thermal_voltage(kelvin) * np.log(ratio), (ratio - 1) ** 2])
+    # The leakage column spans five decades, so it is solved at unit height and scaled back
+    leakage = junction_leakage(kelvin)
+    leak_scale = float(np.max(leakage))
+    basis = np.column_stack([1 - ratio, ratio, -thermal_voltage(kelvin) * np.log(ratio), (ratio - 1) ** 2,
+                             leakage / leak_scale])
     solution, *_ = np.linalg.lstsq(basis, np.asarray(vbe, dtype=float), rcond=None)
     worst = float(np.max(np.abs(basis @ solution - vbe)))
+    solution[4] /= leak_scale
     if worst > VBE_FIT_LIMIT:
         raise BlockRunError(f"VBE fit misses the sweep by {worst * 1e6:.0f} uV")
-    return dict(zip(("vbe_gap", "vbe_ref", "vbe_eta", "vbe_square"), map(float, solution))), worst
+    return dict(zip(("vbe_gap", "vbe_ref", "vbe_eta", "vbe_square", "vbe_leak"), map(float, solution))), worst
 
 
 def fit_dvbe(kelvin, dvbe, nominal=8.0):
@@ -657,7 +676,8 @@ def vbe_model(params, celsius, supply):
     ratio = kelvin / REFERENCE_KELVIN
     vt = BOLTZMANN_OVER_Q * kelvin
     vbe = (params["vbe_gap"] - (params["vbe_gap"] - params["vbe_ref"]) * ratio - params["vbe_eta"] * vt * math.log(ratio)
-           + params.get("vbe_square", 0.0) * (ratio - 1) ** 2 + params["vbe_supply"] * (supply - 3.3))
+           + params.get("vbe_square", 0.0) * (ratio - 1) ** 2 + params.get("vbe_leak", 0.0) * float(junction_leakage(kelvin))
+           + params["vbe_supply"] * (supply - 3.3))
     dvbe = (vt * (math.log(params["ratio_nominal"] * (1 + params["ratio_error"])) + params["dvbe_slope"] * (ratio - 1)
                   + params.get("dvbe_square", 0.0) * (ratio - 1) ** 2) + params["dvbe_supply"] * (supply - 3.3))
     return vbe, dvbe

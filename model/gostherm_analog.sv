@@ -14,6 +14,7 @@ module gostherm_analog (
   localparam real BOLTZMANN = 1.380649e-23;
   localparam real CHARGE = 1.602176634e-19;
   localparam real KELVIN = 273.15;
+  localparam real SILICON_GAP = 1.12;   // V
 
   // CONDITIONS
   real temp_c = 25.0;
@@ -25,6 +26,7 @@ module gostherm_analog (
   real vbe_gap = 1.03641;           // extrapolated VBE at 0 K (front-end sweep, tt)
   real vbe_eta = 0.8617;            // factor of the VT ln(T) term (front-end sweep, tt)
   real vbe_square = -0.02436;       // term in (T/298.15 - 1)^2 left by the bias current's own curvature
+  real vbe_leak = 0.0;              // term in (T/298.15)^3 exp(Eg/kTr - Eg/kT), junction leakage of the PTAT core
   real vbe_supply = 1.746e-3;       // dVBE/dvdda (front-end sweep at 2.97 and 3.63 V, tt)
   real ratio_nominal = 8.0;         // drawn current ratio of the front end
   real ratio_error = 0.06007;       // relative error of the 1:8 ratio, transistors and mirrors (front-end sweep, tt)
@@ -115,6 +117,7 @@ module gostherm_analog (
       "vbe_gap": vbe_gap = value;
       "vbe_eta": vbe_eta = value;
       "vbe_square": vbe_square = value;
+      "vbe_leak": vbe_leak = value;
       "vbe_supply": vbe_supply = value;
       "ratio_nominal": ratio_nominal = value;
       "ratio_error": ratio_error = value;
@@ -166,11 +169,19 @@ module gostherm_analog (
     return BOLTZMANN * (celsius + KELVIN) / CHARGE;
   endfunction
 
+  // saturation current of a junction against its value at 25 C
+  function automatic real junction_leakage(input real celsius);
+    real ratio;
+    ratio = (celsius + KELVIN) / (25.0 + KELVIN);
+    return ratio * ratio * ratio * $exp(SILICON_GAP / thermal_voltage(25.0) - SILICON_GAP / thermal_voltage(celsius));
+  endfunction
+
   function automatic real vbe_at(input real celsius, input real supply);
     real ratio;
     ratio = (celsius + KELVIN) / (25.0 + KELVIN);
     return vbe_gap - (vbe_gap - vbe_ref) * ratio - vbe_eta * thermal_voltage(celsius) * $ln(ratio)
-           + vbe_square * (ratio - 1.0) * (ratio - 1.0) + vbe_supply * (supply - 3.3);
+           + vbe_square * (ratio - 1.0) * (ratio - 1.0) + vbe_leak * junction_leakage(celsius)
+           + vbe_supply * (supply - 3.3);
   endfunction
 
   function automatic real dvbe_at(input real celsius, input real supply);

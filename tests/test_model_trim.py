@@ -92,6 +92,23 @@ def test_vbe_fit_recovers_its_parameters():
     assert residual < 1e-9
 
 
+def test_vbe_fit_recovers_a_leakage_term():
+    ratio = KELVIN / runs.REFERENCE_KELVIN
+    vbe = (1.17 - (1.17 - 0.72) * ratio - 3.5 * runs.thermal_voltage(KELVIN) * np.log(ratio)
+           + 2.3e-9 * runs.junction_leakage(KELVIN))
+    fit, residual = runs.fit_vbe(KELVIN, vbe)
+    assert fit["vbe_leak"] == pytest.approx(2.3e-9, rel=1e-6)
+    assert fit["vbe_square"] == pytest.approx(0.0, abs=1e-6)
+    assert residual < 1e-9
+
+
+def test_junction_leakage_law():
+    assert runs.junction_leakage(runs.REFERENCE_KELVIN) == pytest.approx(1.0)
+    # silicon junction current doubles about every 8 K near 100 C
+    doubling = runs.junction_leakage(381.15) / runs.junction_leakage(373.15)
+    assert 1.8 < doubling < 2.3
+
+
 def test_vbe_fit_fails_on_a_kinked_sweep():
     vbe = 0.72 - 2e-3 * (KELVIN - 298.15)
     vbe[5] += 1e-4

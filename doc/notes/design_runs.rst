@@ -199,11 +199,12 @@ The drawn op-amp and sc_network are extracted, and the other blocks are schemati
 dip    ``bias_ok`` falls      ``run`` cycles   ``done`` for it    code              CPU time
 =====  ====================  ===============  ================  ================  =========
 0.5 V  0.74 us into the dip   67 of 128        none              none              1,423 s
-1.5 V  never                  128              DIP15_DONE        DIP15_CODE        DIP15_CPU
+1.5 V  never                  128              at 153.5 us       46                1,701 s
 =====  ====================  ===============  ================  ================  =========
 
 At 0.5 V the core's current collapses, the flag falls, the hold resets the integrator and the logic abandons the conversion, which meets DR25.
 At 1.5 V the core keeps more than the flag's falling threshold, so nothing is held, while the op-amp and the switches run far below their supply range.
+The conversion gives ``done`` with code 46, one count above the 45 of conversion_fast at tt without the dip.
 This stands on the pending list as supply_dip.
 
 bias_ok at the crossings

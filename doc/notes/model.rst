@@ -24,11 +24,14 @@ Equations
 
 The front end, with T in kelvin, T_r = 298.15 K and V_T = kT/q:
 
-- VBE_hi(T) = V_gap − (V_gap − VBE_r)·T/T_r − η·V_T·ln(T/T_r) + c·(T/T_r − 1)² + s_vbe·(vdda − 3.3 V)
+- VBE_hi(T) = V_gap − (V_gap − VBE_r)·T/T_r − η·V_T·ln(T/T_r) + c·(T/T_r − 1)² + λ·L(T) + s_vbe·(vdda − 3.3 V), with L(T) = (T/T_r)³·exp(E_g/kT_r − E_g/kT) and E_g = 1.12 eV
 - ΔVBE(T) = V_T·(ln(8·(1 + ε_ratio)) + k·(T/T_r − 1) + k_2·(T/T_r − 1)²) + s_dvbe·(vdda − 3.3 V)
 
 ε_ratio carries the mismatch of the 1:8 current ratio and of the two transistors.
 The square terms take up the curvature of the bias current itself. Without it the VBE fit missed the tt sweep by 62 uV at -40 C, and with it by 1.7 uV. Without k_2 the ΔVBE fit missed one slow_cold sample by 18 uV.
+λ·L(T) takes up the junction leakage of the resized PTAT core, whose 102 bipolars and large MN1/MN2 pair leak into its quarter-unit branches and lift the unit current near 125 C.
+Without it the VBE fit missed every sample of the first CI run on that core by 78 to 104 uV at 125 C, against the fit's bound of 20 uV, and with it by 0.4 uV (λ is about 2.3e-9 V at tt, so the term is about 0.3 mV at 125 C before the other terms absorb its smooth part).
+A cubic term in place of it left 41 to 51 uV.
 
 The integrator is solved by charge on vg against vcm, in capacitor units, with e = vg − vcm and x = vint − vcm.
 The op-amp with gain A and offset V_os holds e = V_os − x/A.

@@ -20,7 +20,7 @@ Fix
 ---
 
 The packet run now drives the clock and ``int_rst`` as the macro's control does.
-The clock runs from the start of the supply ramp, and ``int_rst`` follows the vddd ramp and stays high through the bias wait (13 us fast, 30 us low power), so the integrator is held in reset from the first clock edges.
+The clock runs from the start of the supply ramp, and ``int_rst`` follows the vddd ramp and stays high through the bias wait, so the integrator is held in reset from the first clock edges. The wait was 13 us in fast mode at first and is now 30 us in both modes (see below).
 The change is in the strings that the model's block runs replace in the integrator_charge deck, and it does not rely on the switch driver holding the reset itself.
 
 With it, sample 3 at fast_hot ends the fast reset with vint 0.47 mV from vcm (vcm 1.4806 V) and gives an error after trim of 1.13 C, against 0.32 C for samples 1 and 2.
@@ -40,3 +40,11 @@ At tt the fast packets then came out 1.3e-3 larger (VBE) and 1.2e-3 smaller (PTA
 They did not move with 4, 8 or 12 fast reset cycles, so this is no settling after the mode change, and the cause is not found.
 It also saved no time: the 30 us low-power bias wait, with steps of at most 100 ns, costs about as much as 13 fast cycles, and the fast packets after it with 8 reset cycles took 12,860 accepted timepoints against 11,612 for the fast run alone.
 The packet run therefore keeps one run for each mode with ``fast`` at its final level from the start, as integrator_charge has it.
+
+Bias wait on the resized PTAT core
+----------------------------------
+
+The first CI run on the resized PTAT core (quarter-unit core branches, MN1 and MN2 at 36 um by 18 um) refused every fast packet run: the VBE packet came out 2 to 12% off and the PTAT packet 5 to 21% off, at every corner, while the low-power packets, read after 30 us, stayed within 1%.
+The core now settles in about 10 us after the 5 us ramp, and vcm and the op-amp's bias keep moving for some 20 us after that, so packets read from 13 us on carried the drift of vcm on the bottom plates.
+With the reset held to 22, 30 and 40 us, tt sample 1 gave VBE and PTAT packet errors of -0.56% and -1.28%, -0.70% and -1.04%, and -0.71% and -1.03%, so the fast run now also waits 30 us.
+This costs about 17 more clocked cycles in each fast packet run, about a minute and a half of CPU time a sample.
