@@ -29,7 +29,7 @@ if run_start < 0 or run_start > tdip or run_end < run_start
   echo "sequence not found"
   quit 1
 end
-let bias_fell = bias_fall > tdip
+let bias_fell = bias_fall gt tdip
 let run_cycles = (run_end - run_start) * fclk
 
 * The conversion that the dip cut would have ended 128 cycles after its start
