@@ -95,7 +95,7 @@ At reltol 1e-4 the fast conversion took 14.0 CPU minutes at tt (69,064 timepoint
 
 ## Design runs
 
-The design runs of the review (clock duty, step ratio, late analog supply, a mode change during a conversion) and each block's shortest bench at the crossings of the specification's ranges run outside CI with `make design_runs` and `make crossings`. Their results are in the note on the design runs and in the design review table.
+The design runs of the review (clock duty, step ratio, late analog supply, a mode change during a conversion, a dip of the analog supply during a conversion) and each block's shortest bench at the crossings of the specification's ranges run outside CI with `make design_runs` and `make crossings`, and the power-up bench with 30 mismatch samples at slow_cold and fast_hot with `make powerup_mismatch`. Their results are in the note on the design runs and in the design review table.
 
 ## Set-up and use
 
