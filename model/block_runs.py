@@ -233,11 +233,12 @@ set high = "$&high"
 # PACKETS
 # Cycles of the short packet run in each mode: reset until FIRST_RUN, then PACKET_CYCLES cycles,
 # which steer one VBE packet and then one PTAT packet. As in the macro, the clock runs from the
-# start of the supply ramp and int_rst is high from the start through the bias wait (30 us in
-# both modes), so the integrator never comes out of the ramp open. The PTAT core's quarter-unit
-# branches settle vcm and the op-amp's bias slowly: fast packets read after 13 us were 3 to 20%
-# off, after 22 us 0.14 and 0.25% off their value after 30 or 40 us, which agree within 0.01%.
-PACKET_TIMING = {"fast": {"fclk": 1e6, "first_run": 30},
+# start of the supply ramp and int_rst is high from the start through the bias wait (22 us fast,
+# 30 us low power), so the integrator never comes out of the ramp open. The PTAT core's
+# quarter-unit branches settle vcm and the op-amp's bias slowly: fast packets read after 13 us were
+# 3 to 20% off, and after 22 us 0.14 and 0.25% off their value after 30 or 40 us, which agree
+# within 0.01%. Each clocked cycle costs about 10 CPU seconds a sample, so the fast run stops at 22.
+PACKET_TIMING = {"fast": {"fclk": 1e6, "first_run": 22},
                  "lowpower": {"fclk": 1e5, "first_run": 3}}
 PACKET_CYCLES = 2
 

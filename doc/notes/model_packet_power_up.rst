@@ -20,7 +20,7 @@ Fix
 ---
 
 The packet run now drives the clock and ``int_rst`` as the macro's control does.
-The clock runs from the start of the supply ramp, and ``int_rst`` follows the vddd ramp and stays high through the bias wait, so the integrator is held in reset from the first clock edges. The wait was 13 us in fast mode at first and is now 30 us in both modes (see below).
+The clock runs from the start of the supply ramp, and ``int_rst`` follows the vddd ramp and stays high through the bias wait, so the integrator is held in reset from the first clock edges. The wait was 13 us in fast mode at first and is now 22 us in fast mode and 30 us in low-power mode (see below).
 The change is in the strings that the model's block runs replace in the integrator_charge deck, and it does not rely on the switch driver holding the reset itself.
 
 With it, sample 3 at fast_hot ends the fast reset with vint 0.47 mV from vcm (vcm 1.4806 V) and gives an error after trim of 1.13 C, against 0.32 C for samples 1 and 2.
@@ -46,5 +46,7 @@ Bias wait on the resized PTAT core
 
 The first CI run on the resized PTAT core (quarter-unit core branches, MN1 and MN2 at 36 um by 18 um) refused every fast packet run: the VBE packet came out 2 to 12% off and the PTAT packet 5 to 21% off, at every corner, while the low-power packets, read after 30 us, stayed within 1%.
 The core now settles in about 10 us after the 5 us ramp, and vcm and the op-amp's bias keep moving for some 20 us after that, so packets read from 13 us on carried the drift of vcm on the bottom plates.
-With the reset held to 22, 30 and 40 us, tt sample 1 gave VBE and PTAT packet errors of -0.56% and -1.28%, -0.70% and -1.04%, and -0.71% and -1.03%, so the fast run now also waits 30 us.
-This costs about 17 more clocked cycles in each fast packet run, about a minute and a half of CPU time a sample.
+With the reset held to 22, 30 and 40 us, tt sample 1 gave VBE and PTAT packet errors of -0.56% and -1.28%, -0.70% and -1.04%, and -0.71% and -1.03%.
+slow_cold sample 1 gave -0.35% and -1.71% and fast_hot sample 1 -0.92% and -0.87% at 22 us.
+A CI run with the wait at 30 us took about 7.5 CPU minutes for each fast packet run on a loaded machine, and the retry on the 7 us ramp doubles that for a sample, which put the whole CI near its limit, so the fast run waits 22 us.
+The packets it gives stand 0.14% (VBE) and 0.25% (PTAT) off their settled values at tt, a gain error that the two-point trim takes out for the most part.
