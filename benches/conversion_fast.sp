@@ -40,9 +40,10 @@ save v(done) v(xmacro.run) v(xmacro.vint) v(xmacro.vbe_hi) v(xmacro.vbe_lo) v(xm
 * with 7 a PTAT core transistor stopped the run at 2.3 us at fast_hot. Steps of
 * up to 100 ns are allowed between the clock edges, because the front end is
 * read on a 20 ns grid at the phase ends, where it has settled. run starts near
-* 25 us, after the bias hold's release and the 8-cycle wait.
+* 25 us at tt and later at slow_cold, after the bias hold's release and the
+* 8-cycle wait.
 stop when time > 6u
-tran 20n 163u 0 100n
+tran 20n 170u 0 100n
 delete all
 set xtrtol=7
 resume
