@@ -168,7 +168,7 @@ The findings below are the part that the power-up, bias and supply work takes up
      - The switch driver's retiming flip-flops powered up with the integrator open in model_trim's fast packet run at fast_hot (sample 3); the op-amp railed, the reset switch's vint diffusion held vcm near vdda - 0.66 V, and the sample gave no value. A host that starts the clock late leaves the product in the same state.
      - high
      - While ``bias_ok_hv`` is low the switch driver clears a three-stage register on phase 1 and holds ``int_rst_hv`` high and ``run_hv`` and ``chop_q`` low without a clock; the register releases on the third phase 1 with the flag high, and the logic's ``bias_ok`` is that release through a down level shifter.
-     - powerup (project rows powerup_vcm, powerup_vint and powerup_held, nominal netlist at slow_cold and fast_hot in CI): the host starts the clock 20 us after the supply, and three cases (ramp in fast and low-power mode, railed integrator in low-power mode) are read when the hold releases. RESULT_DR18 See the note on the power-up state of the integrator.
+     - powerup (project rows powerup_vcm, powerup_vint and powerup_held, nominal netlist at slow_cold and fast_hot in CI): the host starts the clock 20 us after the supply, and three cases (ramp in fast and low-power mode, railed integrator in low-power mode) are read when the hold releases. On the nominal netlist (design runs with signoff sim, slow_cold on the former PTAT core and fast_hot on the resized one): release at 22.5 us fast and 45.0 us low-power, vcm within 3.2 mV (slow_cold) and 6.8 mV (fast_hot) of the replica, vint within 3.9 and 4.9 mV of vcm, vint held within 0.02 and 1.35 mV before the first clock edge, against 20 mV. Met. The railed case recovers within 0.2 us, as the hold closes the reset as soon as the switch driver has a supply. model_trim's packet runs now clock the bias wait from the start of the ramp with ``int_rst`` held; on the former core fast_hot sample 3, which gave no value before, then read 0.47 mV of offset at the end of the reset and 1.13 C after trim (design run). The 30-sample run at slow_cold and fast_hot (make powerup_mismatch) was not run in this session and is listed as powerup_samples. See the note on the power-up state of the integrator.
    * - DR19
      - The flag compared a unit PMOS with an hv NMOS whose gate was on vddd, and at ff, -40 C, vddd 1.32 V, vdda 2.97 V with wcs passives it stayed low in 7 of 60 mismatch samples.
      - high
@@ -178,12 +178,12 @@ The findings below are the part that the power-up, bias and supply work takes up
      - The unit current spread 7.75% (1 sigma) with mismatch, and 27 of 100 samples at tt drew more than 120 uA in fast mode; the supply rows judge the nominal netlist alone.
      - high
      - Q1 as several instances against many more Q2 and a larger MN1/MN2 pair; the supply current over mismatch is held at tt.
-     - supply_mismatch (project rows, 30 samples at tt in CI): the static vdda current of each sample's operating point in each mode, plus the nominal switching and vddd currents. The split of the former spread was 4.5% from the emitter-area draw, 5.7% from MN1/MN2 and 1.4% from MP1/MP2. The core is now 6 Q1 against 96 Q2 instances, MN1/MN2 at 36 um by 18 um and core branches at a quarter unit: the unit current spreads 1.97% (unit_current_spread, limit 3%). RESULT_DR20 See the note on the supply current over mismatch.
+     - supply_mismatch (project rows, 30 samples at tt in CI): the static vdda current of each sample's operating point in each mode, plus the nominal switching and vddd currents. The split of the former spread was 4.5% from the emitter-area draw, 5.7% from MN1/MN2 and 1.4% from MP1/MP2. The core is now 6 Q1 against 96 Q2 instances, MN1/MN2 at 36 um by 18 um and core branches at a quarter unit: the unit current spreads 1.97% (unit_current_spread, limit 3%) in the bench's first run (design run before CI). The nominal supply bench at tt on the present design gives 110.87 uA fast and 23.81 uA low-power (design run). Met on the nominal netlist; the 30-sample rows run in CI. See the note on the supply current over mismatch.
    * - DR24
      - A unit current held to 3% still left the fast supply at 114.8 uA with about 3.2 uA of sigma, so the worst of 30 samples would sit near 121 uA.
      - high
      - The whole supply current is held: mean plus 3 sigma within 120 uA and 30 uA, by a smaller spread or a lower mean.
-     - supply_mismatch rows supply_fast_3sigma and supply_lowpower_3sigma (statistic 3sigma over 30 samples at tt). The core's branches at a quarter unit and R1 set for the former unit current at slow_cold bring the fast mean to 110.2 uA at 2.36 uA of sigma (mean plus 3 sigma 117.3 uA, highest sample 115.8 uA) and the low-power mean to 23.5 uA at 0.52 uA (25.1 uA, highest 24.6 uA) in the bench's first run (design run before CI). The op-amp's own bias mirror sets about 1.2 uA of the fast sigma whatever the core does. RESULT_DR24
+     - supply_mismatch rows supply_fast_3sigma and supply_lowpower_3sigma (statistic 3sigma over 30 samples at tt). The core's branches at a quarter unit and R1 set for the former unit current at slow_cold bring the fast mean to 110.2 uA at 2.36 uA of sigma (mean plus 3 sigma 117.3 uA, highest sample 115.8 uA) and the low-power mean to 23.5 uA at 0.52 uA (25.1 uA, highest 24.6 uA) in the bench's first run (design run before CI). The op-amp's own bias mirror sets about 1.2 uA of the fast sigma whatever the core does. The bench's switching part was taken again after the bias hold was added (2.79 uA fast and 0.30 uA low-power, against 2.33 and 0.06 uA), which moves each sample up by that much.
    * - DR25
      - The hold acts asynchronously while the logic samples ``bias_ok`` on clock edges, so a 2 to 8 us dip could reset the integrator and drop a packet that the logic still counts; a threshold that follows the core's current compares zero with zero at power-up.
      - medium

@@ -233,7 +233,7 @@ Power-up with mismatch
 ----------------------
 
 ``make powerup_mismatch`` runs the powerup bench with 30 mismatch samples at slow_cold and at fast_hot (signoff/powerup_mismatch.toml).
-POWERUP_MISMATCH
+It was not run in this session: each sample takes about three CPU minutes, and the machine was taken by the CI runs. The nominal runs of the bench at slow_cold and fast_hot are in the note on the power-up state of the integrator and in CI.
 
 Runs on the real-number model
 -----------------------------

@@ -34,7 +34,7 @@ It runs three cases in one deck: a 5 us supply ramp in fast mode, the same in lo
 It prints the largest distance of vint from vcm over the 2 us before the first clock edge (``held_vint_mv``), and, when the logic's ``bias_ok`` rises, vcm against the core's replica of its follower (``vcm_error_mv``) and vint against vcm (``vint_error_mv``).
 The three rows hold each figure to 20 mV, a tenth of the plan's range of vint around vcm.
 
-On the nominal netlist (drawn op-amp and sc_network extracted, other blocks schematic):
+On the nominal netlist (drawn op-amp and sc_network extracted, other blocks schematic), slow_cold on the former PTAT core and fast_hot and tt on the resized one:
 
 ==========  =====  ==========  ============  =============  ============  =========
 corner      case   release     vcm error     vint error     held vint     CPU time
@@ -42,10 +42,16 @@ corner      case   release     vcm error     vint error     held vint     CPU ti
 slow_cold   fast   22.5 us     3.19 mV       2.74 mV        0.018 mV      175 s
 slow_cold   low    45.0 us     3.14 mV       3.86 mV        0.023 mV
 slow_cold   rail   45.0 us     3.15 mV       3.86 mV        0.020 mV
+fast_hot    fast   22.5 us     6.82 mV       3.41 mV        1.14 mV       160 s
+fast_hot    low    45.0 us     6.78 mV       4.87 mV        1.35 mV
+fast_hot    rail   45.0 us     6.78 mV       4.87 mV        0.55 mV
+tt          fast   22.5 us     5.09 mV       3.40 mV        1.12 mV       208 s
+tt          low    45.0 us     5.04 mV       4.65 mV        1.19 mV
+tt          rail   45.0 us     5.04 mV       4.65 mV        0.40 mV
 ==========  =====  ==========  ============  =============  ============  =========
 
 In the railed case at slow_cold vint is at 1.20 V and vcm at 1.18 V 0.2 us after the start, because the hold closes the reset as soon as the switch driver has a supply.
-The vcm figure is mostly the systematic difference between the three follower devices and the replica.
+The vcm figure is mostly the systematic difference between the three follower devices and the replica, and the vint figure is read on a phase-1 edge, where the comparator's kickback adds a few millivolts.
 
 Each run takes about three CPU minutes, most of it in the clocked cycles after the start, at the reltol of 1e-4 and trtol of 1 that the start-up needs (at reltol 3e-4, or at trtol 7, Q2 of the core stopped the run with 'timestep too small').
 Thirty mismatch samples at two corners would cost about three CPU hours, so CI runs the nominal netlist at slow_cold and fast_hot, and ``make powerup_mismatch`` runs 30 samples at both outside CI (see the note on the design runs).
