@@ -22,33 +22,34 @@ The [datasheet](doc/datasheet.rst) gives the pins, the timing of a conversion, t
 
 ## Results
 
-Each figure names its corner and the run that made it. "CI 5759820" is the `.ci/run` of commit 5759820, and the configuration and bench follow it (`signoff sim signoff/CONFIG.toml BENCH --corner CORNER` runs one of them alone). "Extracted" means the drawn op-amp and capacitor network are simulated from their extracted layouts (capacitance), with the other blocks as schematics; "schematic" means transistor netlists from xschem with estimated wire loads; "model" means the real-number SystemVerilog model run in Icarus with parameters from block simulations at the same corner and mismatch sample. There is one row for each row of the locked limits of the macro (gostherm) and of the drawn core (core), and the project's own leakage_drift row. Rows that are not met or not built stand in `signoff/pending`.
+Each figure names its corner and the run that made it. "CI 1bf6634" is a fresh-clone `.ci/run` of commit 1bf6634 on this design, stopped after 70 minutes once its core configuration had passed and the macro's shorter rows had run, and "CI fcc10ed" the run of the next commit that changed circuits or benches, which had not finished when this table was written (its model_trim samples had partly run). "Design run" is one `signoff sim signoff/CONFIG.toml BENCH --corner CORNER` of the present design outside CI, and "CI 5759820" a run of the design before the bias hold and the resized PTAT core, whose figures stand only where no run of the present design exists. "Extracted" means the drawn op-amp and capacitor network are simulated from their extracted layouts (capacitance), with the other blocks as schematics; "schematic" means transistor netlists from xschem with estimated wire loads; "model" means the real-number SystemVerilog model with parameters from block simulations at the same corner and mismatch sample. Rows that are not met or not built stand in `signoff/pending`.
 
 | row | limit | tt | slow_cold | fast_hot | source | run |
 |---|---|---|---|---|---|---|
-| trim_error, error after two-point trim at 25 and 105 C, -40 to 125 C, both modes, supplies 2.97/3.3/3.63 V, 10 mismatch samples | at most 2.5 C | 1.81 C | 2.09 C | 1.29 C over 9 samples, no value for sample 3 (listed in `signoff/pending`) | model, parameters from block runs on the extracted core | CI 5759820, gostherm model_trim |
-| trim_error_stretch, the same, stretch | at most 2.0 C | 1.81 C | 2.09 C, missed | 1.29 C over 9 samples | model | CI 5759820, gostherm model_trim |
-| model_match, code of a 128-cycle conversion at 25 C, model against transistors | at most 2 counts | 0 (45 and 45) | 0 (45 and 45) | 0 (45 and 45) | model against extracted | CI 5759820, gostherm model_match |
-| conversion_fast, code error of a 128-cycle fast conversion | at most 2 counts | 0.554 (45 against 44.45) | 0.230 (35 against 34.77) | 0.600 (60 against 59.40) | extracted | CI 5759820, gostherm conversion_fast |
-| analog error of the same conversion (code plus residue against 128·μ) | plan: 0.5 count | 0.088 | 0.089 | 0.098 | extracted | as above |
-| conversion_lowpower, the same in low-power mode | at most 2 counts | 0.565 (45 against 44.44), analog error 0.063 | | | extracted | CI 5759820, gostherm conversion_lowpower |
-| gbw_fast, fast-mode gain-bandwidth into 2 pF | at least 5 MHz | 11.92 MHz | 9.64 MHz | 14.26 MHz | extracted | CI 5759820, gostherm opamp_ac |
-| pm_fast, lowest phase margin over the integrator and chop states | at least 60 degrees | 66.3 | 67.6 | 63.5 | extracted | CI 5759820, gostherm opamp_ac |
-| pm_lowpower, the same in low-power mode | at least 60 degrees | 64.2 | 65.4 | 62.4 | extracted | CI 5759820, gostherm opamp_ac |
-| core gbw_fast, the same row in the drawn core's configuration | at least 5 MHz | 11.92 MHz | 9.64 MHz | 14.26 MHz | extracted | CI 5759820, core opamp_ac |
-| core pm_fast | at least 60 degrees | 66.3 | 67.6 | 63.5 | extracted | CI 5759820, core opamp_ac |
-| core pm_lowpower | at least 60 degrees | 64.2 | 65.4 | 62.4 | extracted | CI 5759820, core opamp_ac |
-| low-power gain-bandwidth (plan: 0.95 MHz) | | 1.247 MHz | 1.008 MHz | 1.499 MHz | extracted | CI 5759820, core opamp_ac |
-| offset_sigma, op-amp input offset, chop low, 30 mismatch samples | at most 3 mV | 0.875 mV | | | extracted | CI 5759820, gostherm opamp_offset |
-| startup, PTAT core settled after the supply ramp, at 2.97/3.63 V and -40/125 C | at most 20 us | 4.27 to 5.24 us | 5.26 to 6.68 us | 3.28 to 4.09 us | schematic bias with the extracted op-amp as its load | CI 5759820, gostherm ptat_startup |
-| supply_fast, both supplies summed | at most 120 uA | 114.8 uA (vdda 113.70, vddd 1.09) | | | extracted | CI 5759820, gostherm supply |
-| supply_lowpower, both supplies summed | at most 30 uA | 25.7 uA (vdda 25.56, vddd 0.14) | | | extracted | CI 5759820, gostherm supply |
-| logic_bench, failed checks of the self-checking bench around the model | 0 checks | 0 of 303 | | | RTL with the model | CI 5759820, gostherm logic_bench |
-| logic_reset, outputs unknown after reset in Icarus | 0 outputs | 0 (RTL 0, gate netlist 0) | | | RTL and gate netlist | CI 5759820, gostherm logic_reset |
-| route_violations, stock OpenROAD flow | 0 violations | 0 (routing DRC 0, antenna 0) | | | routed logic | CI 5759820, gostherm flow |
-| slack_slow, worst setup or hold slack at the slow corner, 5% derate | at least 0 ns | 0.534 ns (hold; setup 19.72) | | | routed logic | CI 5759820, gostherm flow |
-| slack_fast, worst setup or hold slack at the fast corner, 5% derate | at least 0 ns | 0.105 ns (hold; setup 19.89) | | | routed logic | CI 5759820, gostherm flow |
-| leakage_drift (project row), error from leakage into vg after chopping, 30 samples | at most 0.2 K | | | 0.0056 K | extracted | CI 5759820, gostherm leakage_drift |
+| trim_error, error after two-point trim at 25 and 105 C, -40 to 125 C, both modes, supplies 2.97/3.3/3.63 V, 10 mismatch samples | at most 2.5 C | 0.16 to 0.96 C over 6 samples | 1.85 to 2.99 C over 4 samples, missed (pending) | not finished | model, parameters from block runs on the extracted core | CI fcc10ed, gostherm model_trim, fast packets read at 30 us (now 22 us) |
+| trim_error_stretch, the same, stretch | at most 2.0 C | as above | missed | | model | as above |
+| model_match, code of a 128-cycle conversion at 25 C, model against transistors | at most 2 counts | 0 (45 and 45) | 0 (45 and 45) | 0 (45 and 45) | model against extracted | CI 5759820, not yet run on this design |
+| conversion_fast, code error of a 128-cycle fast conversion | at most 2 counts | 0.53 (45 against 44.47) | 0.230 (CI 5759820) | 0.600 (CI 5759820) | extracted | design run at tt (run to 163 us) |
+| analog error of the same conversion (code plus residue against 128·μ) | plan: 0.5 count | 0.088 | 0.089 (CI 5759820) | 0.098 (CI 5759820) | extracted | as above |
+| conversion_lowpower, the same in low-power mode | at most 2 counts | 0.565, analog error 0.063 (CI 5759820) | | | extracted | not yet run on this design |
+| gbw_fast, fast-mode gain-bandwidth into 2 pF | at least 5 MHz | 11.67 MHz | 9.67 MHz | 13.88 MHz | extracted | CI 1bf6634, core opamp_ac |
+| pm_fast, lowest phase margin over the integrator and chop states | at least 60 degrees | 66.1 | 67.6 | 63.3 | extracted | CI 1bf6634, core opamp_ac |
+| pm_lowpower, the same in low-power mode | at least 60 degrees | 64.2 | 65.4 | 62.4 | extracted | CI 1bf6634, core opamp_ac |
+| low-power gain-bandwidth (plan: 0.95 MHz) | | 1.214 MHz | 1.012 MHz | 1.449 MHz | extracted | CI 1bf6634, core opamp_ac |
+| offset_sigma, op-amp input offset, chop low, 30 mismatch samples | at most 3 mV | 1.12 mV | | | extracted | CI 1bf6634 and a design run, gostherm opamp_offset |
+| startup, PTAT core settled after the supply ramp, at 2.97/3.63 V and -40/125 C | at most 20 us | 8.82 to 10.55 us | 9.37 to 11.16 us | 8.33 to 9.98 us | schematic bias with the extracted op-amp as its load | CI 1bf6634, gostherm ptat_startup |
+| supply_fast, both supplies summed | at most 120 uA | 110.87 uA (vdda 109.78, vddd 1.088) | | | extracted | design run, gostherm supply |
+| supply_lowpower, both supplies summed | at most 30 uA | 23.81 uA (vdda 23.666, vddd 0.144) | | | extracted | design run, gostherm supply |
+| logic_bench, failed checks of the self-checking bench around the model | 0 checks | 0 | | | RTL with the model | CI 1bf6634, gostherm logic_bench |
+| logic_reset, outputs unknown after reset in Icarus | 0 outputs | 0 (RTL 0, gate netlist 0) | | | RTL and gate netlist | CI 1bf6634, gostherm logic_reset |
+| route_violations, slack_slow, slack_fast (stock OpenROAD flow) | 0, at least 0 ns | 0 violations, 0.534 ns slow and 0.105 ns fast (hold) | | | routed logic | CI 5759820; the RTL has not changed since |
+| leakage_drift (project row), error from leakage into vg after chopping, 30 samples | at most 0.2 K | | | 0.0050 K | extracted | CI 1bf6634, gostherm leakage_drift |
+| powerup_vcm (project row), vcm against the core's replica when the bias hold releases | at most 20 mV | | 3.19 mV (former core) | 6.82 mV | extracted | design runs, gostherm powerup (nominal) |
+| powerup_vint (project row), vint against vcm when the hold releases | at most 20 mV | | 3.86 mV (former core) | 4.87 mV | extracted | as above |
+| powerup_held (project row), vint against vcm before the first clock edge | at most 20 mV | | 0.023 mV (former core) | 1.35 mV | extracted | as above |
+| supply_fast_mismatch and supply_fast_3sigma (project rows), 30 samples | every sample and mean + 3 sigma at most 120 uA | highest 116.3 uA, mean 110.7 uA, sigma 2.35 uA, mean + 3 sigma 117.7 uA | | | static operating point (extracted) plus the nominal switching and vddd currents | CI 1bf6634, gostherm supply_mismatch |
+| supply_lowpower_mismatch and supply_lowpower_3sigma (project rows) | at most 30 uA | highest 24.83 uA, mean 23.74 uA, sigma 0.52 uA, mean + 3 sigma 25.31 uA | | | as above | as above |
+| unit_current_spread (project row), sigma over mean of the unit current | at most 3% | 1.97% (mean 0.970 uA) | | | schematic | as above |
 
 The logic and flow rows run once, at one setting, and are listed under tt.
 
@@ -71,27 +72,20 @@ The pictures are generated from the GDS by `layout/snapshot.py` (`make layout/op
 
 ## Run time
 
-The conversion decks run at reltol 3e-4 with breakpoints across the non-overlap delay after each clock edge (see the note on the run time of the conversion). CPU time is the user plus system time of one `signoff sim` run on one thread of the final design, measured with one to three other simulations sharing the 8 cores (slow_cold at 45% and 55% clock duty); elapsed time is what ngspice reports inside the `.ci/run` of this landing, where eight runs and their mismatch samples share the cores, so it stands above the CPU time. The drawn cells are extracted.
+CPU time is the user plus system time of one run on one thread. Every figure below was measured with seven to twenty other simulations on the 8 cores, and the CPU time of one deck grows with the machine's load: the same 128-cycle conversion with the same 53,480 accepted timepoints took 9.1 CPU minutes before this design on a machine shared with one to three other runs and 16.5 minutes on this design with about seven others. None was measured on an idle machine.
 
-| run | corner | CPU time | elapsed in CI | accepted timepoints |
-|---|---|---|---|---|
-| conversion_fast (128 cycles at 1 MHz) | tt | 9.1 min | 12.0 min | 53,575 |
-| conversion_fast | slow_cold | 8.9 to 9.3 min | 11.9 min | 52,870 |
-| conversion_fast | fast_hot | 9.2 min | 12.6 min | 53,996 |
-| conversion_lowpower (128 cycles at 100 kHz) | tt | 10.6 to 11.4 min | 13.6 min | 63,412 |
-| supply (four simulations at once, tt), before the single logic run | tt | 34.4 min in all | 14.1 min of wall time | |
-| supply (three simulations at once: the macro in each mode and the logic alone in fast mode) | tt | 23.5 min in all, of which about 15.5 min for the logic run (c) | not run in CI yet | |
-| model_match (128-cycle fast conversion on transistors and in the model, 25 C) | tt, slow_cold, fast_hot | 9.7, 10.2 and 9.7 min (a) | 11.8 to 12.3 min | |
-| model_trim (block runs and 204 model conversions, one mismatch sample) | tt | 2.1 min a sample (10 samples, 21.4 min in all) (b) | 1.9 to 3.7 min a sample | |
-| model_trim | slow_cold, fast_hot | 2.8 and 1.9 min a sample (a) | as above | |
-| model_trim, packet run clocked from the start, model in Verilator | tt, fast_hot | 3.7 min without mismatch, 4.0 min a sample at fast_hot (3 samples, one with a second packet run) (c) | not run in CI yet | |
-| flow (stock OpenROAD flow, two cores) | | 1.5 min | 2.5 min | |
+| run | corner | CPU time | conditions |
+|---|---|---|---|
+| conversion_fast (128 cycles at 1 MHz, to 151 us) | tt | 16.5 min (53,480 accepted timepoints) | design run, about 7 other runs |
+| conversion_fast (to 163 us) | tt | 18.8 min | design run, about 7 other runs |
+| supply (the macro in each mode and the logic alone once) | tt | 29.6 min in all | design run, about 7 other runs |
+| powerup (three cases in one deck) | tt, slow_cold, fast_hot | 3.5, 2.9 and 2.7 min | design runs, three at once |
+| bias_dip (dip to 0.5 and 1.5 V) | tt | 23.7 and 28.3 min | design runs |
+| supply_mismatch | tt | about 8 s a sample | design run |
+| model_trim, fast packet run with the bias wait clocked to 30 us | tt, slow_cold, fast_hot | about 7.5 min for that run alone, twice that for a sample that retries on the 7 us ramp | CI fcc10ed, 16 samples at once |
+| model_trim, 204 model conversions | any | 2.2 s in Verilator, against 32 s in Icarus | design run |
 
-(a) From runs of two samples or one corner made before the model's DC block runs were set to reltol 1e-6 and before the packet run's retries were added, so they do not count the retries that some fast_hot samples take now. (b) Before the packet run's retries were added. The elapsed times come from the file times of the runs in the CI of 5759820. (c) Runs of this landing with two to six other simulations on the machine. The clocked bias wait takes the fast packet run from about 67 s to 134 s, and the Verilator model takes the 204 conversions from 32 s to 2 s.
-
-At reltol 1e-4 the fast conversion took 14.0 CPU minutes at tt (69,064 timepoints) with the same code; between the two tolerances VBE agrees within 1 uV and the analog error within 0.004 count. The CPU time of one deck moves by about a tenth between runs with the same timepoints. The low-power conversion stays over the plan's 10 minutes in every run and stands on the pending list as conversion_run_time. The whole `.ci/run` of commit 0af86ee on a fresh clone with an empty HOME took 2,047 s of wall time on 8 cores, over the plan's 30 minutes (listed in `signoff/pending` as ci_wall_time), and ended SIGNOFF PASS on the core configuration and SIGNOFF OPEN on the macro's. signoff takes the rows in the order of the locked limits, so the 30 model_trim samples and the three model_match conversions run ahead of the conversion benches and the supply bench. The run before it, on 5759820, took about 2,250 s and ended SIGNOFF FAIL, on the fast_hot sample of model_trim that gave no value, which is now listed in `signoff/pending`. The figures of the two runs are the same.
-
-`.ci/run` now runs the tests and both configurations side by side (`make -j 3 check`), with 16 runs at once in each configuration, so that the conversions and the supply bench, which stand behind the 30 model_trim samples, start sooner. The supply bench runs the logic once, and model_trim takes its model from `make build`. The clocked packet runs take back about as much CPU time as those two changes save, and a processor-sharing model of the schedule, fed with the CPU times above, puts the whole run at 33 to 36 minutes on 8 cores. It has not been run in CI.
+The whole `.ci/run` of 0af86ee took 2,047 s of wall time. On this design it takes far longer: the run of 1bf6634 had finished its core configuration (SIGNOFF PASS) and the macro's short rows after 70 minutes, with model_trim, model_match and the conversions still running, and the run of fcc10ed had not finished after 50 minutes. `.ci/run` runs the tests and both configurations side by side (`make -j 3 check`), with 16 runs at once in each configuration. ci_wall_time stands on the pending list with the causes.
 
 ## Design runs
 
