@@ -231,20 +231,23 @@ set high = "$&high"
 
 
 # PACKETS
-# Cycles of the short packet run in each mode: reset until FIRST_RUN, then PACKET_CYCLES cycles,
-# which steer one VBE packet and then one PTAT packet. As in the macro, the clock runs from the
-# start of the supply ramp and int_rst is high from the start through the bias wait (22 us fast,
-# 30 us low power), so the integrator never comes out of the ramp open. The PTAT core's
-# quarter-unit branches settle vcm and the op-amp's bias slowly: fast packets read after 13 us were
-# 3 to 20% off, and after 22 us 0.14 and 0.25% off their value after 30 or 40 us, which agree
-# within 0.01%. Each clocked cycle costs about 10 CPU seconds a sample, so the fast run stops at 22.
-PACKET_TIMING = {"fast": {"fclk": 1e6, "first_run": 22},
-                 "lowpower": {"fclk": 1e5, "first_run": 3}}
+# Cycles of the short packet run in each mode: reset until first_run, then PACKET_CYCLES cycles,
+# which steer one VBE packet and then one PTAT packet. int_rst is high from the start of the supply
+# ramp through the bias wait (30 us in both modes), as the macro's control holds it. The PTAT
+# core's quarter-unit branches settle vcm and the op-amp's bias slowly: fast packets read after
+# 13 us were 3 to 20% off, after 22 us 0.14 and 0.25% off their value after 30 or 40 us, which agree
+# within 0.01%. The host clock starts clock_start cycles in: at once in low-power mode, and four
+# cycles before the packets in fast mode, where each clocked cycle costs about 10 CPU seconds and
+# a clocked wait made model_trim too long for CI. The switch driver's bias hold keeps the
+# integrator in reset until the clock runs, and releases on the third phase 1.
+PACKET_TIMING = {"fast": {"fclk": 1e6, "first_run": 30, "clock_start": 26},
+                 "lowpower": {"fclk": 1e5, "first_run": 3, "clock_start": 0}}
 PACKET_CYCLES = 2
 
 # Timing strings of the integrator_charge deck that the packet run moves. The reset source then
 # follows the vddd ramp, which the ramp replacement below moves with the supplies.
 CHARGE_TIMING = (("pwl(0 0 {10/fclk+200n} 0 {10/fclk+200n+edge} {vddd}", "pwl(0 0 5u {vddd}"),
+                 ("pulse(0 {vddd} {0.5/fclk}", "pulse(0 {vddd} {(clock_start+0.5)/fclk}"),
                  ("{14/fclk", "{first_run/fclk"), ("(14+cycles)", "(first_run+cycles)"),
                  ("{14.6/fclk}", "{(first_run+0.6)/fclk}"))
 
@@ -284,7 +287,7 @@ def packet_deck(header, netlist, mode, ramp="5u", method="gear"):
 .include {header}
 .include {netlist}
 .include {stdcells}
-.param first_run={first_run}
+.param first_run={first_run} clock_start={timing['clock_start']}
 {circuit}
 .control
 save v(vint) v(vcm) v(vbe_hi) v(vbe_lo) v(gnd_bjt) v(xdrive.run_hv)

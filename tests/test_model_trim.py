@@ -278,13 +278,15 @@ def test_garbled_parameter_fails(short_model, tmp_path):
 # DECKS FROM THE PROJECT'S BENCHES
 def test_packet_deck_moves_the_windows_and_sets_the_method():
     deck = runs.packet_deck("header.spice", "cells.spice", "lowpower", ramp="7u", method="trap")
-    assert "pulse(0 {vddd} {0.5/fclk}" in deck
+    assert "pulse(0 {vddd} {(clock_start+0.5)/fclk}" in deck and "clock_start=0" in deck
     assert "reset_ideal 0 pwl(0 0 7u {vddd}\n+ {first_run/fclk+200n} {vddd}" in deck
     assert "{first_run/fclk+200n}" in deck and "{10/fclk" not in deck
     assert ".option method=trap reltol=1e-4" in deck and "method=gear" not in deck
     assert "pwl(0 0 7u {vdd})" in deck and "pwl(0 0 5u" not in deck
     assert ".param fclk=100000.0 mode=0 cycles=2" in deck
-    assert "method=gear reltol=1e-4" in runs.packet_deck("header.spice", "cells.spice", "fast")
+    fast = runs.packet_deck("header.spice", "cells.spice", "fast")
+    assert "method=gear reltol=1e-4" in fast
+    assert ".param first_run=30 clock_start=26" in fast
 
 
 def test_conversion_deck_includes_the_sign_off_files():

@@ -20,8 +20,8 @@ Fix
 ---
 
 The packet run now drives the clock and ``int_rst`` as the macro's control does.
-The clock runs from the start of the supply ramp, and ``int_rst`` follows the vddd ramp and stays high through the bias wait, so the integrator is held in reset from the first clock edges. The wait was 13 us in fast mode at first and is now 22 us in fast mode and 30 us in low-power mode (see below).
-The change is in the strings that the model's block runs replace in the integrator_charge deck, and it does not rely on the switch driver holding the reset itself.
+The clock ran from the start of the supply ramp, and ``int_rst`` follows the vddd ramp and stays high through the bias wait, so the integrator is held in reset from the first clock edges. The wait was 13 us in fast mode at first and is now 30 us in both modes, and in fast mode the clock now starts four cycles before the packets (see below).
+The change is in the strings that the model's block runs replace in the integrator_charge deck. In this first form it did not rely on the switch driver holding the reset itself, which the fast run now does (see the last section).
 
 With it, sample 3 at fast_hot ends the fast reset with vint 0.47 mV from vcm (vcm 1.4806 V) and gives an error after trim of 1.13 C, against 0.32 C for samples 1 and 2.
 Its fast run still stopped once with 'timestep too small' on Q2 of the PTAT core at 12.0 us on the 5 us ramp, and went through on the 7 us ramp, so the packet run keeps its retries.
@@ -48,5 +48,11 @@ The first CI run on the resized PTAT core (quarter-unit core branches, MN1 and M
 The core now settles in about 10 us after the 5 us ramp, and vcm and the op-amp's bias keep moving for some 20 us after that, so packets read from 13 us on carried the drift of vcm on the bottom plates.
 With the reset held to 22, 30 and 40 us, tt sample 1 gave VBE and PTAT packet errors of -0.56% and -1.28%, -0.70% and -1.04%, and -0.71% and -1.03%.
 slow_cold sample 1 gave -0.35% and -1.71% and fast_hot sample 1 -0.92% and -0.87% at 22 us.
-A CI run with the wait at 30 us took about 7.5 CPU minutes for each fast packet run on a loaded machine, and the retry on the 7 us ramp doubles that for a sample, which put the whole CI near its limit, so the fast run waits 22 us.
-The packets it gives stand 0.14% (VBE) and 0.25% (PTAT) off their settled values at tt, a gain error that the two-point trim takes out for the most part.
+
+A clocked wait of 30 us is too dear for CI.
+In the CI run of fcc10ed each fast packet run took about 7.5 CPU minutes on the loaded machine, many samples stopped once with 'timestep too small' on Q2 and ran again on the 7 us ramp, and the whole run was heading past two hours.
+The fast run therefore holds the host clock still until four cycles before the packets (26 us), with ``int_rst`` high throughout, and reads the packets after 30 us.
+This is the other way the product starts, a host that starts ``clk`` late, and the switch driver's bias hold now keeps the integrator in reset until the clock runs and releases it on the third phase 1.
+The low-power run keeps its clock from the start of the ramp, because its wait is three cycles.
+With the clock from 26 us, tt sample 1 gives -0.699% and -1.038%, against -0.698% and -1.036% with the clock from the start, and slow_cold sample 1 gives -0.63% and -0.98%.
+Each of these runs took about 2.5 CPU minutes on the machine loaded by a CI run, against about 7.5 minutes with the clocked wait.
