@@ -26,7 +26,7 @@ Each figure names its corner and the run that made it. "CI 1bf6634" is a fresh-c
 
 | row | limit | tt | slow_cold | fast_hot | source | run |
 |---|---|---|---|---|---|---|
-| trim_error, error after two-point trim at 25 and 105 C, -40 to 125 C, both modes, supplies 2.97/3.3/3.63 V, 10 mismatch samples | at most 2.5 C | 0.16 to 0.96 C over 6 samples | 1.85 to 2.99 C over 4 samples, missed (pending) | not finished | model, parameters from block runs on the extracted core | CI fcc10ed, gostherm model_trim, fast packets read at 30 us (now 22 us) |
+| trim_error, error after two-point trim at 25 and 105 C, -40 to 125 C, both modes, supplies 2.97/3.3/3.63 V, 10 mismatch samples | at most 2.5 C | 0.16 to 0.96 C over 6 samples | 1.85 to 2.99 C over 4 samples, missed (pending) | not finished | model, parameters from block runs on the extracted core | CI fcc10ed, gostherm model_trim, with the fast packets after a clocked 30 us wait (now clocked from 26 us, which moves the packets by under 0.01%) |
 | trim_error_stretch, the same, stretch | at most 2.0 C | as above | missed | | model | as above |
 | model_match, code of a 128-cycle conversion at 25 C, model against transistors | at most 2 counts | 0 (45 and 45) | 0 (45 and 45) | 0 (45 and 45) | model against extracted | CI 5759820, not yet run on this design |
 | conversion_fast, code error of a 128-cycle fast conversion | at most 2 counts | 0.53 (45 against 44.47) | 0.230 (CI 5759820) | 0.600 (CI 5759820) | extracted | design run at tt (run to 163 us) |
@@ -83,6 +83,7 @@ CPU time is the user plus system time of one run on one thread. Every figure bel
 | bias_dip (dip to 0.5 and 1.5 V) | tt | 23.7 and 28.3 min | design runs |
 | supply_mismatch | tt | about 8 s a sample | design run |
 | model_trim, fast packet run with the bias wait clocked to 30 us | tt, slow_cold, fast_hot | about 7.5 min for that run alone, twice that for a sample that retries on the 7 us ramp | CI fcc10ed, 16 samples at once |
+| model_trim, fast packet run with the clock from 26 us and the packets at 30 us (as committed) | tt, slow_cold | about 2.5 min for that run alone | design runs, beside a CI run |
 | model_trim, 204 model conversions | any | 2.2 s in Verilator, against 32 s in Icarus | design run |
 
 The whole `.ci/run` of 0af86ee took 2,047 s of wall time. On this design it takes far longer: the run of 1bf6634 had finished its core configuration (SIGNOFF PASS) and the macro's short rows after 70 minutes, with model_trim, model_match and the conversions still running, and the run of fcc10ed had not finished after 50 minutes. `.ci/run` runs the tests and both configurations side by side (`make -j 3 check`), with 16 runs at once in each configuration. ci_wall_time stands on the pending list with the causes.
