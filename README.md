@@ -44,9 +44,9 @@ Each figure names its corner and the run that made it. "CI 1bf6634" is a fresh-c
 | logic_reset, outputs unknown after reset in Icarus | 0 outputs | 0 (RTL 0, gate netlist 0) | | | RTL and gate netlist | CI 1bf6634, gostherm logic_reset |
 | route_violations, slack_slow, slack_fast (stock OpenROAD flow) | 0, at least 0 ns | 0 violations, 0.534 ns slow and 0.105 ns fast (hold) | | | routed logic | CI 5759820; the RTL has not changed since |
 | leakage_drift (project row), error from leakage into vg after chopping, 30 samples | at most 0.2 K | | | 0.0050 K | extracted | CI 1bf6634, gostherm leakage_drift |
-| powerup_vcm (project row), vcm against the core's replica when the bias hold releases | at most 20 mV | | 3.19 mV (former core) | 6.82 mV | extracted | design runs, gostherm powerup (nominal) |
-| powerup_vint (project row), vint against vcm when the hold releases | at most 20 mV | | 3.86 mV (former core) | 4.87 mV | extracted | as above |
-| powerup_held (project row), vint against vcm before the first clock edge | at most 20 mV | | 0.023 mV (former core) | 1.35 mV | extracted | as above |
+| powerup_vcm (project row), vcm against the core's replica when the bias hold releases | at most 20 mV | | 3.16 mV in the ramp cases; the railed case gives no value (pending) | 6.82 mV | extracted | design runs, gostherm powerup (nominal) |
+| powerup_vint (project row), vint against vcm when the hold releases | at most 20 mV | | 3.86 mV in the ramp cases, railed case no value | 4.87 mV | extracted | as above |
+| powerup_held (project row), vint against vcm before the first clock edge | at most 20 mV | | 2.71 mV in the ramp cases, railed case no value | 1.35 mV | extracted | as above |
 | supply_fast_mismatch and supply_fast_3sigma (project rows), 30 samples | every sample and mean + 3 sigma at most 120 uA | highest 116.3 uA, mean 110.7 uA, sigma 2.35 uA, mean + 3 sigma 117.7 uA | | | static operating point (extracted) plus the nominal switching and vddd currents | CI 1bf6634, gostherm supply_mismatch |
 | supply_lowpower_mismatch and supply_lowpower_3sigma (project rows) | at most 30 uA | highest 24.83 uA, mean 23.74 uA, sigma 0.52 uA, mean + 3 sigma 25.31 uA | | | as above | as above |
 | unit_current_spread (project row), sigma over mean of the unit current | at most 3% | 1.97% (mean 0.970 uA) | | | schematic | as above |
