@@ -22,7 +22,7 @@ The [datasheet](doc/datasheet.rst) gives the pins, the timing of a conversion, t
 
 ## Results
 
-Each figure names its corner and the run that made it. "CI 1bf6634" is a fresh-clone `.ci/run` of commit 1bf6634 on this design, stopped after 70 minutes once its core configuration had passed and the macro's shorter rows had run, and "CI fcc10ed" the run of the next commit that changed circuits or benches, which had not finished when this table was written (its model_trim samples had partly run). "Design run" is one `signoff sim signoff/CONFIG.toml BENCH --corner CORNER` of the present design outside CI, and "CI 5759820" a run of the design before the bias hold and the resized PTAT core, whose figures stand only where no run of the present design exists. "Extracted" means the drawn op-amp and capacitor network are simulated from their extracted layouts (capacitance), with the other blocks as schematics; "schematic" means transistor netlists from xschem with estimated wire loads; "model" means the real-number SystemVerilog model with parameters from block simulations at the same corner and mismatch sample. Rows that are not met or not built stand in `signoff/pending`.
+Each figure names its corner and the run that made it. "CI 1bf6634" is a fresh-clone `.ci/run` of commit 1bf6634 on this design, stopped after about 65 minutes once its core configuration had passed and the macro's shorter rows had run, and "CI fcc10ed" the run of the next commit that changed circuits or benches, which had not finished when this table was written (its model_trim samples had partly run). "Design run" is one `signoff sim signoff/CONFIG.toml BENCH --corner CORNER` of the present design outside CI, and "CI 5759820" a run of the design before the bias hold and the resized PTAT core, whose figures stand only where no run of the present design exists. "Extracted" means the drawn op-amp and capacitor network are simulated from their extracted layouts (capacitance), with the other blocks as schematics; "schematic" means transistor netlists from xschem with estimated wire loads; "model" means the real-number SystemVerilog model with parameters from block simulations at the same corner and mismatch sample. Rows that are not met or not built stand in `signoff/pending`.
 
 | row | limit | tt | slow_cold | fast_hot | source | run |
 |---|---|---|---|---|---|---|
@@ -86,7 +86,7 @@ CPU time is the user plus system time of one run on one thread. Every figure bel
 | model_trim, fast packet run with the clock from 26 us and the packets at 30 us (as committed) | tt, slow_cold | about 2.5 min for that run alone | design runs, beside a CI run |
 | model_trim, 204 model conversions | any | 2.2 s in Verilator, against 32 s in Icarus | design run |
 
-The whole `.ci/run` of 0af86ee took 2,047 s of wall time. On this design it takes far longer: the run of 1bf6634 had finished its core configuration (SIGNOFF PASS) and the macro's short rows after 70 minutes, with model_trim, model_match and the conversions still running, and the run of fcc10ed had not finished after 50 minutes. `.ci/run` runs the tests and both configurations side by side (`make -j 3 check`), with 16 runs at once in each configuration. ci_wall_time stands on the pending list with the causes.
+The whole `.ci/run` of 0af86ee took 2,047 s of wall time. On this design it takes far longer: the run of 1bf6634 had finished its core configuration (SIGNOFF PASS) and the macro's short rows after about 65 minutes, with model_trim, model_match and the conversions still running, and the run of fcc10ed had not finished after 50 minutes. `.ci/run` runs the tests and both configurations side by side (`make -j 3 check`), with 16 runs at once in each configuration. ci_wall_time stands on the pending list with the causes.
 
 ## Design runs
 
