@@ -29,8 +29,8 @@ Each figure names its corner and the run that made it. "CI 1bf6634" is a fresh-c
 | trim_error, error after two-point trim at 25 and 105 C, -40 to 125 C, both modes, supplies 2.97/3.3/3.63 V, 10 mismatch samples | at most 2.5 C | 0.16 to 0.96 C over 6 samples | 1.85 to 2.99 C over 4 samples, missed (pending) | not finished | model, parameters from block runs on the extracted core | CI fcc10ed, gostherm model_trim, with the fast packets after a clocked 30 us wait (now clocked from 26 us, which moves the packets by under 0.01%) |
 | trim_error_stretch, the same, stretch | at most 2.0 C | as above | missed | | model | as above |
 | model_match, code of a 128-cycle conversion at 25 C, model against transistors | at most 2 counts | 0 (45 and 45) | 0 (45 and 45) | 0 (45 and 45) | model against extracted | CI 5759820, not yet run on this design |
-| conversion_fast, code error of a 128-cycle fast conversion | at most 2 counts | 0.53 (45 against 44.47) | 0.230 (CI 5759820) | 0.600 (CI 5759820) | extracted | design run at tt (run to 163 us) |
-| analog error of the same conversion (code plus residue against 128·μ) | plan: 0.5 count | 0.088 | 0.089 (CI 5759820) | 0.098 (CI 5759820) | extracted | as above |
+| conversion_fast, code error of a 128-cycle fast conversion | at most 2 counts | 0.530 (45 against 44.47) | 0.236 (code 35) | 0.538 (code 60) | extracted | CI fcc10ed, gostherm conversion_fast (run to 163 us; run starts at 24.5 us at every corner) |
+| analog error of the same conversion (code plus residue against 128·μ) | plan: 0.5 count | 0.088 | 0.089 | 0.101 | extracted | as above |
 | conversion_lowpower, the same in low-power mode | at most 2 counts | 0.565, analog error 0.063 (CI 5759820) | | | extracted | not yet run on this design |
 | gbw_fast, fast-mode gain-bandwidth into 2 pF | at least 5 MHz | 11.67 MHz | 9.67 MHz | 13.88 MHz | extracted | CI 1bf6634, core opamp_ac |
 | pm_fast, lowest phase margin over the integrator and chop states | at least 60 degrees | 66.1 | 67.6 | 63.3 | extracted | CI 1bf6634, core opamp_ac |
@@ -38,8 +38,8 @@ Each figure names its corner and the run that made it. "CI 1bf6634" is a fresh-c
 | low-power gain-bandwidth (plan: 0.95 MHz) | | 1.214 MHz | 1.012 MHz | 1.449 MHz | extracted | CI 1bf6634, core opamp_ac |
 | offset_sigma, op-amp input offset, chop low, 30 mismatch samples | at most 3 mV | 1.12 mV | | | extracted | CI 1bf6634 and a design run, gostherm opamp_offset |
 | startup, PTAT core settled after the supply ramp, at 2.97/3.63 V and -40/125 C | at most 20 us | 8.82 to 10.55 us | 9.37 to 11.16 us | 8.33 to 9.98 us | schematic bias with the extracted op-amp as its load | CI 1bf6634, gostherm ptat_startup |
-| supply_fast, both supplies summed | at most 120 uA | 110.87 uA (vdda 109.78, vddd 1.088) | | | extracted | design run, gostherm supply |
-| supply_lowpower, both supplies summed | at most 30 uA | 23.81 uA (vdda 23.666, vddd 0.144) | | | extracted | design run, gostherm supply |
+| supply_fast, both supplies summed | at most 120 uA | 110.87 uA (vdda 109.78, vddd 1.088) | | | extracted | CI fcc10ed and a design run, gostherm supply |
+| supply_lowpower, both supplies summed | at most 30 uA | 23.81 uA (vdda 23.666, vddd 0.144) | | | extracted | CI fcc10ed and a design run, gostherm supply |
 | logic_bench, failed checks of the self-checking bench around the model | 0 checks | 0 | | | RTL with the model | CI 1bf6634, gostherm logic_bench |
 | logic_reset, outputs unknown after reset in Icarus | 0 outputs | 0 (RTL 0, gate netlist 0) | | | RTL and gate netlist | CI 1bf6634, gostherm logic_reset |
 | route_violations, slack_slow, slack_fast (stock OpenROAD flow) | 0, at least 0 ns | 0 violations, 0.534 ns slow and 0.105 ns fast (hold) | | | routed logic | CI 5759820; the RTL has not changed since |
