@@ -31,7 +31,7 @@ Each figure names its corner and the run that made it. "CI 1bf6634" is a fresh-c
 | model_match, code of a 128-cycle conversion at 25 C, model against transistors | at most 2 counts | 0 (45 and 45) | 0 (45 and 45) | 0 (45 and 45) | model against extracted | CI 5759820, not yet run on this design |
 | conversion_fast, code error of a 128-cycle fast conversion | at most 2 counts | 0.530 (45 against 44.47) | 0.236 (code 35) | 0.538 (code 60) | extracted | CI fcc10ed, gostherm conversion_fast (run to 163 us; run starts at 24.5 us at every corner) |
 | analog error of the same conversion (code plus residue against 128·μ) | plan: 0.5 count | 0.088 | 0.089 | 0.101 | extracted | as above |
-| conversion_lowpower, the same in low-power mode | at most 2 counts | 0.565, analog error 0.063 (CI 5759820) | | | extracted | not yet run on this design |
+| conversion_lowpower, the same in low-power mode | at most 2 counts | 0.540, analog error 0.064 | | | extracted | CI fcc10ed, gostherm conversion_lowpower |
 | gbw_fast, fast-mode gain-bandwidth into 2 pF | at least 5 MHz | 11.67 MHz | 9.67 MHz | 13.88 MHz | extracted | CI 1bf6634, core opamp_ac |
 | pm_fast, lowest phase margin over the integrator and chop states | at least 60 degrees | 66.1 | 67.6 | 63.3 | extracted | CI 1bf6634, core opamp_ac |
 | pm_lowpower, the same in low-power mode | at least 60 degrees | 64.2 | 65.4 | 62.4 | extracted | CI 1bf6634, core opamp_ac |
