@@ -86,7 +86,7 @@ CPU time is the user plus system time of one run on one thread. Every figure bel
 | model_trim, fast packet run with the clock from 26 us and the packets at 30 us (as committed) | tt, slow_cold | about 2.5 min for that run alone | design runs, beside a CI run |
 | model_trim, 204 model conversions | any | 2.2 s in Verilator, against 32 s in Icarus | design run |
 
-The whole `.ci/run` of 0af86ee took 2,047 s of wall time. On this design it takes far longer: the run of 1bf6634 had finished its core configuration (SIGNOFF PASS) and the macro's short rows after about 65 minutes, with model_trim, model_match and the conversions still running, and the run of fcc10ed had not finished after 50 minutes. `.ci/run` runs the tests and both configurations side by side (`make -j 3 check`), with 16 runs at once in each configuration. ci_wall_time stands on the pending list with the causes.
+The whole `.ci/run` of 0af86ee took 2,047 s of wall time. On this design it takes far longer: the run of 1bf6634 had finished its core configuration (SIGNOFF PASS) and the macro's short rows after about 65 minutes, with model_trim, model_match and the conversions still running, and the run of fcc10ed was still in its faults after 95 minutes, with 12 model_trim samples and two model_match runs stopped at their time-outs of 30 and 40 minutes (now 40 and 80). The fast packet run now clocks only the last four cycles of its wait, which takes about 5 CPU minutes off each model_trim sample; the whole run has not been timed with it. `.ci/run` runs the tests and both configurations side by side (`make -j 3 check`), with 16 runs at once in each configuration. ci_wall_time stands on the pending list with the causes.
 
 ## Design runs
 
