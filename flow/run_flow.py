@@ -38,8 +38,12 @@ def run_flow(work, cores):
     flow_home = os.environ.get("FLOW_HOME")
     if not flow_home:
         raise FlowError("FLOW_HOME is not set")
+    # The stock flow's Makefile runs its stages one after another. Under `make -j 3 check` the outer
+    # make's MAKEFLAGS reached it and ran it in parallel, where it stopped at once with no rule for
+    # 2_1_floorplan.sdc, so the outer make's flags are not passed on.
+    env = {name: value for name, value in os.environ.items() if name not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
     run_logged(["make", "-C", flow_home, f"DESIGN_CONFIG={ROOT / 'flow/config.mk'}", f"WORK_HOME={work}",
-                f"NUM_CORES={cores}", "finish"], work / "flow.log")
+                f"NUM_CORES={cores}", "finish"], work / "flow.log", env)
 
 
 def metric(metrics, key, source):

@@ -177,12 +177,23 @@ xbias_diode iref_op iref_op 0 0 sg13_hv_nmos w=33.6u l=4u ng=8 m=1 as=7.644p ad=
 """
 
 
+# The offset is read at the end of a short transient from the operating point. At ss, -40 C and
+# low-power mode the operating point, which ngspice reached by its transient op after gmin and
+# source stepping failed, left vcm 0.76 mV from where the core holds it and gave an offset 0.66 mV
+# off in both chop states; 10 us of transient from there moved it to its settled value, which held
+# within 1 nV to 400 us. The offset at OFFSET_CHECK against that at OFFSET_SETTLE must agree within
+# OFFSET_DRIFT.
+OFFSET_STEP, OFFSET_CHECK, OFFSET_SETTLE = "0.5u", "20u", "30u"
+OFFSET_DRIFT = 2e-6
+
+
 def offset_deck(header, netlist, core_levels):
     """Op-amp offset in each mode and chop state at OFFSET_CELSIUS, and its DC gain.
 
     The circuit is that of opamp_offset, read from its deck. Newton starts each case from the core
     voltages of the front-end run at the same temperature and from the mode and chop levels, because
-    from the deck's own 25 C nodesets it went through gmin and source stepping away from 25 C.
+    from the deck's own 25 C nodesets it went through gmin and source stepping away from 25 C. Each
+    offset is read after a transient from that point (see OFFSET_SETTLE).
     """
     names = {node: f"ns_{index}" for index, node in enumerate(CORE_NODES)}
     params = ".param mode=1 " + " ".join(f"{name}=0" for name in names.values())
@@ -197,8 +208,12 @@ def offset_deck(header, netlist, core_levels):
                 tag = f"{mode}_chop{chop}_t{'m' if celsius < 0 else 'p'}{abs(celsius)}"
                 # reset puts back the deck's temperature, so the run's own comes after it
                 control += [f"alterparam chop={chop}", f"alterparam mode={int(mode == 'fast')}", "reset",
-                            f"option temp={celsius}", f"alter vfast_src dc={'$high' if mode == 'fast' else 0}", "op",
-                            "let offset = v(out) - v(vcm)", f"echo \"offset_{tag} = $&offset\""]
+                            f"option temp={celsius}", f"alter vfast_src dc={'$high' if mode == 'fast' else 0}",
+                            f"tran {OFFSET_STEP} {OFFSET_SETTLE}", "let offset = v(out) - v(vcm)",
+                            f"meas tran early find offset at={OFFSET_CHECK}",
+                            f"meas tran late find offset at={OFFSET_SETTLE}",
+                            "let drift = abs(late - early)",
+                            f"echo \"offset_{tag} = $&late\"", f"echo \"drift_{tag} = $&drift\"", "destroy all"]
     control += [f"alterparam {names[node]}={core_levels[order[0]][node]:.6f}" for node in CORE_NODES]
     for mode in ("fast", "lowpower"):
         control += [f"alterparam mode={int(mode == 'fast')}", "alterparam chop=0", "reset", f"option temp={order[0]}",
@@ -533,6 +548,10 @@ def parameters_from_runs(folder, corner_celsius, offset_log, packet_logs, offset
         for chop in (0, 1):
             tags = [f"offset_{mode}_chop{chop}_t{'m' if point < 0 else 'p'}{abs(point)}" for point in offset_celsius]
             values = figures(offset_log, tags, "offset run log")
+            drifts = figures(offset_log, [tag.replace("offset_", "drift_", 1) for tag in tags], "offset run log")
+            for name, drift in drifts.items():
+                if drift > OFFSET_DRIFT:
+                    raise BlockRunError(f"{name} = {drift:g} V: the offset had not settled at {OFFSET_SETTLE}")
             if len(offset_celsius) == 1:
                 c0, c1, c2 = values[tags[0]], 0.0, 0.0
             else:

@@ -85,3 +85,12 @@ The flow's own final report, with both corners in one session, gives 19.72 ns of
 The routed block is 144.8 um square with a core of 11,583 um2.
 It holds 429 cells: 55 flip-flops, 15 clock buffers and 2 clock inverters, 138 buffers from timing repair (98 of them inserted for hold after the clock tree) and the logic, with 1,362 fill cells beside them.
 The detailed router ended with no violation after three passes, and no net breaks the antenna rule.
+
+The flow under a parallel make
+------------------------------
+
+In the fresh-clone CI run of fcc10ed, which starts the checks with ``make -j 3 check``, the flow stopped within a second with "No rule to make target ... 2_1_floorplan.sdc", and the three flow rows, which are not on the pending list, had no value.
+The landing CI of 1550ec1 ended with the macro's configuration at SIGNOFF FAIL on its spec rows; the part of its output that reached us does not name the rows.
+The outer make's ``MAKEFLAGS`` reached the stock flow's make through signoff and ``run_flow.py``, and ran it in parallel, which its stage rules do not allow ("Waiting for unfinished jobs" in its log).
+Started from a recipe of a ``make -j 3``, the former ``run_flow.py`` stopped in the same way; with a made-up ``MAKEFLAGS`` whose jobserver did not exist it ran through, which is why runs outside CI did not show it.
+``run_flow.py`` now drops ``MAKEFLAGS``, ``MFLAGS`` and ``MAKELEVEL`` from the flow's environment, and from the same ``make -j 3`` recipe the flow went through every stage with no routing violation and the slacks above (design run).

@@ -67,8 +67,8 @@ The defaults typed into the model are from the tt runs named in its comments.
      - the same sweep at 2.97 and 3.63 V
      - mean slope over temperature
    * - a_0, a_1, a_2 for fast and low-power, chop low and high
-     - the circuit of opamp_offset (op-amp in unity gain through a reset switch, on ptat_core) at -40, 25, 85 and 125 C
-     - quadratic least squares
+     - the circuit of opamp_offset (op-amp in unity gain through a reset switch, on ptat_core) at -40, 25, 85 and 125 C, each read at the end of 30 us of transient from its operating point
+     - quadratic least squares; the run fails if the offset moves by more than 2 uV from 20 to 30 us
    * - A fast and low-power
      - the same circuit, AC at 0.1 Hz with a current into vcm
      - vint/(vcm − vg)

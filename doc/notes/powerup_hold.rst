@@ -53,6 +53,12 @@ tt          rail   45.0 us     5.04 mV       4.65 mV        0.40 mV
 In the railed case at slow_cold vint is at 1.20 V and vcm at 1.18 V 0.2 us after the start, because the hold closes the reset as soon as the switch driver has a supply.
 On the resized PTAT core the railed case stops at slow_cold on its first timepoint ('timestep too small' on Q2 of the core), because its initial conditions for the core's nodes were set for the former core at 25 C; the two ramp cases there give vcm 3.16 and 3.10 mV from the replica, vint 2.71 and 3.86 mV from vcm and 2.21 and 2.71 mV before the first clock edge.
 The rows stand in signoff/pending until the railed case's initial conditions follow the present core.
+Two more starts were tried at slow_cold (design runs, not committed), and both gave no value:
+
+- ``uic`` from the core and front-end levels that the first case reaches at this corner before its clock starts (pbias 1.641 V, iref_op 0.663 V and the core's internal nodes), read in the same deck: Q2 of the core stopped the first timepoint as before, which points at the nodes that ``uic`` leaves at zero (the transistors' internal nodes among them) rather than at the levels.
+- No ``uic``: an operating point with vint, vcm and ``bias_ok_hv`` held at the railed values and Newton started from those levels by nodesets. gmin stepping, source stepping and the transient fallback all failed.
+
+The railed case therefore still gives no value at slow_cold after three attempts, and the committed deck is the one of the first attempt, which gives values at fast_hot and tt.
 The vcm figure is mostly the systematic difference between the three follower devices and the replica, and the vint figure is read on a phase-1 edge, where the comparator's kickback adds a few millivolts.
 
 Each run takes about three CPU minutes, most of it in the clocked cycles after the start, at the reltol of 1e-4 and trtol of 1 that the start-up needs (at reltol 3e-4, or at trtol 7, Q2 of the core stopped the run with 'timestep too small').
