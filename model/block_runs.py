@@ -267,13 +267,16 @@ CHARGE_TIMING = (("pwl(0 0 {10/fclk+200n} 0 {10/fclk+200n+edge} {vddd}", "pwl(0 
                  ("{14.6/fclk}", "{(first_run+0.6)/fclk}"))
 
 
-# Attempts of the packet run: integrator_charge's own 5 us ramp under gear, a 7 us ramp, and
-# trapezoidal integration
-PACKET_ATTEMPTS = (("5u", "gear"), ("7u", "gear"), ("5u", "trap"))
+# Attempts of the packet run: integrator_charge's own 5 us ramp under gear at its reltol of 1e-4,
+# the same at reltol 5e-5, a 7 us ramp, and trapezoidal integration. In the CI run of dac0dfe
+# tt sample 4 stopped at 32.0006 us, on a falling clock edge in the second packet, with 'timestep too
+# small' on Q2 of the PTAT core under gear on both ramps, and in the ramp under trap; at reltol
+# 5e-5 (or with 3 ns clock edges) it ran through, and the two gave the same packets within 2 uV.
+PACKET_ATTEMPTS = (("5u", "gear", "1e-4"), ("5u", "gear", "5e-5"), ("7u", "gear", "1e-4"), ("5u", "trap", "1e-4"))
 CHARGE_OPTION = ".option method=gear reltol=1e-4 klu gmin=1e-11 trtol=1"
 
 
-def packet_deck(header, netlist, mode, ramp="5u", method="gear"):
+def packet_deck(header, netlist, mode, ramp="5u", method="gear", reltol="1e-4"):
     """A few integrator cycles on the blocks of integrator_charge, with a short start-up.
 
     The circuit is read from the integrator_charge deck, with its reset held from the start and
@@ -295,7 +298,8 @@ def packet_deck(header, netlist, mode, ramp="5u", method="gear"):
         circuit = circuit.replace(f"pwl(0 0 5u {{{supply}}}", f"pwl(0 0 {ramp} {{{supply}}}")
     if CHARGE_OPTION not in circuit:
         raise BlockRunError(f"integrator_charge no longer holds '{CHARGE_OPTION}'")
-    circuit = circuit.replace(CHARGE_OPTION, CHARGE_OPTION.replace("method=gear", f"method={method}"))
+    circuit = circuit.replace(CHARGE_OPTION, CHARGE_OPTION.replace("method=gear", f"method={method}")
+                              .replace("reltol=1e-4", f"reltol={reltol}"))
     first_run = timing["first_run"]
     stdcells = KIT / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
     return f"""Gostherm model blocks, integrator packets in {mode} mode
@@ -599,20 +603,20 @@ def write_parameters(path, params):
 
 
 def packet_run(folder, header, netlist, mode):
-    """The packet run, tried again on a longer ramp and then with trapezoidal integration when it
-    stops on a timestep.
+    """The packet run, tried again at a tighter reltol, on a longer ramp and then with trapezoidal
+    integration when it stops on a timestep (see PACKET_ATTEMPTS).
 
     At fast_hot Q2 of the PTAT core stopped one mismatch sample in the 5 us ramp, which ran on a
     7 us ramp, and four more on clock edges under gear on both ramps. Trapezoidal runs of those went
     through, and on a sample that ran both ways the packets agreed within 6 uV of 74 mV.
     """
-    for attempt, (ramp, method) in enumerate(PACKET_ATTEMPTS):
+    for attempt, (ramp, method, reltol) in enumerate(PACKET_ATTEMPTS):
         try:
-            return simulate(folder, f"packet_{mode}", packet_deck(header, netlist, mode, ramp, method))
+            return simulate(folder, f"packet_{mode}", packet_deck(header, netlist, mode, ramp, method, reltol))
         except BlockRunError as error:
             if "timestep too small" not in str(error).lower() or attempt == len(PACKET_ATTEMPTS) - 1:
                 raise
-            Path(folder, f"packet_{mode}.log").rename(Path(folder, f"packet_{mode}_{method}_{ramp}.log"))
+            Path(folder, f"packet_{mode}.log").rename(Path(folder, f"packet_{mode}_{method}_{ramp}_{reltol}.log"))
     raise BlockRunError(f"no packet run in {mode} mode")
 
 

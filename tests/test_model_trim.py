@@ -287,6 +287,8 @@ def test_packet_deck_moves_the_windows_and_sets_the_method():
     fast = runs.packet_deck("header.spice", "cells.spice", "fast")
     assert "method=gear reltol=1e-4" in fast
     assert ".param first_run=30 clock_start=26" in fast
+    tight = runs.packet_deck("header.spice", "cells.spice", "fast", reltol="5e-5")
+    assert ".option method=gear reltol=5e-5 klu" in tight and "reltol=1e-4" not in tight
 
 
 def test_conversion_deck_includes_the_sign_off_files():

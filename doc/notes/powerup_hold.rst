@@ -58,7 +58,9 @@ Two more starts were tried at slow_cold (design runs, not committed), and both g
 - ``uic`` from the core and front-end levels that the first case reaches at this corner before its clock starts (pbias 1.641 V, iref_op 0.663 V and the core's internal nodes), read in the same deck: Q2 of the core stopped the first timepoint as before, which points at the nodes that ``uic`` leaves at zero (the transistors' internal nodes among them) rather than at the levels.
 - No ``uic``: an operating point with vint, vcm and ``bias_ok_hv`` held at the railed values and Newton started from those levels by nodesets. gmin stepping, source stepping and the transient fallback all failed.
 
-The railed case therefore still gives no value at slow_cold after three attempts, and the committed deck is the one of the first attempt, which gives values at fast_hot and tt.
+A fourth try reached the railed state from the ramp instead: a bench PMOS from vdda pulled vint up until 12 us, while the hold kept the reset closed. At 10 um wide it moved vint to 1.16 V at 8 us, and at 200 um to 2.14 V, but the op-amp's output stage, in unity gain through the reset switch, took vint back to 1.34 V by 11.9 us as its bias came up, so vint never stood near vdda with vcm at vdda - 0.65 V (design runs at slow_cold, not committed).
+
+The railed case therefore still gives no value at slow_cold after four attempts, and the committed deck is the one of the first attempt, which gives values at fast_hot and tt.
 The vcm figure is mostly the systematic difference between the three follower devices and the replica, and the vint figure is read on a phase-1 edge, where the comparator's kickback adds a few millivolts.
 
 Each run takes about three CPU minutes, most of it in the clocked cycles after the start, at the reltol of 1e-4 and trtol of 1 that the start-up needs (at reltol 3e-4, or at trtol 7, Q2 of the core stopped the run with 'timestep too small').
