@@ -210,9 +210,8 @@ pair of codes for each mode because the two modes settle differently:
 The error left after this trim over -40 to 125 C is the specification's first row (2.5 C). It is
 the figure of the real-number model's trim runs (model_trim), which take the model's parameters
 from block simulations of the same corner and mismatch sample, trim at 3.3 V and read at 2.97,
-3.3 and 3.63 V. Over ten mismatch samples the worst error is 1.81 C at tt and 2.09 C at
-slow_cold, and 1.29 C at fast_hot over nine samples (one sample gave no value, see the pending
-list). The front end alone, swept at tt on the schematic outside CI, leaves at most 0.18 K of
+3.3 and 3.63 V. In CI 27b91a9 the worst error over ten mismatch samples is 1.88 C at tt, 1.95 C at
+slow_cold and 1.94 C at fast_hot, within the stretch goal of 2.0 C. The front end alone, swept at tt on the schematic outside CI, leaves at most 0.18 K of
 curvature after the same trim at α = 7.
 
 .. figure:: trim_error.png
@@ -288,10 +287,10 @@ Electrical characteristics
 
 The figures come from the signoff reports of CI runs in the configurations gostherm (the macro)
 and core (the drawn op-amp and capacitor network), or from single runs of a testbench with
-``signoff sim`` (design runs), as the run column says. CI 5759820 ran the design before the bias
-hold and the resized PTAT core, and its figures stand only where this design has not run yet.
-CI 1bf6634 and CI fcc10ed ran this design; the second had not finished when this table was
-written. Each row is one row of the
+``signoff sim`` (design runs), as the run column says. CI dac0dfe is a fresh-clone ``.ci/run`` of
+commit dac0dfe, which ran to its end; its one failure was model_trim's tt sample 4, whose packet
+run stopped on a timestep and which the next commit runs again at a tighter reltol; CI 27b91a9 is
+the fresh-clone run of that commit. Each row is one row of the
 specification's limits, and the run column names the configuration and the testbench. "Extracted
 core" means that the op-amp and the capacitor network are simulated from their extracted layouts
 (capacitance only) and every other block from its schematic with junction areas and estimated wire
@@ -312,43 +311,43 @@ loads. "Model" means the real-number SystemVerilog model. The worst over mismatc
    * - trim_error
      - Error after two-point trim at 25 and 105 C, -40 to 125 C, both modes, 10 mismatch samples
      - ≤ 2.5 C
-     - 0.16 to 0.96 C over 6 samples
-     - 1.85 to 2.99 C over 4 samples, not met
-     - not finished
+     - 0.19 to 1.88 C
+     - 0.27 to 1.95 C
+     - 0.21 to 1.94 C
      - model
-     - CI fcc10ed, gostherm, model_trim
+     - CI 27b91a9, gostherm, model_trim
    * - trim_error_stretch
      - The same, stretch goal
      - ≤ 2.0 C
-     - 0.16 to 0.96 C over 6 samples
-     - not met
-     - not finished
+     - as trim_error
+     - as trim_error
+     - as trim_error
      - model
-     - CI fcc10ed, gostherm, model_trim
+     - CI 27b91a9, gostherm, model_trim
    * - model_match
      - Code of a 128-cycle conversion at 25 C, model against transistors
      - ≤ 2 counts
      - 0
-     - 0
+     - 1
      - 0
      - model and extracted core
-     - CI 5759820, gostherm, model_match
+     - CI dac0dfe, gostherm, model_match
    * - conversion_fast
      - Code of a 128-cycle fast conversion against 128·μ of the same run
      - ≤ 2 counts
-     - 0.53
-     - 0.230 (CI 5759820)
-     - 0.600 (CI 5759820)
+     - 0.530
+     - 0.236
+     - 0.538
      - extracted core
-     - design run at tt, gostherm, conversion_fast
+     - CI dac0dfe, gostherm, conversion_fast
    * - conversion_lowpower
      - The same in low-power mode
      - ≤ 2 counts
-     - 0.565
+     - 0.540
      -
      -
      - extracted core
-     - CI 5759820, gostherm, conversion_lowpower
+     - CI dac0dfe, gostherm, conversion_lowpower
    * - gbw_fast
      - Fast-mode op-amp gain-bandwidth into 2 pF
      - ≥ 5 MHz
@@ -356,7 +355,7 @@ loads. "Model" means the real-number SystemVerilog model. The worst over mismatc
      - 9.67 MHz
      - 13.88 MHz
      - extracted core
-     - CI 1bf6634, core, opamp_ac
+     - CI dac0dfe, core and gostherm, opamp_ac
    * - pm_fast
      - Fast-mode phase margin at the integrator's feedback factor into 2 pF, lowest over the
        integrator and chop states
@@ -365,7 +364,7 @@ loads. "Model" means the real-number SystemVerilog model. The worst over mismatc
      - 67.6 deg
      - 63.3 deg
      - extracted core
-     - CI 1bf6634, core, opamp_ac
+     - CI dac0dfe, core and gostherm, opamp_ac
    * - pm_lowpower
      - The same in low-power mode
      - ≥ 60 deg
@@ -373,7 +372,7 @@ loads. "Model" means the real-number SystemVerilog model. The worst over mismatc
      - 65.4 deg
      - 62.4 deg
      - extracted core
-     - CI 1bf6634, core, opamp_ac
+     - CI dac0dfe, core and gostherm, opamp_ac
    * - offset_sigma
      - Op-amp input offset sigma before trim, 30 mismatch samples
      - ≤ 3 mV
@@ -381,7 +380,7 @@ loads. "Model" means the real-number SystemVerilog model. The worst over mismatc
      -
      -
      - extracted core
-     - design run, gostherm, opamp_offset
+     - CI dac0dfe, gostherm, opamp_offset
    * - startup
      - PTAT core settled after the supply ramp, least to greatest over vdda 2.97 and 3.63 V and
        -40 and 125 C
@@ -390,7 +389,7 @@ loads. "Model" means the real-number SystemVerilog model. The worst over mismatc
      - 9.37 to 11.16 us
      - 8.33 to 9.98 us
      - schematic, extracted op-amp as load
-     - CI 1bf6634, gostherm, ptat_startup
+     - CI dac0dfe, gostherm, ptat_startup
    * - supply_fast
      - Supply current in fast mode, vdda and vddd summed
      - ≤ 120 uA
@@ -398,7 +397,7 @@ loads. "Model" means the real-number SystemVerilog model. The worst over mismatc
      -
      -
      - extracted core
-     - design run, gostherm, supply
+     - CI dac0dfe, gostherm, supply
    * - supply_lowpower
      - Supply current in low-power mode, vdda and vddd summed
      - ≤ 30 uA
@@ -406,7 +405,7 @@ loads. "Model" means the real-number SystemVerilog model. The worst over mismatc
      -
      -
      - extracted core
-     - design run, gostherm, supply
+     - CI dac0dfe, gostherm, supply
    * - logic_bench
      - Failed checks of the self-checking bench of the conversion control around the model
      - 0 checks
@@ -414,7 +413,7 @@ loads. "Model" means the real-number SystemVerilog model. The worst over mismatc
      -
      -
      - model
-     - CI 5759820, gostherm, logic_bench
+     - CI dac0dfe, gostherm, logic_bench
    * - logic_reset
      - Outputs unknown after reset in Icarus
      - 0 outputs
@@ -422,7 +421,7 @@ loads. "Model" means the real-number SystemVerilog model. The worst over mismatc
      -
      -
      - RTL
-     - CI 5759820, gostherm, logic_reset
+     - CI dac0dfe, gostherm, logic_reset
    * - route_violations
      - Routing violations of the logic in the kit's stock OpenROAD flow
      - 0
@@ -430,15 +429,15 @@ loads. "Model" means the real-number SystemVerilog model. The worst over mismatc
      -
      -
      - routed logic
-     - CI 5759820, gostherm, flow
+     - CI dac0dfe, gostherm, flow
    * - slack_slow
      - Worst setup or hold slack at the slow corner with a 5% derate
      - ≥ 0 ns
-     - 0.533
+     - 0.534
      -
      -
      - routed logic
-     - CI 5759820, gostherm, flow
+     - CI dac0dfe, gostherm, flow
    * - slack_fast
      - Worst setup or hold slack at the fast corner with a 5% derate
      - ≥ 0 ns
@@ -446,7 +445,7 @@ loads. "Model" means the real-number SystemVerilog model. The worst over mismatc
      -
      -
      - routed logic
-     - CI 5759820, gostherm, flow
+     - CI dac0dfe, gostherm, flow
    * - gbw_fast (core)
      - Fast-mode op-amp gain-bandwidth into 2 pF
      - ≥ 5 MHz
@@ -454,7 +453,7 @@ loads. "Model" means the real-number SystemVerilog model. The worst over mismatc
      - 9.67 MHz
      - 13.88 MHz
      - extracted core
-     - CI 1bf6634, core, opamp_ac
+     - CI dac0dfe, core, opamp_ac
    * - pm_fast (core)
      - Fast-mode phase margin, lowest over the integrator and chop states
      - ≥ 60 deg
@@ -462,7 +461,7 @@ loads. "Model" means the real-number SystemVerilog model. The worst over mismatc
      - 67.6 deg
      - 63.3 deg
      - extracted core
-     - CI 1bf6634, core, opamp_ac
+     - CI dac0dfe, core, opamp_ac
    * - pm_lowpower (core)
      - Low-power phase margin, lowest over the integrator and chop states
      - ≥ 60 deg
@@ -470,7 +469,7 @@ loads. "Model" means the real-number SystemVerilog model. The worst over mismatc
      - 65.4 deg
      - 62.4 deg
      - extracted core
-     - CI 1bf6634, core, opamp_ac
+     - CI dac0dfe, core, opamp_ac
 
 The logic, reset and flow rows run at one setting, listed under tt. The low-power conversion, the
 offset and the supply current run at tt alone.
@@ -496,20 +495,20 @@ ground.
      - 0.0050 K
      - extracted core
      - worst of 30
-     - CI 1bf6634, gostherm, leakage_drift
+     - CI dac0dfe, gostherm, leakage_drift
 
 Further figures from the same runs, with no limit of their own:
 
 - The analog error of the 128-cycle conversions (the code plus the integrator's residue against
-  128·μ) is 0.088, 0.089 and 0.098 count fast at tt, slow_cold and fast_hot, and 0.063 count in
-  low-power mode at tt. The rest of each code error is quantisation.
-- The low-power gain-bandwidth is 1.247, 1.008 and 1.499 MHz at tt, slow_cold and fast_hot. The DC
-  gain, read from the loop gain at β = 1, is 83.8, 84.1 and 82.9 dB fast and 86.2, 86.5 and
-  85.3 dB low-power.
+  128·μ) is 0.088, 0.089 and 0.101 count fast at tt, slow_cold and fast_hot, and 0.064 count in
+  low-power mode at tt (CI dac0dfe). The rest of each code error is quantisation.
+- The low-power gain-bandwidth is 1.214, 1.012 and 1.449 MHz at tt, slow_cold and fast_hot. The DC
+  gain, read from the loop gain at β = 1, is 83.8, 84.1 and 82.9 dB fast and 86.3, 86.5 and
+  85.4 dB low-power (CI dac0dfe, core, opamp_ac).
 - Of the supply current at tt, vdda draws 109.78 uA fast and 23.666 uA low-power, and vddd
   1.088 uA and 0.144 uA (design run of the supply bench). Over 30 mismatch samples at tt the fast
   current has a mean of 110.7 uA and a sigma of 2.35 uA (highest 116.3 uA), and the low-power
-  current 23.74 uA and 0.52 uA (highest 24.83 uA) (CI 1bf6634, supply_mismatch).
+  current 23.74 uA and 0.52 uA (highest 24.83 uA) (CI dac0dfe, supply_mismatch).
 
 Op-amp loop gain
 ~~~~~~~~~~~~~~~~

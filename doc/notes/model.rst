@@ -76,8 +76,8 @@ The defaults typed into the model are from the tt runs named in its comments.
      - the circuit of sc_leakage, DC sweep 25 to 125 C with vg at vcm and at vcm ± 4.5 mV
      - values at 125 C, and a log-linear fit of G
    * - ε_packet for each branch and mode
-     - the circuit of integrator_charge, clocked from the start of the supply ramp with the integrator reset through the bias wait, then one VBE and one PTAT packet, in each mode at the corner temperature
-     - the step of vint against −(C_sel/C_int)·(ΔV − V_os), with V_os read at the end of that run's own reset; a run that stops on a timestep in its 5 us supply ramp is run once more on a 7 us ramp
+     - the circuit of integrator_charge, with the integrator reset from the start of the supply ramp through a 30 us bias wait and the clock from the ramp's start in low-power mode and over the last four cycles of the wait in fast mode, then one VBE and one PTAT packet, in each mode at the corner temperature
+     - the step of vint against −(C_sel/C_int)·(ΔV − V_os), with V_os read at the end of that run's own reset; a run that stops with 'timestep too small' is run again at reltol 5e-5, then on a 7 us ramp, then with trapezoidal integration
    * - C_vbe, C_ptat, C_int
      - drawn units of sc_network (2, 14, 16)
      - a model parameter for the capacitor-ratio runs

@@ -27,3 +27,7 @@ The two runs were the larger part of model_trim's 111 to 165 CPU seconds a sampl
 The first version of the benches also failed on the line 'doAnalyses: pause requested', which ngspice prints when the conversion deck stops at 6 us to raise xtrtol, and which is no error.
 
 One fast_hot sample (sample 3 of the ten that CI runs) gave no value, because vcm had not recovered from the open power-up when the reset ended. The note on the power-up of the model's packet run gives the cause and the fix.
+
+In the CI run of dac0dfe, tt sample 4 gave no value: its fast packet run stopped with 'timestep too small' on Q2 of the PTAT core at 32.0006 us, 0.6 ns after the falling clock edge inside the second packet, under gear on the 5 us and on the 7 us ramp, and in the supply ramp (2.78 us) under trapezoidal integration.
+The same deck under gear went through at reltol 5e-5 and, apart from that, with 3 ns edges on the clock source; both gave the same packets within 2 uV (step_0 -89.010 and -89.008 mV, step_1 48.314 mV). With the longest step cut to 50 ns, or with xtrtol 7 after 20 us, it stopped at the same edge (design runs on that sample's deck).
+The packet run is now tried again at reltol 5e-5 before the longer ramp, so the tighter tolerance costs time only where the first run stops.
