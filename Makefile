@@ -11,7 +11,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml signoff/crossings.toml signoff/powerup_mismatch.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all build python netlists logic model conversion check tests signoff pending clean
-.PHONY: design_runs duty_runs ratio_runs late_supply mode_change bias_dip powerup_mismatch crossings
+.PHONY: design_runs duty_runs ratio_runs late_supply mode_change bias_dip powerup_mismatch crossings packet_runs
 
 all: conversion
 
@@ -77,10 +77,14 @@ conversion: build
 
 # CHECKS
 # .ci/run starts the tests and the configurations side by side with make -j.
-# signoff hands out its runs in the order of the locked rows, so each
-# configuration takes twice as many runs at once as there are cores, and the
-# conversions and the supply bench behind the 30 model_trim samples start sooner.
-SIGNOFF_RUNS ?= 16
+# signoff hands out its runs in the order of the locked rows, and the 30
+# model_trim samples come first, so the macro's configuration takes 40 runs at
+# once: the transistor conversions, its longest runs, start at once beside the
+# samples, whose simulations run niced and mostly wait for their corner's shared
+# packet run. The drawn core's configuration takes 8.
+SIGNOFF_RUNS ?= 40
+CORE_RUNS ?= 8
+signoff-core: SIGNOFF_RUNS = $(CORE_RUNS)
 
 check: tests signoff
 	@$(MAKE) --no-print-directory pending
@@ -100,7 +104,7 @@ RUNS := build/design_runs
 CROSSINGS := slow_cold_high,fast_hot_low,tt_passives_high,tt_passives_low
 CROSSING_BENCHES := ptat_startup opamp_ac opamp_offset comparator_decision switch_timing sc_leakage vcm_kick integrator_charge
 
-design_runs: duty_runs ratio_runs late_supply mode_change bias_dip
+design_runs: duty_runs ratio_runs late_supply mode_change bias_dip packet_runs
 
 # The 55% run stops with 'timestep too small' on the PTAT core's Q2, so 54.9% is run as well
 duty_runs: build
@@ -125,6 +129,13 @@ bias_dip: build
 
 mode_change: build
 	signoff sim -j 1 signoff/gostherm.toml mode_change --corner tt --out $(RUNS)/mode_change
+
+# model_trim at tt over 10 samples with each sample's own packet runs, and as CI runs it, with the
+# corner's nominal packet runs and each sample's capacitor ratios (see the model note)
+packet_runs: build
+	signoff sim -j 2 signoff/gostherm.toml model_trim --corner tt --samples 10 --at own_packets=1 \
+	  --out $(RUNS)/model_trim_own_packets
+	signoff sim -j 2 signoff/gostherm.toml model_trim --corner tt --samples 10 --out $(RUNS)/model_trim_shared_packets
 
 crossings: build
 	@for bench in $(CROSSING_BENCHES); do \

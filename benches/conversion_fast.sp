@@ -46,6 +46,15 @@ stop when time > 6u
 tran 20n 170u 0 100n
 delete all
 set xtrtol=7
+* The run stops three cycles after done rises, which leaves the phase-2 window
+* (to two cycles after run falls) and the code read after done inside it; a
+* conversion that gives no done runs to the end and fails below.
+set half_value = "$&half"
+stop when v(done) > $half_value
+resume
+delete all
+let t_stop = time[length(time) - 1] + 3 * tclk
+stop when time > $&t_stop
 resume
 
 

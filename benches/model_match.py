@@ -20,9 +20,10 @@ def main():
             conversion = pool.submit(block_runs.conversion_run, folder, header, netlist)
             vvp = pool.submit(block_runs.compile_model, folder, True)
             # the model runs at the corner's own temperature, so the offset is read there alone
-            offset_log, packet_logs = block_runs.run_block_decks(folder, header, netlist, celsius, pool, ("fast",),
-                                                                 (celsius,))
-            params, analog = block_runs.parameters_from_runs(folder, celsius, offset_log, packet_logs, (celsius,))
+            offset_log, packet_logs, ratio_errors = block_runs.run_block_decks(folder, header, netlist, celsius, pool,
+                                                                               ("fast",), (celsius,))
+            params, analog = block_runs.parameters_from_runs(folder, celsius, offset_log, packet_logs, ratio_errors,
+                                                             (celsius,))
             params_path = folder / "model_params.txt"
             block_runs.write_parameters(params_path, params)
             model_code, mu = block_runs.run_model(vvp.result(), params_path, celsius, supply, True)

@@ -21,11 +21,16 @@ def main():
     try:
         if not block_runs.MODEL_PROGRAM.exists():
             raise OSError(f"{block_runs.MODEL_PROGRAM} is missing, run make build")
-        # One worker beside this process, because signoff runs the samples side by side
-        with ThreadPoolExecutor(max_workers=1) as pool:
+        # Two workers beside this process, for the corner's two nominal packet runs, which one sample
+        # runs while the others wait for it
+        with ThreadPoolExecutor(max_workers=2) as pool:
             corner_celsius = round(float(os.environ['SIGNOFF_TEMP']))
-            offset_log, packet_logs = block_runs.run_block_decks(folder, header, netlist, corner_celsius, pool)
-            params, analog = block_runs.parameters_from_runs(folder, corner_celsius, offset_log, packet_logs)
+            # --at own_packets=1 gives each sample its own packet runs (a design run)
+            own_packets = os.environ.get("SIGNOFF_OWN_PACKETS", "0") not in ("0", "")
+            offset_log, packet_logs, ratio_errors = block_runs.run_block_decks(folder, header, netlist, corner_celsius,
+                                                                               pool, own_packets=own_packets)
+            params, analog = block_runs.parameters_from_runs(folder, corner_celsius, offset_log, packet_logs,
+                                                             ratio_errors)
             params.update({name: float(os.environ[f"SIGNOFF_{name.upper()}"])
                            for name in SETTABLE if f"SIGNOFF_{name.upper()}" in os.environ})
             params_path = folder / "model_params.txt"

@@ -1,4 +1,6 @@
 """Block simulations that give the real-number model its parameters, and the fits that read them."""
+import fcntl
+import hashlib
 import math
 import os
 import re
@@ -41,11 +43,18 @@ def spiceinit(folder):
     (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-def simulate(folder, name, deck, strict=True):
+# The block runs yield the cores to the transistor conversions, which are the longest runs of the
+# sign-off: the samples of model_trim and the block runs of model_match run at this niceness, and
+# the transistor conversion of model_match at the default.
+BLOCK_NICENESS = 10
+
+
+def simulate(folder, name, deck, strict=True, niceness=BLOCK_NICENESS):
     """Runs one deck; strict also fails it on any error line that ngspice printed and went on from."""
     folder = Path(folder)
     (folder / f"{name}.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=subprocess.PIPE,
+    command = ["nice", "-n", str(niceness), "ngspice", "-b", f"{name}.sp"] if niceness else ["ngspice", "-b", f"{name}.sp"]
+    result = subprocess.run(command, cwd=folder, stdout=subprocess.PIPE,
                             stderr=subprocess.STDOUT, text=True)
     log = result.stdout
     (folder / f"{name}.log").write_text(log)
@@ -520,8 +529,12 @@ def core_levels(folder, corner_celsius, offset_celsius=OFFSET_CELSIUS):
             for celsius in offset_celsius}
 
 
-def parameters_from_runs(folder, corner_celsius, offset_log, packet_logs, offset_celsius=OFFSET_CELSIUS):
-    """Model parameters from the block runs in folder, and the analog figures to print beside them."""
+def parameters_from_runs(folder, corner_celsius, offset_log, packet_logs, ratio_errors, offset_celsius=OFFSET_CELSIUS):
+    """Model parameters from the block runs in folder, and the analog figures to print beside them.
+
+    The packet errors are those of the nominal packet runs in packet_logs, with the sample's own
+    capacitor ratio errors added.
+    """
     nominal = read_sweep(folder, "nominal", corner_celsius)[:, 0, :]
     celsius = np.array(SWEEP_CELSIUS, dtype=float)
     kelvin = celsius + KELVIN
@@ -591,10 +604,14 @@ def parameters_from_runs(folder, corner_celsius, offset_log, packet_logs, offset
                                               [values[f"vbe_{index}"] for index in range(PACKET_CYCLES)],
                                               [values[f"dvbe_{index}"] for index in range(PACKET_CYCLES)],
                                               values["offset_v"])
+        vbe_error = (1 + vbe_error) * (1 + ratio_errors["vbe"]) - 1
+        ptat_error = (1 + ptat_error) * (1 + ratio_errors["ptat"]) - 1
         params[f"packet_error_vbe_{mode}"] = vbe_error
         params[f"packet_error_ptat_{mode}"] = ptat_error
         analog[f"packet_error_vbe_{mode}"] = vbe_error
         analog[f"packet_error_ptat_{mode}"] = ptat_error
+    analog["capacitor_error_vbe"] = ratio_errors["vbe"]
+    analog["capacitor_error_ptat"] = ratio_errors["ptat"]
     return params, analog
 
 
@@ -620,15 +637,162 @@ def packet_run(folder, header, netlist, mode):
     raise BlockRunError(f"no packet run in {mode} mode")
 
 
+# SHARED PACKET RUNS
+# The packet run is the long one of the block runs (about 2.5 CPU minutes fast and 2.3 low-power at
+# tt), so each corner runs it once on its nominal netlist, and each mismatch sample adds the error of
+# its own capacitor ratios, read from the same circuit as its own packet run would parse (see the
+# note on the model). The nominal runs are kept under PACKET_CACHE, in a folder named by the hash of
+# everything the deck reads, and a lock lets the samples of a corner, which signoff runs side by
+# side, wait for the one that runs it.
+PACKET_CACHE = ROOT / "build/packet_runs"
+MISMATCH_SUFFIX = "_mismatch"
+
+
+def nominal_header(text):
+    """The sign-off header of a mismatch sample without its mismatch: the kit's sections without
+    _mismatch, no seed, and no comment lines, which name the sample."""
+    lines = []
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words and words[0].lower() == ".lib" and words[-1].lower().endswith(MISMATCH_SUFFIX):
+            line = line.rstrip()[:-len(MISMATCH_SUFFIX)]
+        elif words and words[0].lower() == ".option":
+            line = re.sub(r"\bseed\s*=\s*\S+\s*", "", line, flags=re.I)
+        lines.append(line)
+    nominal = "\n".join(lines) + "\n"
+    if re.search(r"mismatch|\bseed\b", nominal, re.I):
+        raise BlockRunError("the sign-off header holds mismatch that the nominal header does not remove")
+    return nominal
+
+
+def shared_packet_folder(header, netlist):
+    """The cache folder of the nominal packet runs for this header and netlist, with both copied in."""
+    header_text = nominal_header(Path(header).read_text())
+    netlist_text = Path(netlist).read_text()
+    digest = hashlib.sha256()
+    for part in (header_text, netlist_text, (ROOT / "spice/integrator.spice").read_text(),
+                 *(packet_deck("header.spice", "cells.spice", mode, *attempt)
+                   for mode in PACKET_TIMING for attempt in PACKET_ATTEMPTS)):
+        digest.update(part.encode())
+        digest.update(b"\0")
+    folder = PACKET_CACHE / digest.hexdigest()[:20]
+    folder.mkdir(parents=True, exist_ok=True)
+    with open(folder / "lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        for name, text in (("header.spice", header_text), ("cells.spice", netlist_text)):
+            if not (folder / name).exists() or (folder / name).read_text() != text:
+                (folder / name).write_text(text)
+        if not (folder / ".spiceinit").exists():
+            spiceinit(folder)
+    return folder
+
+
+def shared_packet_run(folder, header, netlist, mode):
+    """The nominal packet run of mode, run here or by another sample; its log is copied into folder."""
+    shared = shared_packet_folder(header, netlist)
+    done = shared / f"packet_{mode}.done"
+    with open(shared / f"packet_{mode}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if not done.exists():
+            packet_run(shared, shared / "header.spice", shared / "cells.spice", mode)
+            done.write_text("")
+    log = (shared / f"packet_{mode}.log").read_text()
+    (Path(folder) / f"packet_{mode}_nominal.log").write_text(log)
+    return log
+
+
+# CAPACITOR RATIOS OF A SAMPLE
+# Drawn groups of sc_network by the nodes of their plates, as in the schematic and the layout
+CAPACITOR_GROUPS = {("vbe_bot", "vbe_top"): "vbe", ("ptat_bot", "ptat_top"): "ptat", ("vg", "vint"): "int"}
+
+
+def capacitor_deck(header, netlist):
+    """The fast packet deck's circuit, parsed as the packet run would parse it, so that its capacitors
+    carry the same mismatch draws; a 2 ps step from zero sets the devices up without an operating point."""
+    deck = packet_deck(header, netlist, "fast")
+    circuit = deck[:deck.index("\n.control")]
+    return f"{circuit}\n.control\ntran 1p 2p uic\nshow c : capacitance\n.endc\n.end\n"
+
+
+def capacitor_values(log):
+    """Capacitance of each capacitor in the log of 'show c : capacitance', by device name."""
+    values, names = {}, None
+    for line in log.splitlines():
+        words = line.split()
+        if words[:1] == ["device"]:
+            names = words[1:]
+        elif words[:1] == ["capacitance"] and names is not None:
+            if len(words) - 1 != len(names):
+                raise BlockRunError(f"{len(names)} capacitors and {len(words) - 1} values in a line of the capacitor run")
+            values.update(zip(names, map(float, words[1:])))
+            names = None
+    return values
+
+
+def capacitor_units(netlist):
+    """Instance names of the kit capacitors of sc_network in netlist, by group."""
+    groups, inside = {group: [] for group in CAPACITOR_GROUPS.values()}, False
+    for line in Path(netlist).read_text().splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1] == "sc_network"
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside and "cap_cmim" in (word.lower() for word in words):
+            group = CAPACITOR_GROUPS.get((words[1], words[2]))
+            if group:
+                groups[group].append(words[0].lower())
+    for group, names in groups.items():
+        if len(names) != UNITS[group]:
+            raise BlockRunError(f"sc_network holds {len(names)} {group} capacitors, {UNITS[group]:.0f} drawn")
+    return groups
+
+
+def capacitor_ratios(folder, name, header, netlist):
+    """C_vbe/C_int and C_ptat/C_int of the circuit that the packet run of header and netlist parses."""
+    values = capacitor_values(simulate(folder, name, capacitor_deck(header, netlist)))
+    totals = {}
+    for group, names in capacitor_units(netlist).items():
+        missing = [unit for unit in names if f"c.xint.xcaps.{unit}.c1" not in values]
+        if missing:
+            raise BlockRunError(f"{name}: no capacitance of {', '.join(missing)}")
+        totals[group] = sum(values[f"c.xint.xcaps.{unit}.c1"] for unit in names)
+    return {"vbe": totals["vbe"] / totals["int"], "ptat": totals["ptat"] / totals["int"]}
+
+
+def sample_ratio_errors(folder, header, netlist):
+    """This sample's capacitor ratios against the nominal ones, as relative errors."""
+    shared = shared_packet_folder(header, netlist)
+    with open(shared / "capacitors.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        nominal = capacitor_ratios(shared, "capacitors", shared / "header.spice", shared / "cells.spice")
+    sample = capacitor_ratios(folder, "capacitors", header, netlist)
+    return {group: sample[group] / nominal[group] - 1 for group in sample}
+
+
 def run_block_decks(folder, header, netlist, corner_celsius, pool, modes=tuple(PACKET_TIMING),
-                    offset_celsius=OFFSET_CELSIUS):
-    """Run the block decks, the packet runs on the pool beside the others; returns the offset run's log and the packet runs' logs of modes."""
-    jobs = {mode: pool.submit(packet_run, folder, header, netlist, mode) for mode in modes}
+                    offset_celsius=OFFSET_CELSIUS, own_packets=False):
+    """Run the block decks, the shared packet runs on the pool beside the others.
+
+    Returns the offset run's log, the nominal packet runs' logs of modes and this sample's capacitor
+    ratio errors. own_packets runs the sample's own packet runs in place of the shared ones, with no
+    ratio errors added, as the design run that compares the two does.
+    """
+    if own_packets:
+        jobs = {mode: pool.submit(packet_run, folder, header, netlist, mode) for mode in modes}
+        ratio_errors = {"vbe": 0.0, "ptat": 0.0}
+    else:
+        jobs = {mode: pool.submit(shared_packet_run, folder, header, netlist, mode) for mode in modes}
+        ratio_errors = sample_ratio_errors(folder, header, netlist)
     simulate(folder, "front_end", front_end_deck(header, netlist, folder, corner_celsius))
     levels = core_levels(folder, corner_celsius, offset_celsius)
     offset_log = simulate(folder, "offset", offset_deck(header, netlist, levels))
     simulate(folder, "leakage", leakage_deck(header, netlist, folder))
-    return offset_log, {mode: job.result() for mode, job in jobs.items()}
+    return offset_log, {mode: job.result() for mode, job in jobs.items()}, ratio_errors
 
 
 # MODEL RUNS
@@ -689,7 +853,7 @@ def conversion_run(folder, header, netlist):
     """
     for attempt, method in enumerate(CONVERSION_METHODS):
         try:
-            return simulate(folder, "conversion", conversion_deck(header, netlist, method), False)
+            return simulate(folder, "conversion", conversion_deck(header, netlist, method), False, niceness=0)
         except BlockRunError as error:
             if "timestep too small" not in str(error).lower() or attempt == len(CONVERSION_METHODS) - 1:
                 raise

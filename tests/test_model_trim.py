@@ -297,3 +297,102 @@ def test_conversion_deck_includes_the_sign_off_files():
     assert lines[1:3] == [".include /run/header.spice", ".include /run/cells.spice"]
     assert "$ROOT" not in deck and "method=gear reltol=3e-4" in deck
     assert "method=trap reltol=3e-4" in runs.conversion_deck("h", "n", runs.CONVERSION_METHODS[1])
+
+
+# SHARED PACKET RUNS
+SAMPLE_HEADER = """* slow_cold sample 4
+.lib /kit/models/cornerMOSlv.lib mos_ss_mismatch
+.lib /kit/models/cornerCAP.lib cap_wcs_mismatch
+.lib /kit/models/cornerDIO.lib dio_ss
+.option seed=4 method=gear reltol=1e-4
+.temp -40
+.param vdd=2.97
+"""
+
+
+def test_nominal_header_drops_the_mismatch_and_the_seed():
+    nominal = runs.nominal_header(SAMPLE_HEADER)
+    assert ".lib /kit/models/cornerMOSlv.lib mos_ss\n" in nominal
+    assert ".lib /kit/models/cornerCAP.lib cap_wcs\n" in nominal
+    assert ".option method=gear reltol=1e-4\n" in nominal
+    assert "seed" not in nominal and "sample" not in nominal and ".temp -40\n" in nominal
+    # two samples of a corner share one nominal header
+    assert runs.nominal_header(SAMPLE_HEADER.replace("sample 4", "sample 9").replace("seed=4", "seed=9")) == nominal
+
+
+def test_nominal_header_fails_on_mismatch_it_cannot_remove():
+    with pytest.raises(runs.BlockRunError):
+        runs.nominal_header(SAMPLE_HEADER + ".param mismatch_scale=1\n")
+
+
+SHOW_LOG = """ Capacitor: Fixed capacitor
+     device     c.xint.xcaps.xa.c1     c.xint.xcaps.xb.c1
+      model                     C                     C
+capacitance            1.01e-13           9.9e-14
+
+ Capacitor: Fixed capacitor
+     device     c.xint.xcaps.xc.c1
+      model                     C
+capacitance            2e-13
+"""
+
+
+def test_capacitor_values_read_each_device():
+    values = runs.capacitor_values(SHOW_LOG)
+    assert values == {"c.xint.xcaps.xa.c1": 1.01e-13, "c.xint.xcaps.xb.c1": 9.9e-14, "c.xint.xcaps.xc.c1": 2e-13}
+
+
+def test_capacitor_values_fail_on_a_short_line():
+    with pytest.raises(runs.BlockRunError):
+        runs.capacitor_values(SHOW_LOG.replace("1.01e-13           9.9e-14", "1.01e-13"))
+
+
+def test_capacitor_units_group_the_network_by_plates(tmp_path):
+    lines = [".subckt other a b", "XCV9 vbe_bot vbe_top cap_cmim w=8u l=8u", ".ends other",
+             ".subckt sc_network vss vcm vg vint"]
+    lines += [f"XCV{k} vbe_bot vbe_top cap_cmim w=8u l=8u" for k in range(2)]
+    lines += [f"XCP{k} ptat_bot ptat_top cap_cmim w=8u l=8u" for k in range(14)]
+    lines += [f"XCI{k} vg vint cap_cmim w=8u l=8u" for k in range(16)]
+    lines += ["XD0 vss vss cap_cmim w=8u l=8u", ".ends sc_network"]
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("\n".join(lines) + "\n")
+    groups = runs.capacitor_units(netlist)
+    assert groups["vbe"] == ["xcv0", "xcv1"] and len(groups["ptat"]) == 14 and len(groups["int"]) == 16
+    # a unit lost from a group fails rather than moving the ratio
+    netlist.write_text("\n".join(line for line in lines if not line.startswith("XCP3 ")) + "\n")
+    with pytest.raises(runs.BlockRunError):
+        runs.capacitor_units(netlist)
+
+
+def test_capacitor_deck_keeps_the_packet_circuit_and_runs_no_operating_point():
+    deck = runs.capacitor_deck("header.spice", "cells.spice")
+    circuit = runs.packet_deck("header.spice", "cells.spice", "fast")
+    assert deck.startswith(circuit[:circuit.index("\n.control")])
+    assert "tran 1p 2p uic" in deck and "show c : capacitance" in deck and "meas" not in deck
+
+
+def test_shared_packet_run_runs_once_for_the_samples_of_a_corner(tmp_path, monkeypatch):
+    monkeypatch.setattr(runs, "PACKET_CACHE", tmp_path / "cache")
+    calls = []
+
+    def packet_run(folder, header, netlist, mode):
+        calls.append((Path(header).read_text(), mode))
+        (Path(folder) / f"packet_{mode}.log").write_text(f"step_0 = {len(calls)}\n")
+
+    monkeypatch.setattr(runs, "packet_run", packet_run)
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt sc_network a b\n.ends sc_network\n")
+    logs = []
+    for sample in (1, 2):
+        folder = tmp_path / f"sample_{sample}"
+        folder.mkdir()
+        header = folder / "header.spice"
+        header.write_text(SAMPLE_HEADER.replace("sample 4", f"sample {sample}").replace("seed=4", f"seed={sample}"))
+        logs.append(runs.shared_packet_run(folder, header, netlist, "fast"))
+        assert (folder / "packet_fast_nominal.log").read_text() == logs[-1]
+    assert logs == ["step_0 = 1\n", "step_0 = 1\n"] and len(calls) == 1
+    assert "mismatch" not in calls[0][0]
+    # another netlist is another nominal run
+    netlist.write_text(".subckt sc_network a b c\n.ends sc_network\n")
+    runs.shared_packet_run(tmp_path / "sample_1", tmp_path / "sample_1/header.spice", netlist, "fast")
+    assert len(calls) == 2

@@ -76,8 +76,11 @@ The defaults typed into the model are from the tt runs named in its comments.
      - the circuit of sc_leakage, DC sweep 25 to 125 C with vg at vcm and at vcm ± 4.5 mV
      - values at 125 C, and a log-linear fit of G
    * - ε_packet for each branch and mode
-     - the circuit of integrator_charge, with the integrator reset from the start of the supply ramp through a 30 us bias wait and the clock from the ramp's start in low-power mode and over the last four cycles of the wait in fast mode, then one VBE and one PTAT packet, in each mode at the corner temperature
+     - the circuit of integrator_charge on the corner's nominal netlist, with the integrator reset from the start of the supply ramp through a 30 us bias wait and the clock from the ramp's start in low-power mode and over the last four cycles of the wait in fast mode, then one VBE and one PTAT packet, in each mode at the corner temperature; one run for each corner, shared by its samples
      - the step of vint against −(C_sel/C_int)·(ΔV − V_os), with V_os read at the end of that run's own reset; a run that stops with 'timestep too small' is run again at reltol 5e-5, then on a 7 us ramp, then with trapezoidal integration
+   * - the sample's share of ε_packet
+     - the same circuit as the sample's own packet run, parsed with its mismatch and stepped 2 ps from zero, with ``show c``
+     - C_vbe/C_int and C_ptat/C_int of the kit capacitors of sc_network against those of the nominal netlist; ε_packet = (1 + ε_nominal)·(1 + δ_ratio) − 1
    * - C_vbe, C_ptat, C_int
      - drawn units of sc_network (2, 14, 16)
      - a model parameter for the capacitor-ratio runs
@@ -91,9 +94,60 @@ The front-end run loads iref_op with a device of the size of the op-amp's bias d
 Mismatch
 --------
 
-The kit draws mismatch for each instance as it parses a deck, so two decks of one sample do not see the same draws.
-The front end, the op-amp offsets and the gain come from one deck each, and the packet errors are taken net of the offset that the packet run's own op-amp shows, so each parameter belongs to one sample of its block.
-The model's sample is therefore the front end and op-amp of the DC runs with the capacitors and switches of the packet runs, which are independent blocks.
+The kit draws mismatch for each instance as it parses a deck, so two decks of one sample do not see the same draws, and two decks with the same circuit lines and seed do.
+The front end, the op-amp offsets and the gain come from one deck each, so each parameter belongs to one sample of its block.
+The model's sample is therefore the front end and op-amp of the DC runs with the capacitors of the packet deck, which are independent blocks.
+
+The packet run is the one long block run (2.5 CPU minutes fast and 2.3 low-power at tt on an idle machine, against 0.8 for all the others of a sample), so it runs once for each corner on the nominal netlist, and each sample adds the error of its own capacitor ratios.
+The nominal run is kept in ``build/packet_runs``, in a folder named by a hash of the nominal header, the netlist and the decks, and the samples of a corner wait on a lock for the one that runs it.
+The sample's capacitor ratios come from the circuit lines of its own packet deck, so they are the draws that its own packet run would have seen.
+What the shared run leaves out is the part of each packet error that follows the sample's switches and op-amp.
+That part was never the model's own op-amp: the offsets come from the offset deck, whose op-amp is another draw than the packet deck's.
+
+``make packet_runs`` (design run, schematic of the cells without layout, extracted op-amp and capacitor network, as ``signoff sim`` runs them) ran model_trim at tt over the 10 locked samples both ways:
+
+.. list-table::
+   :header-rows: 1
+
+   * - tt sample
+     - own packet runs: VBE, PTAT fast packet error (%); worst error after trim (C)
+     - nominal run and capacitor ratios: the same
+   * - 1
+     - −0.699, −1.038; 0.9574
+     - −0.742, −0.907; 0.8511
+   * - 2
+     - −0.628, −0.889; 0.4497
+     - −0.632, −0.859; 0.2122
+   * - 3
+     - −0.708, −0.869; 0.4800
+     - −0.737, −0.801; 0.5319
+   * - 4
+     - −0.807, −0.597; 0.4749
+     - −0.764, −0.802; 0.4749
+   * - 5
+     - −0.624, −1.012; 0.1852
+     - −0.678, −0.789; 0.2639
+   * - 6
+     - −0.564, −0.846; 0.1969
+     - −0.578, −0.809; 0.1969
+   * - 7
+     - −0.666, −0.560; 0.4974
+     - −0.587, −0.836; 0.3675
+   * - 8
+     - −0.589, −0.799; 0.8289
+     - −0.597, −0.827; 0.6150
+   * - 9
+     - −0.523, −0.792; 0.5497
+     - −0.531, −0.780; 0.5497
+   * - 10
+     - −0.403, −0.693; 1.8750
+     - −0.391, −0.752; 1.8750
+
+The nominal run's fast packet errors are −0.637% and −0.813%.
+Over the ten samples the worst error after trim is 1.875 C both ways, at sample 10, and the mean 0.65 C with the own runs against 0.59 C with the shared one; the largest move of one sample is 0.24 C (sample 2).
+The own runs spread the PTAT packet error from −0.56 to −1.04%, the capacitor ratios alone from −0.78 to −0.91%: the rest follows the packet run's own op-amp, whose offset moved the PTAT packet by about 5% of the offset net of the offset itself (sample 1, offset −1.31 mV: 0.13%).
+The worst error after trim moves in steps of about 0.2 C, one count of the 4096-cycle code between the trim points, and which count a point rounds to turns on a few parts in 10^4 of a packet: with the parameters of sample 1, putting back the own run's packet error of either low-power branch alone took the worst error from 0.8511 to 0.7447 C, and moving all four by +0.1% left 0.9574 C.
+So the two ways differ by about a count a sample and not in the worst figure.
 
 Limits of the model
 -------------------
@@ -101,3 +155,4 @@ Limits of the model
 - The packet errors are read at the corner temperature and used at every temperature.
 - The settling of each packet and its switch charge are not told apart, so both are carried as ε_packet.
 - Leakage is averaged over each phase and does not follow vg within it.
+- The packet errors of a sample are the nominal run's with its capacitor ratios; the share that follows its switches and its op-amp's offset (about 5% of the offset, a packet) is left out (see Mismatch).
