@@ -43,17 +43,11 @@ def spiceinit(folder):
     (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-# The block runs yield the cores to the transistor conversions, which are the longest runs of the
-# sign-off: the samples of model_trim and the block runs of model_match run at this niceness, and
-# the transistor conversion of model_match at the default.
-BLOCK_NICENESS = 10
-
-
-def simulate(folder, name, deck, strict=True, niceness=BLOCK_NICENESS):
+def simulate(folder, name, deck, strict=True):
     """Runs one deck; strict also fails it on any error line that ngspice printed and went on from."""
     folder = Path(folder)
     (folder / f"{name}.sp").write_text(deck)
-    command = ["nice", "-n", str(niceness), "ngspice", "-b", f"{name}.sp"] if niceness else ["ngspice", "-b", f"{name}.sp"]
+    command = ["ngspice", "-b", f"{name}.sp"]
     result = subprocess.run(command, cwd=folder, stdout=subprocess.PIPE,
                             stderr=subprocess.STDOUT, text=True)
     log = result.stdout
@@ -670,7 +664,10 @@ def nominal_header(text):
 def shared_packet_folder(header, netlist):
     """The cache folder of the nominal packet runs for this header and netlist, with both copied in."""
     header_text = nominal_header(Path(header).read_text())
-    netlist_text = Path(netlist).read_text()
+    # signoff names the bench in a comment at the top of the netlist; model_trim and model_match
+    # share the nominal run at tt, so comment lines are left out of the copy and its hash
+    netlist_text = "".join(line for line in Path(netlist).read_text().splitlines(keepends=True)
+                           if not line.lstrip().startswith("*"))
     digest = hashlib.sha256()
     for part in (header_text, netlist_text, (ROOT / "spice/integrator.spice").read_text(),
                  *(packet_deck("header.spice", "cells.spice", mode, *attempt)
@@ -853,7 +850,7 @@ def conversion_run(folder, header, netlist):
     """
     for attempt, method in enumerate(CONVERSION_METHODS):
         try:
-            return simulate(folder, "conversion", conversion_deck(header, netlist, method), False, niceness=0)
+            return simulate(folder, "conversion", conversion_deck(header, netlist, method), False)
         except BlockRunError as error:
             if "timestep too small" not in str(error).lower() or attempt == len(CONVERSION_METHODS) - 1:
                 raise

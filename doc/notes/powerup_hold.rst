@@ -60,7 +60,9 @@ Two more starts were tried at slow_cold (design runs, not committed), and both g
 
 A fourth try reached the railed state from the ramp instead: a bench PMOS from vdda pulled vint up until 12 us, while the hold kept the reset closed. At 10 um wide it moved vint to 1.16 V at 8 us, and at 200 um to 2.14 V, but the op-amp's output stage, in unity gain through the reset switch, took vint back to 1.34 V by 11.9 us as its bias came up, so vint never stood near vdda with vcm at vdda - 0.65 V (design runs at slow_cold, not committed).
 
-The railed case therefore still gives no value at slow_cold after four attempts, and the committed deck is the one of the first attempt, which gives values at fast_hot and tt.
+A fifth try pushed a current into vint from 5 to 10 us of the low-power ramp, after the supplies were up, with the hold keeping the reset closed (bench current source ``0 vint``, design runs at slow_cold on the nominal netlist, not committed). With 0.2 mA vint stood at 1.306 V and vcm at 1.318 V at 10 us, and with 2 mA at 1.315 and 1.318 V: the op-amp's output stage, in unity gain through the closed reset switch, sinks milliamperes at a few millivolts, so while the hold acts the bench cannot lift vint towards vdda at all. The state of the review arises only with the integrator open, which the hold now prevents from the first moment the switch driver has a supply; in those runs the two ramp cases gave vcm 3.16 and 3.10 mV, vint 2.70 and 3.86 mV and 2.32 and 2.78 mV before the first clock edge, and the current source's case (2 mA) gave vcm 3.10 mV from the replica, vint 3.86 mV from vcm and 2.69 mV before the first clock edge.
+
+The railed case therefore still gives no value at slow_cold after five attempts, and the committed deck is the one of the first attempt, which gives values at fast_hot and tt.
 The vcm figure is mostly the systematic difference between the three follower devices and the replica, and the vint figure is read on a phase-1 edge, where the comparator's kickback adds a few millivolts.
 
 Each run takes about three CPU minutes, most of it in the clocked cycles after the start, at the reltol of 1e-4 and trtol of 1 that the start-up needs (at reltol 3e-4, or at trtol 7, Q2 of the core stopped the run with 'timestep too small').
