@@ -80,8 +80,8 @@ conversion: build
 # signoff hands out its runs in the order of the locked rows, and the 30
 # model_trim samples come first, so the macro's configuration takes 40 runs at
 # once: the transistor conversions, its longest runs, start at once beside the
-# samples, which mostly wait for their corner's shared packet run. The drawn
-# core's configuration takes 8.
+# samples, whose simulations run niced and mostly wait for their corner's shared
+# packet run. The drawn core's configuration takes 8.
 SIGNOFF_RUNS ?= 40
 CORE_RUNS ?= 8
 signoff-core: SIGNOFF_RUNS = $(CORE_RUNS)

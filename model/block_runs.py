@@ -43,11 +43,21 @@ def spiceinit(folder):
     (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-def simulate(folder, name, deck, strict=True):
+# The block runs yield the cores to the transistor conversions, which are the longest runs of the
+# sign-off: the samples of model_trim and the block runs of model_match run at this niceness, and
+# the transistor conversion of model_match at the default. In the CI run of 2c25be6, without it,
+# the samples' runs beside the conversions put about 45 simulations on the 8 cores, and the core
+# configuration's opamp_ac at fast_hot ran past its 30 minutes.
+BLOCK_NICENESS = 10
+
+
+def simulate(folder, name, deck, strict=True, niceness=BLOCK_NICENESS):
     """Runs one deck; strict also fails it on any error line that ngspice printed and went on from."""
     folder = Path(folder)
     (folder / f"{name}.sp").write_text(deck)
     command = ["ngspice", "-b", f"{name}.sp"]
+    if niceness:
+        command = ["nice", "-n", str(niceness)] + command
     result = subprocess.run(command, cwd=folder, stdout=subprocess.PIPE,
                             stderr=subprocess.STDOUT, text=True)
     log = result.stdout
@@ -850,7 +860,7 @@ def conversion_run(folder, header, netlist):
     """
     for attempt, method in enumerate(CONVERSION_METHODS):
         try:
-            return simulate(folder, "conversion", conversion_deck(header, netlist, method), False)
+            return simulate(folder, "conversion", conversion_deck(header, netlist, method), False, niceness=0)
         except BlockRunError as error:
             if "timestep too small" not in str(error).lower() or attempt == len(CONVERSION_METHODS) - 1:
                 raise
