@@ -168,7 +168,7 @@ The findings below are the part that the power-up, bias and supply work takes up
      - The switch driver's retiming flip-flops powered up with the integrator open in model_trim's fast packet run at fast_hot (sample 3); the op-amp railed, the reset switch's vint diffusion held vcm near vdda - 0.66 V, and the sample gave no value. A host that starts the clock late leaves the product in the same state.
      - high
      - While ``bias_ok_hv`` is low the switch driver clears a three-stage register on phase 1 and holds ``int_rst_hv`` high and ``run_hv`` and ``chop_q`` low without a clock; the register releases on the third phase 1 with the flag high, and the logic's ``bias_ok`` is that release through a down level shifter.
-     - powerup (project rows powerup_vcm, powerup_vint and powerup_held, nominal netlist at slow_cold and fast_hot in CI): the host starts the clock 20 us after the supply, and three cases (ramp in fast and low-power mode, railed integrator in low-power mode) are read when the hold releases. On the nominal netlist (design runs with signoff sim, slow_cold on the former PTAT core and fast_hot on the resized one): release at 22.5 us fast and 45.0 us low-power, vcm within 3.2 mV (slow_cold) and 6.8 mV (fast_hot) of the replica, vint within 3.9 and 4.9 mV of vcm, vint held within 0.02 and 1.35 mV before the first clock edge, against 20 mV. In CI dac0dfe fast_hot meets all three rows (6.82, 4.87 and 1.35 mV), and at slow_cold the two ramp cases give 3.16, 3.86 and 2.71 mV while the railed case gives no value on the resized core after four attempts at its start (pending, see the note on the power-up state). Where it runs, the railed case recovers within 0.2 us, as the hold closes the reset as soon as the switch driver has a supply. model_trim's packet runs now hold ``int_rst`` from the start of the ramp through a 30 us bias wait; on the former core, with the clock from the start of the ramp, fast_hot sample 3, which gave no value before, read 0.47 mV of offset at the end of the reset and 1.13 C after trim (design run). To keep CI within its time the fast run now starts its clock four cycles before the packets, so the bias hold keeps its integrator in reset until then (see the note on the power-up of the model's packet run). In CI dac0dfe fast_hot sample 3 gave 0.53 C after trim, and 29 of the 30 samples gave a value; tt sample 4 stopped on a timestep in its fast packet run, which is now tried again at reltol 5e-5, and in CI 27b91a9 it gave 0.47 C, so all 30 samples give a value. The 30-sample run at slow_cold and fast_hot (make powerup_mismatch) is listed as powerup_samples. See the note on the power-up state of the integrator.
+     - powerup (project rows powerup_vcm, powerup_vint and powerup_held, nominal netlist at slow_cold and fast_hot in CI): the host starts the clock 20 us after the supply, and three cases (ramp in fast and low-power mode, railed integrator in low-power mode) are read when the hold releases. On the nominal netlist (design runs with signoff sim, slow_cold on the former PTAT core and fast_hot on the resized one): release at 22.5 us fast and 45.0 us low-power, vcm within 3.2 mV (slow_cold) and 6.8 mV (fast_hot) of the replica, vint within 3.9 and 4.9 mV of vcm, vint held within 0.02 and 1.35 mV before the first clock edge, against 20 mV. In CI dac0dfe fast_hot meets all three rows (6.82, 4.87 and 1.35 mV), and at slow_cold the two ramp cases give 3.16, 3.86 and 2.71 mV while the railed case gives no value on the resized core after five attempts at its start (pending, see the note on the power-up state). Where it runs, the railed case recovers within 0.2 us, as the hold closes the reset as soon as the switch driver has a supply. model_trim's packet runs now hold ``int_rst`` from the start of the ramp through a 30 us bias wait; on the former core, with the clock from the start of the ramp, fast_hot sample 3, which gave no value before, read 0.47 mV of offset at the end of the reset and 1.13 C after trim (design run). To keep CI within its time the fast run now starts its clock four cycles before the packets, so the bias hold keeps its integrator in reset until then (see the note on the power-up of the model's packet run). In CI dac0dfe fast_hot sample 3 gave 0.53 C after trim, and 29 of the 30 samples gave a value; tt sample 4 stopped on a timestep in its fast packet run, which is now tried again at reltol 5e-5, and in CI 27b91a9 it gave 0.47 C, so all 30 samples give a value. Since 381df3d the packet runs run once a corner on the nominal netlist, each sample adding its own capacitor ratios (see the note on the model), and in CI 5513a19 all 30 samples give a value (worst 1.88, 1.95 and 1.56 C at tt, slow_cold and fast_hot). The 30-sample run at slow_cold and fast_hot (make powerup_mismatch) is listed as powerup_samples. See the note on the power-up state of the integrator.
    * - DR19
      - The flag compared a unit PMOS with an hv NMOS whose gate was on vddd, and at ff, -40 C, vddd 1.32 V, vdda 2.97 V with wcs passives it stayed low in 7 of 60 mismatch samples.
      - high

@@ -115,3 +115,16 @@ We also tried:
 Not tried yet: the compiled logic's wrapper drives the 18 outputs through sg13g2_buf_1 cells, which make about 15% of the MOS that ngspice evaluates at every iteration, while the benches read only the code, ``done`` and ``run``.
 
 The figures in this note come from runs of the macro and of the switch driver on the schematic, and from conversion_fast and conversion_lowpower runs with the drawn op-amp and sc_network extracted.
+
+On the resized PTAT core
+------------------------
+
+With the bias hold, the resized PTAT core (102 npn13G2 instances) and the present switch driver, conversion_fast at tt took 1,487 s of analysis time to 170 us with two to six other simulations on the machine: 60,121 accepted and 19,573 rejected timepoints and 307,714 Newton iterations, 5.1 iterations an accepted timepoint, on a matrix of 4,836 equations.
+model_match's transistor conversion at tt, the same deck, spent 1,204 s of its 1,424 s loading the devices, 3.9 ms an iteration.
+A ``perf`` profile of 20 s of the run put 55% of the samples in ``psp103.osdi`` (48% in its evaluation alone), 14% in the maths library (``pow``, ``log``, ``exp``, which the PSP model calls), and 28% in ngspice itself, which holds the npn13G2 model, the matrix and the XSPICE code.
+The cells hold 477 MOS instances: 242 in the switch driver, 147 in the extracted op-amp (its fingers and dummies), 37 in the PTAT core and 31 in the comparator.
+
+The decks now stop three clock cycles after ``done`` rises: a ``stop when`` on ``done`` at half of vddd, then a stop at that time plus three cycles.
+That leaves the phase-2 window, which ends two cycles after ``run`` falls, and the code read 100 ns after ``done`` inside the run.
+At tt the code (45), the code error (0.53 count), the analog error (0.088 count) and the phase-2 margin (18.4 ns) did not move, on 55,397 accepted timepoints in 1,432 s.
+A conversion that gives no ``done`` still runs to 170 us and fails on its window measures.
