@@ -642,7 +642,7 @@ def packet_run(folder, header, netlist, mode):
 
 
 # SHARED PACKET RUNS
-# The packet run is the long one of the block runs (about 2.5 CPU minutes fast and 2.3 low-power at
+# The packet run is the long one of the block runs (150 s fast and about 140 s low-power at
 # tt), so each corner runs it once on its nominal netlist, and each mismatch sample adds the error of
 # its own capacitor ratios, read from the same circuit as its own packet run would parse (see the
 # note on the model). The nominal runs are kept under PACKET_CACHE, in a folder named by the hash of

@@ -98,7 +98,7 @@ The kit draws mismatch for each instance as it parses a deck, so two decks of on
 The front end, the op-amp offsets and the gain come from one deck each, so each parameter belongs to one sample of its block.
 The model's sample is therefore the front end and op-amp of the DC runs with the capacitors of the packet deck, which are independent blocks.
 
-The packet run is the one long block run (2.5 CPU minutes fast and 2.3 low-power at tt on an idle machine, against 0.8 for all the others of a sample), so it runs once for each corner on the nominal netlist, and each sample adds the error of its own capacitor ratios.
+The packet run is the one long block run (150 s fast and about 140 s low-power at tt with two to four other simulations on the machine, against about 50 s for all the others of a sample), so it runs once for each corner on the nominal netlist, and each sample adds the error of its own capacitor ratios.
 The nominal run is kept in ``build/packet_runs``, in a folder named by a hash of the nominal header, the netlist and the decks, and the samples of a corner wait on a lock for the one that runs it.
 The sample's capacitor ratios come from the circuit lines of its own packet deck, so they are the draws that its own packet run would have seen.
 What the shared run leaves out is the part of each packet error that follows the sample's switches and op-amp.
@@ -145,8 +145,8 @@ That part was never the model's own op-amp: the offsets come from the offset dec
 
 The nominal run's fast packet errors are −0.637% and −0.813%.
 Over the ten samples the worst error after trim is 1.875 C both ways, at sample 10, and the mean 0.65 C with the own runs against 0.59 C with the shared one; the largest move of one sample is 0.24 C (sample 2).
-The own runs spread the PTAT packet error from −0.56 to −1.04%, the capacitor ratios alone from −0.78 to −0.91%: the rest follows the packet run's own op-amp, whose offset moved the PTAT packet by about 5% of the offset net of the offset itself (sample 1, offset −1.31 mV: 0.13%).
-The worst error after trim moves in steps of about 0.2 C, one count of the 4096-cycle code between the trim points, and which count a point rounds to turns on a few parts in 10^4 of a packet: with the parameters of sample 1, putting back the own run's packet error of either low-power branch alone took the worst error from 0.8511 to 0.7447 C, and moving all four by +0.1% left 0.9574 C.
+The own runs spread the PTAT packet error from −0.56 to −1.04%, the capacitor ratios alone from −0.78 to −0.91%: the rest follows the sample's switches and the packet run's own op-amp. In sample 1, whose packet run showed an offset of −1.31 mV, what the capacitors leave of the PTAT packet error is 0.13% (71 uV), about 5% of that offset, after the offset itself is taken out.
+The worst error after trim moves in steps of about 0.2 C, one count of the 4096-cycle code between the trim points, and which count a point rounds to turns on a few parts in 10^4 of a packet: with the shared run's parameters of sample 1, putting back the own run's packet error of either low-power branch alone took the worst error from 0.8511 to 0.7447 C, and with the own run's parameters, moving all four packet errors by +0.1% left it at 0.9574 C.
 So the two ways differ by about a count a sample and not in the worst figure.
 
 Limits of the model
