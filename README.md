@@ -72,7 +72,7 @@ The pictures are generated from the GDS by `layout/snapshot.py` (`make layout/op
 
 ## Run time
 
-The fresh-clone `.ci/run` of 5513a19 with an empty HOME took 52 minutes of wall time (3,101 s) and 355 CPU minutes (user time of every process) on the 8 cores. The plan's 30 minutes is not met; ci_wall_time stands on the pending list with the causes. The tests took 2.8 minutes, the core configuration's spec rows 17 minutes, and the macro's spec rows 43 minutes and its faults 7 more, all side by side under `make -j 3 check`. Earlier fresh-clone runs took 71 minutes and 471 CPU minutes (dac0dfe, with each model_trim sample running its own packet runs), 66 minutes and 436 CPU minutes (381df3d, the first with the shared packet runs, the same figures to the printed digits), and in 2c25be6, without the niceness of the model's block runs, the core's opamp_ac at fast_hot ran past its 30-minute time-out with about 45 simulations on the cores, and that run was stopped.
+The fresh-clone `.ci/run` of 5513a19 with an empty HOME took 52 minutes of wall time (3,101 s) and 355 CPU minutes (user time of every process) on the 8 cores. The fresh-clone run of 79cad94, which changes only texts and plots, took 45 minutes (2,681 s) and 308 CPU minutes with the same figures, so the wall time of one tree moves by several minutes between runs. The plan's 30 minutes is not met; ci_wall_time stands on the pending list with the causes. The tests took 2.8 minutes, the core configuration's spec rows 17 minutes, and the macro's spec rows 43 minutes and its faults 7 more, all side by side under `make -j 3 check`. Earlier fresh-clone runs took 71 minutes and 471 CPU minutes (dac0dfe, with each model_trim sample running its own packet runs), 66 minutes and 436 CPU minutes (381df3d, the first with the shared packet runs, the same figures to the printed digits), and in 2c25be6, without the niceness of the model's block runs, the core's opamp_ac at fast_hot ran past its 30-minute time-out with about 45 simulations on the cores, and that run was stopped.
 
 The macro's configuration hands out 40 runs at once, so the seven transistor conversions start at the beginning beside the 30 model_trim samples. The samples' own simulations run niced, and they mostly wait for their corner's shared packet run. The table gives the wall time of each bench's runs in CI 5513a19, read from the times of their files. For most of its length each long run had about half a core. The CPU figures in the last rows are analysis times of single runs, from design runs with two to six other simulations on the machine.
 
