@@ -696,9 +696,9 @@ def shared_packet_folder(header, netlist):
     return folder
 
 
-def shared_packet_run(folder, header, netlist, mode):
-    """The nominal packet run of mode, run here or by another sample; its log is copied into folder."""
-    shared = shared_packet_folder(header, netlist)
+def shared_packet_run(folder, shared, mode):
+    """The nominal packet run of mode in the cache folder shared, run here or by another sample; its
+    log is copied into folder."""
     done = shared / f"packet_{mode}.done"
     with open(shared / f"packet_{mode}.lock", "w") as lock:
         fcntl.flock(lock, fcntl.LOCK_EX)
@@ -771,9 +771,8 @@ def capacitor_ratios(folder, name, header, netlist):
     return {"vbe": totals["vbe"] / totals["int"], "ptat": totals["ptat"] / totals["int"]}
 
 
-def sample_ratio_errors(folder, header, netlist):
-    """This sample's capacitor ratios against the nominal ones, as relative errors."""
-    shared = shared_packet_folder(header, netlist)
+def sample_ratio_errors(folder, shared, header, netlist):
+    """This sample's capacitor ratios against the nominal ones of the cache folder shared, as relative errors."""
     with open(shared / "capacitors.lock", "w") as lock:
         fcntl.flock(lock, fcntl.LOCK_EX)
         nominal = capacitor_ratios(shared, "capacitors", shared / "header.spice", shared / "cells.spice")
@@ -793,8 +792,9 @@ def run_block_decks(folder, header, netlist, corner_celsius, pool, modes=tuple(P
         jobs = {mode: pool.submit(packet_run, folder, header, netlist, mode) for mode in modes}
         ratio_errors = {"vbe": 0.0, "ptat": 0.0}
     else:
-        jobs = {mode: pool.submit(shared_packet_run, folder, header, netlist, mode) for mode in modes}
-        ratio_errors = sample_ratio_errors(folder, header, netlist)
+        shared = shared_packet_folder(header, netlist)
+        jobs = {mode: pool.submit(shared_packet_run, folder, shared, mode) for mode in modes}
+        ratio_errors = sample_ratio_errors(folder, shared, header, netlist)
     simulate(folder, "front_end", front_end_deck(header, netlist, folder, corner_celsius))
     levels = core_levels(folder, corner_celsius, offset_celsius)
     offset_log = simulate(folder, "offset", offset_deck(header, netlist, levels))

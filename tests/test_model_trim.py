@@ -388,15 +388,17 @@ def test_shared_packet_run_runs_once_for_the_samples_of_a_corner(tmp_path, monke
         folder.mkdir()
         header = folder / "header.spice"
         header.write_text(SAMPLE_HEADER.replace("sample 4", f"sample {sample}").replace("seed=4", f"seed={sample}"))
-        logs.append(runs.shared_packet_run(folder, header, netlist, "fast"))
+        logs.append(runs.shared_packet_run(folder, runs.shared_packet_folder(header, netlist), "fast"))
         assert (folder / "packet_fast_nominal.log").read_text() == logs[-1]
     assert logs == ["step_0 = 1\n", "step_0 = 1\n"] and len(calls) == 1
     assert "mismatch" not in calls[0][0]
     # another bench's copy of the same netlist shares the run
     netlist.write_text("* The cells of bench model_match\n.subckt sc_network a b\n.ends sc_network\n")
-    runs.shared_packet_run(tmp_path / "sample_1", tmp_path / "sample_1/header.spice", netlist, "fast")
+    runs.shared_packet_run(tmp_path / "sample_1", runs.shared_packet_folder(tmp_path / "sample_1/header.spice", netlist),
+                           "fast")
     assert len(calls) == 1
     # another netlist is another nominal run
     netlist.write_text(".subckt sc_network a b c\n.ends sc_network\n")
-    runs.shared_packet_run(tmp_path / "sample_1", tmp_path / "sample_1/header.spice", netlist, "fast")
+    runs.shared_packet_run(tmp_path / "sample_1", runs.shared_packet_folder(tmp_path / "sample_1/header.spice", netlist),
+                           "fast")
     assert len(calls) == 2
